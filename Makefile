@@ -1,0 +1,38 @@
+PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+LEAVES := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all netlists rtl clean
+
+all: netlists rtl
+
+rtl: build/rtl/sar_ctrl.vvp
+
+build/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder under HOME and a memory undo buffer when runs overlap
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/netlist $< >build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+clean:
+	rm -rf build
+
+.PHONY: test typical
+
+# the project's own tests: measurement code, the controller bench and the committed views
+test: rtl
+	python3 -m pytest -q tests
+
+# the whole converter at typical, printing its codes
+typical: all
+	signoff sim signoff/pegsar.toml convert --corner tt

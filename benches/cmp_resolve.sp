@@ -1,0 +1,58 @@
+comparator decision time at half an LSB
+.option method=gear reltol=1e-4
+
+* SUPPLIES
+va avdd 0 {vdd}
+vd dvdd 0 {vddd}
+
+* BIAS STAND-IN
+* 8 uA is the weakest current the bias delivers, so every corner runs at it.
+ibias avdd vbn 8u
+xbias vbn vbn 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
+
+* CLOCK
+vclk clk_drv 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
+rclk clk_drv clk 500
+
+* INPUTS
+* -2 mV, +2 mV, -2 mV on the three strobes, so dout must rise and then fall.
+vp src_p 0 pwl(0 {vdd/2-1m} 550n {vdd/2-1m} 551n {vdd/2+1m} 1050n {vdd/2+1m} 1051n {vdd/2-1m})
+vn src_n 0 pwl(0 {vdd/2+1m} 550n {vdd/2+1m} 551n {vdd/2-1m} 1050n {vdd/2-1m} 1051n {vdd/2+1m})
+rp src_p inp 20k
+rn src_n inn 20k
+xcp inp 0 cap_cmim w=14.1e-6 l=14.1e-6 m=1
+xcn inn 0 cap_cmim w=14.1e-6 l=14.1e-6 m=1
+
+xdut inp inn clk dout avdd dvdd 0 vbn comparator
+xbuf buf_out dout dvdd 0 sg13g2_buf_1
+
+.control
+save v(clk) v(dout) v(avdd) v(dvdd) v(inp) v(inn)
+tran 0.1n 1.5u
+
+meas tran level_avdd find v(avdd) at=1u
+meas tran level_dvdd find v(dvdd) at=1u
+let clk_half = level_avdd/2
+let dout_half = level_dvdd/2
+
+* DECISIONS
+meas tran first find v(dout) at=490n
+meas tran second find v(dout) at=990n
+meas tran third find v(dout) at=1490n
+meas tran input_second find v(inp) at=740n
+meas tran input_second_n find v(inn) at=740n
+let applied_mv = (input_second - input_second_n)*1e3
+echo "applied input $&applied_mv mV on the rising decision"
+let resolve_right = (first lt dout_half) and (second gt dout_half) and (third lt dout_half)
+
+* DECISION TIMES
+meas tran rise_time trig v(clk) val=$&clk_half rise=1 td=700n targ v(dout) val=$&dout_half rise=1 td=700n
+meas tran fall_time trig v(clk) val=$&clk_half rise=1 td=1200n targ v(dout) val=$&dout_half fall=1 td=1200n
+let resolve_ns = rise_time*1e9
+if fall_time gt rise_time
+  let resolve_ns = fall_time*1e9
+end
+echo "resolve_right = $&resolve_right"
+echo "resolve_ns = $&resolve_ns"
+.endc
+.end

@@ -1,0 +1,84 @@
+pegsar current DAC, bit currents at sum for DNL
+
+* SUPPLY AND BIAS STAND-IN
+vavdd avdd 0 {vdd}
+ibias vbp 0 12u
+xpbias vbp vbp avdd avdd sg13_hv_pmos w=6u l=2u ng=1 m=1
+
+* REFERENCE CURRENT INTO THE MASTER
+iref avdd mref 50u
+
+* SUM HELD AT AVDD/2
+vsum sum 0 {vdd/2}
+
+* BIT DRIVES AT AVDD LEVEL, ALL STEERED AWAY
+vd0 d0s 0 0
+vd1 d1s 0 0
+vd2 d2s 0 0
+vd3 d3s 0 0
+vd4 d4s 0 0
+vd5 d5s 0 0
+vd6 d6s 0 0
+vd7 d7s 0 0
+vdb0 db0s 0 {vdd}
+vdb1 db1s 0 {vdd}
+vdb2 db2s 0 {vdd}
+vdb3 db3s 0 {vdd}
+vdb4 db4s 0 {vdd}
+vdb5 db5s 0 {vdd}
+vdb6 db6s 0 {vdd}
+vdb7 db7s 0 {vdd}
+rd0 d0s d0 1k
+rd1 d1s d1 1k
+rd2 d2s d2 1k
+rd3 d3s d3 1k
+rd4 d4s d4 1k
+rd5 d5s d5 1k
+rd6 d6s d6 1k
+rd7 d7s d7 1k
+rdb0 db0s db0 1k
+rdb1 db1s db1 1k
+rdb2 db2s db2 1k
+rdb3 db3s db3 1k
+rdb4 db4s db4 1k
+rdb5 db5s db5 1k
+rdb6 db6s db6 1k
+rdb7 db7s db7 1k
+
+* DAC
+xarray mref ped b0 b1 b2 b3 b4 b5 b6 b7 0 dac_array
+xsteer ped b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7
++ sum mref avdd 0 vbp dac_steering
+
+.option method=gear reltol=1e-4
+
+* Start Newton near the bias point: from 0 V the units sit deep in weak inversion
+* at -40 C and the operating point falls back on gmin stepping, which takes minutes.
+.nodeset v(mref)=0.95 v(xsteer.vcasn)=1.55 v(xsteer.vx)=0.72 v(ped)=0.72
+.nodeset v(b0)=0.72 v(b1)=0.72 v(b2)=0.72 v(b3)=0.72 v(b4)=0.72 v(b5)=0.72 v(b6)=0.72 v(b7)=0.72
+.save i(vsum) v(avdd) v(mref)
+
+.control
+* PEDESTAL ALONE, THEN EACH BIT ALONE
+* bits.dat feeds tools/dnl.py, and its ref line must match iref above.
+op
+let idac = -i(vsum)
+let vhigh_v = v(avdd)
+set iped = $&idac
+set vhigh = $&vhigh_v
+echo "ref 50e-6" > bits.dat
+echo "ped $iped" >> bits.dat
+echo "mref_v = $&v(mref)"
+let pedestal_error_lsb = idac / (50e-6 / 256) - 64
+echo "pedestal_error_lsb = $&pedestal_error_lsb"
+foreach bit 0 1 2 3 4 5 6 7
+  alter vd$bit dc = $vhigh
+  alter vdb$bit dc = 0
+  op
+  let ibit = -i(vsum) - $iped
+  echo "b$bit $&ibit" >> bits.dat
+  alter vd$bit dc = 0
+  alter vdb$bit dc = $vhigh
+end
+.endc
+.end

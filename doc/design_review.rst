@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand calculation against the
+requirements alone. Each finding below names the case that fails, how much it matters, what was
+changed, and the test or run that now covers it. Rows 11 to 13 came from a second reading of the
+plan and the specification. The figures quoted are from the runs named in the last column and
+are schematic figures unless said otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - A full-scale sine clips at code 255, because the pedestal pivots the transfer about zero
+       current and a gain of +0.8% moves the top by 2.6 LSB (43.6 dB instead of 49.8 dB).
+     - blocks SNDR
+     - R2 is drawn 0.5% below R1 (vi_resistors: 4 x 38.23 um against 4 x 38.42 um), so the
+       nominal gain is -0.5%.
+     - levels16 gain_error_pct at every corner. The sine bench and the model's gain sweep come
+       with the model and are listed in signoff/pending.
+   * - DR2
+     - StrongARM kickback on unequal input networks gives a dynamic offset of several mV that
+       favours keeping a bit.
+     - blocks offset
+     - A resistor-loaded NMOS preamplifier sits ahead of the StrongARM, and ref_div is an
+       electrical twin of the summing node.
+     - cmp_trip: trip point from the real sum and ref_div networks against ideal sources
+       (kickback_error_mv). RESULT_DR2
+   * - DR3
+     - The offset budget had no margin for a 20-seed estimate and left out the signal mirror.
+     - blocks offset
+     - sigma budget 2.5 mV with the signal mirror at 0.7 mV. The mirror has 192 um2 devices.
+     - offset (20 seeds at tt) composes A1 with the signal vi_stage, the comparator on the real
+       networks, the divider, the T/H pedestal and the pedestal units. RESULT_DR3
+   * - DR4
+     - One conversion a level leaves up to 0.5 LSB of quantisation in the 16-level fit.
+     - erodes linearity
+     - Quantisation is carried in the budget. Placing levels at the model's predicted code centres
+       needs the model.
+     - levels16 fit_error_lsb. Placed levels are listed in signoff/pending with the model.
+   * - DR5
+     - Levels at 0.25 V + k LSB sit on transitions of the truncating transfer.
+     - erodes converts_typical
+     - Every bench places its levels at code centres, 0.25 V + (k + 1/2) LSB.
+     - convert and levels16 (levels from tools/measure.py). RESULT_DR5
+   * - DR6
+     - A clocked comparator on the summing node puts its own kick into the settling window.
+     - false failure of settling
+     - settle holds the comparator in precharge with its clock input high and keeps ref_div on
+       its twin.
+     - settle (msb_error_lsb). RESULT_DR6
+   * - DR7
+     - Follower body effect at the top of the range needs about 2.6 V of gate drive.
+     - erodes linearity at ss_cold
+     - The follower sits in an isolated p-well (the kit's isolbox) with its body on its source.
+     - vi_sweep at ss_cold and at slow MOS, -40 C, 3.0 V with rppd bcs: follower margin 0.29 V and
+       0.23 V, V-to-I error 0.012 LSB and 0.0013 LSB.
+   * - DR8
+     - Level shifters can stop at AVDD 3.6 V with DVDD 1.14 V, a pair that no sign-off corner has.
+     - converter could stop
+     - The shifter is designed at that crossing.
+     - shifter at slow, -40 C, 3.6 V, 1.14 V with a DVDD sweep. RESULT_DR8
+   * - DR9
+     - The bias core at ss_cold sat near the 5 uA start-up floor.
+     - erodes start-up and speed
+     - The core is sized for 8 uA or more at ss_cold (12.3 uA at tt).
+     - startup at every corner, fast and slow ramps: 12.3, 8.95 and 17.2 uA at tt, ss_cold and
+       ff_hot, start-up branch 0.27% of the core or less.
+   * - DR10
+     - The whole-converter runs cost 11 to 35 CPU minutes a corner.
+     - CI time
+     - levels16 runs its levels in four ngspice processes side by side.
+     - CPU minutes of each whole-converter bench, from the CI log. RESULT_DR10
+   * - 11
+     - DNL computed from DC bit currents on a capacitance-only extraction cannot see unequal source
+       return wiring: 40 ohm more in the MSB's returns moves the 127 to 128 step by 0.86 LSB.
+     - would hide a layout fault
+     - The array's source and ground wiring must be extracted with resistance, or resistors
+       computed from the drawn geometry added, for the dnl row. The array is not drawn yet.
+     - listed in signoff/pending with the layout.
+   * - 12
+     - Evenly spaced levels at codes 8, 24 ... 248 never keep bits 2 to 0, so a swap of two low
+       DAC bits in the top would pass.
+     - would hide a wiring fault
+     - levels16 converts codes 3, 17, 34 ... 238, 252 and convert codes 34, 85, 170 and 221, so
+       every bit is both kept and rejected with differing low bits.
+     - convert, levels16, and the controller testbench (every multiple of 17).
+   * - 13
+     - en was not defined inside a conversion, so a stale sample could be reported as new.
+     - wrong code in use
+     - en is looked at in state 0 only. A started conversion finishes, and while en is low the
+       controller waits in state 0 with sample high and eoc low.
+     - tb/sar_ctrl_tb.sv: en low in state 0, en falling inside a conversion, and the first code
+       after en rises is a new sample.

@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""levels16 bench: the whole converter at 16 DC levels, each its own conversion.
+
+Run by signoff as a command bench. Reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR,
+writes one deck a group of levels, runs the groups side by side, and prints the figures.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# every bit kept and rejected with differing low bits; the ends moved inside the range
+CODES = [3] + [17 * k for k in range(1, 15)] + [252]
+GROUPS = 4
+FAILED = re.compile(r"(?im)^\s*error|aborted|timestep too small|failed!")
+CLOCK_NS = 500.0
+
+
+def deck(codes, header, netlist, clock_ns=CLOCK_NS):
+    """A whole-converter deck that converts a warm-up and then each code centre once."""
+    levels = [measure.code_centre_v(code) for code in [codes[0]] + list(codes)]
+    points = [f"0 {levels[0]:.6f}"]
+    for number in range(2, len(levels)):
+        at = f"{{{10 * number - 4}*tclk}}"
+        points.append(f"{at} {levels[number - 1]:.6f} {{{10 * number - 4}*tclk+10n}} {levels[number]:.6f}")
+    reads = [f".meas tran code{index} find v(code) at={{{12 + 10 * (index + 1)}*tclk}}" for index in range(len(codes))]
+    controller = (ROOT / "benches/common/controller.spice").read_text()
+    controller = controller.replace("$ROOT/build/rtl/sar_ctrl.vvp", "./sar_ctrl.vvp")
+    return "\n".join([
+        "pegsar levels16 group",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/netlist/pegsar_analog.spice",
+        controller,
+        f".include {ROOT}/benches/common/converter.spice",
+        f".param tclk={clock_ns}n",
+        "vin_src vin_s 0 pwl(" + " ".join(points) + ")",
+        ".save v(code) v(vin) v(cmp)",
+        f".tran 2n {{{12.5 + 10 * len(codes)}*tclk}} uic",
+        *reads,
+        ".end",
+        "",
+    ])
+
+
+def run_group(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    link = folder / "sar_ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build/rtl/sar_ctrl.vvp")
+    (folder / "group.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "group.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "group.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
+        raise RuntimeError(f"ngspice failed in {folder}; see group.log")
+    return done.stdout
+
+
+def main():
+    header, netlist, work = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    groups = [CODES[start::GROUPS] for start in range(GROUPS)]
+    with ThreadPoolExecutor(GROUPS) as pool:
+        logs = list(pool.map(lambda pair: run_group(Path(work) / f"group{pair[0]}", deck(pair[1], header, netlist)),
+                             enumerate(groups)))
+
+    codes = {}
+    for group, log in zip(groups, logs):
+        found = measure.read_figures(log, [f"code{index}" for index in range(len(group))])
+        codes |= {code: found[f"code{index}"] for index, code in enumerate(group)}
+
+    expected = sorted(codes)
+    read = [codes[code] for code in expected]
+    levels = [measure.code_centre_v(code) for code in expected]
+    for code, value in zip(expected, read):
+        print(f"level_{code} = {value:g}")
+    print(f"fit_error_lsb = {measure.fit_error_lsb(levels, read):.4f}")
+    print(f"gain_error_pct = {measure.gain_error_pct(levels, read):.4f}")
+    print(f"max_error_lsb = {measure.max_error_lsb(expected, read):.4f}")
+
+
+if __name__ == "__main__":
+    main()

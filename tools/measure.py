@@ -1,0 +1,65 @@
+"""Static-linearity figures of the converter from codes read at DC levels."""
+
+import re
+
+import numpy as np
+
+CODES_PER_VOLT = 256.0
+BOTTOM_V = 0.25
+
+
+def code_centre_v(code):
+    """Input that sits in the middle of a code of the truncating transfer."""
+    return BOTTOM_V + (code + 0.5) / CODES_PER_VOLT
+
+
+def _checked(levels_v, codes):
+    levels_v = np.asarray(levels_v, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if levels_v.shape != codes.shape or levels_v.ndim != 1 or len(levels_v) < 2:
+        raise ValueError("levels and codes must be equal-length lists of two or more")
+    if not (np.all(np.isfinite(levels_v)) and np.all(np.isfinite(codes))):
+        raise ValueError("a level or a code is not a number")
+    return levels_v, codes
+
+
+def line_fit(levels_v, codes):
+    """Least-squares straight line code = slope * v + offset."""
+    levels_v, codes = _checked(levels_v, codes)
+    slope, offset = np.polyfit(levels_v, codes, 1)
+    return float(slope), float(offset)
+
+
+def fit_error_lsb(levels_v, codes):
+    """Worst distance of a code from the straight-line fit, in LSB."""
+    levels_v, codes = _checked(levels_v, codes)
+    slope, offset = line_fit(levels_v, codes)
+    return float(np.max(np.abs(codes - (slope * levels_v + offset))))
+
+
+def gain_error_pct(levels_v, codes):
+    """Slope of the fit against the ideal 256 codes a volt, in percent."""
+    slope, _ = line_fit(levels_v, codes)
+    return 100.0 * (slope / CODES_PER_VOLT - 1.0)
+
+
+def max_error_lsb(expected, codes):
+    """Worst absolute code error against the expected codes."""
+    expected, codes = _checked(expected, codes)
+    return float(np.max(np.abs(codes - expected)))
+
+
+def read_figures(text, names):
+    """Values printed as 'name = number' by ngspice, one for every name asked."""
+    found = {}
+    for name in names:
+        hits = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+        if len(hits) != 1:
+            raise ValueError(f"{name} printed {len(hits)} times")
+        try:
+            found[name] = float(hits[0])
+        except ValueError:
+            raise ValueError(f"{name} = {hits[0]} is not a number") from None
+        if not np.isfinite(found[name]):
+            raise ValueError(f"{name} = {hits[0]} is not finite")
+    return found
