@@ -36,3 +36,15 @@ test: rtl
 # the whole converter at typical, printing its codes
 typical: all
 	signoff sim signoff/pegsar.toml convert --corner tt
+
+# RECORDED RUNS OUTSIDE CI
+.PHONY: offset200 transitions converter85us
+
+offset200: all
+	signoff sim signoff/pegsar.toml offset --corner tt --samples 200
+
+transitions: all
+	signoff sim signoff/pegsar.toml transitions --corner tt
+
+converter85us: all
+	signoff sim signoff/pegsar.toml levels16_single --corner tt

@@ -1,7 +1,9 @@
-pegsar settle: summing node after the MSB switches, comparator held in precharge
+pegsar settle: summing node after the MSB switches, comparator held in precharge and clocked
 .include netlist/pegsar_analog.spice
 
 .param lsb={1/256}
+* 0 holds the comparator in precharge (clock high); 1 clocks it at 2 MHz, strobing 250 ns after each step
+.param clocked=0
 
 * supplies ramped from 0 V, so that no operating point is needed
 vavdd avdd 0 pwl(0 0 1u {vdd})
@@ -15,8 +17,8 @@ rin vin_s vin 1k
 vsample sample_s 0 pwl(0 0 1u {vddd})
 rsample sample_s sample 100
 
-* clock held high, so the comparator stays in precharge
-vclk clk_s 0 pwl(0 0 1u {vddd})
+* clock with its rising edges on the MSB steps
+vclk clk_s 0 pulse({vddd*(1-clocked)} {vddd} 0 1n 1n 249n 500n)
 rclk clk_s clk 100
 
 * MSB trial, switched off and back on with real edges once the master gate line has charged
@@ -30,8 +32,8 @@ xadc vin vref clk sample dac7 dac_low dac_low dac_low dac_low dac_low dac_low da
 tran 1n 12u uic
 meas tran sum_on find v(xadc.sum) at=5.999u
 meas tran sum_off find v(xadc.sum) at=8.999u
-meas tran sum_off_250 find v(xadc.sum) at=6.25u
-meas tran sum_on_250 find v(xadc.sum) at=9.25u
+meas tran sum_off_250 find v(xadc.sum) at=6.249u
+meas tran sum_on_250 find v(xadc.sum) at=9.249u
 meas tran sum_on_end find v(xadc.sum) at=12u
 let node_lsb = abs(sum_off - sum_on) / 128
 let falling = abs(sum_off_250 - sum_off) / node_lsb
@@ -40,5 +42,18 @@ let node_lsb_mv = 1e3 * node_lsb
 echo "node_lsb_mv = $&node_lsb_mv"
 echo "msb_error_lsb = $&falling"
 echo "msb_error_lsb = $&rising"
+
+* the same steps with the comparator strobing: sum just before each strobe
+let held_off = sum_off_250
+let held_on = sum_on_250
+alterparam clocked=1
+reset
+tran 1n 12u uic
+meas tran strobe_off find v(xadc.sum) at=6.249u
+meas tran strobe_on find v(xadc.sum) at=9.249u
+let clocked_off = abs(strobe_off - held_off) / node_lsb
+let clocked_on = abs(strobe_on - held_on) / node_lsb
+echo "clocked_difference_lsb = $&clocked_off"
+echo "clocked_difference_lsb = $&clocked_on"
 .endc
 .end

@@ -60,3 +60,21 @@ def test_read_figures_fails_on_missing_twice_or_garbled():
         measure.read_figures("code0 = 1\ncode0 = 2\n", ["code0"])
     with pytest.raises(ValueError):
         measure.read_figures("code0 = failed\n", ["code0"])
+
+
+def test_transition_is_found_midway_and_keeps_its_sign():
+    offsets = [-0.5, -0.25, 0.0, 0.25, 0.5]
+    assert measure.transition_lsb(offsets, [127, 127, 128, 128, 128], 128) == pytest.approx(-0.125)
+    assert measure.transition_lsb(offsets, [127, 127, 127, 127, 128], 128) == pytest.approx(0.375)
+
+
+def test_transition_outside_or_not_monotonic_fails():
+    offsets = [-0.5, -0.25, 0.0]
+    with pytest.raises(ValueError):
+        measure.transition_lsb(offsets, [128, 128, 128], 128)
+    with pytest.raises(ValueError):
+        measure.transition_lsb(offsets, [127, 127, 127], 128)
+    with pytest.raises(ValueError):
+        measure.transition_lsb([-0.5, -0.25, 0.0, 0.25], [127, 128, 127, 128], 128)
+    with pytest.raises(ValueError):
+        measure.transition_lsb([0.0, -0.25], [127, 128], 128)

@@ -24,14 +24,14 @@ FAILED = re.compile(r"(?im)^\s*error|aborted|timestep too small|failed!")
 CLOCK_NS = 500.0
 
 
-def deck(codes, header, netlist, clock_ns=CLOCK_NS):
-    """A whole-converter deck that converts a warm-up and then each code centre once."""
-    levels = [measure.code_centre_v(code) for code in [codes[0]] + list(codes)]
+def deck(inputs_v, header, netlist, clock_ns=CLOCK_NS):
+    """A whole-converter deck that converts a warm-up and then each input once."""
+    levels = [inputs_v[0]] + list(inputs_v)
     points = [f"0 {levels[0]:.6f}"]
     for number in range(2, len(levels)):
         at = f"{{{10 * number - 4}*tclk}}"
         points.append(f"{at} {levels[number - 1]:.6f} {{{10 * number - 4}*tclk+10n}} {levels[number]:.6f}")
-    reads = [f".meas tran code{index} find v(code) at={{{12 + 10 * (index + 1)}*tclk}}" for index in range(len(codes))]
+    reads = [f".meas tran code{index} find v(code) at={{{12 + 10 * (index + 1)}*tclk}}" for index in range(len(inputs_v))]
     controller = (ROOT / "benches/common/controller.spice").read_text()
     controller = controller.replace("$ROOT/build/rtl/sar_ctrl.vvp", "./sar_ctrl.vvp")
     return "\n".join([
@@ -44,7 +44,7 @@ def deck(codes, header, netlist, clock_ns=CLOCK_NS):
         f".param tclk={clock_ns}n",
         "vin_src vin_s 0 pwl(" + " ".join(points) + ")",
         ".save v(code) v(vin) v(cmp)",
-        f".tran 2n {{{12.5 + 10 * len(codes)}*tclk}} uic",
+        f".tran 2n {{{12.5 + 10 * len(inputs_v)}*tclk}} uic",
         *reads,
         ".end",
         "",
@@ -64,17 +64,25 @@ def run_group(folder, text):
     return done.stdout
 
 
-def main():
+def convert(inputs_v, groups=GROUPS):
+    """Codes of the whole converter for every input, in groups run side by side."""
     header, netlist, work = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    groups = [CODES[start::GROUPS] for start in range(GROUPS)]
-    with ThreadPoolExecutor(GROUPS) as pool:
+    parts = [inputs_v[start::groups] for start in range(groups)]
+    with ThreadPoolExecutor(groups) as pool:
         logs = list(pool.map(lambda pair: run_group(Path(work) / f"group{pair[0]}", deck(pair[1], header, netlist)),
-                             enumerate(groups)))
-
+                             enumerate(parts)))
     codes = {}
-    for group, log in zip(groups, logs):
-        found = measure.read_figures(log, [f"code{index}" for index in range(len(group))])
-        codes |= {code: found[f"code{index}"] for index, code in enumerate(group)}
+    for part, log in zip(parts, logs):
+        found = measure.read_figures(log, [f"code{index}" for index in range(len(part))])
+        codes |= {level: found[f"code{index}"] for index, level in enumerate(part)}
+    return [codes[level] for level in inputs_v]
+
+
+def main():
+    # one group is the 85 us single deck, kept for the record
+    groups = int(sys.argv[1]) if len(sys.argv) > 1 else GROUPS
+    found = convert([measure.code_centre_v(code) for code in CODES], groups)
+    codes = dict(zip(CODES, found))
 
     expected = sorted(codes)
     read = [codes[code] for code in expected]

@@ -63,3 +63,20 @@ def read_figures(text, names):
         if not np.isfinite(found[name]):
             raise ValueError(f"{name} = {hits[0]} is not finite")
     return found
+
+
+def transition_lsb(offsets_lsb, codes, code):
+    """Where the transition into a code lies, in LSB from its ideal place, from a rising staircase.
+
+    Midway between the last step that reads below the code and the first that reads it or more.
+    """
+    offsets_lsb, codes = _checked(offsets_lsb, codes)
+    if np.any(np.diff(offsets_lsb) <= 0):
+        raise ValueError("the staircase must rise")
+    above = codes >= code
+    if above[0] or not above[-1]:
+        raise ValueError(f"the staircase does not bracket the transition into code {code}")
+    first = int(np.argmax(above))
+    if not np.all(above[first:]):
+        raise ValueError("the codes are not monotonic across the staircase")
+    return float((offsets_lsb[first - 1] + offsets_lsb[first]) / 2)

@@ -1,0 +1,4 @@
+pegsar convert400: whole converter at four code centres, 4 MHz clock
+.include benches/common/four_levels.spice
+.param tclk=250n
+.end
