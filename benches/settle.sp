@@ -27,7 +27,7 @@ rmsb dac7_s dac7 100
 vlow dac_low 0 0
 xadc vin vref clk sample dac7 dac_low dac_low dac_low dac_low dac_low dac_low dac_low cmp avdd dvdd 0 pegsar_analog
 
-.save v(xadc.sum) v(xadc.ref_div) v(dac7)
+.save v(xadc.sum) v(xadc.ref_div) v(dac7) v(xadc.clk_hv)
 .control
 tran 1n 12u uic
 meas tran sum_on find v(xadc.sum) at=5.999u
@@ -43,16 +43,21 @@ echo "node_lsb_mv = $&node_lsb_mv"
 echo "msb_error_lsb = $&falling"
 echo "msb_error_lsb = $&rising"
 
-* the same steps with the comparator strobing: sum just before each strobe
-let held_off = sum_off_250
-let held_on = sum_on_250
+* the same steps with the comparator strobing: sum just before each strobe; vectors of the
+* first run go with its plot, so its values are carried over as variables
+set held_off = $&sum_off_250
+set held_on = $&sum_on_250
+set node_lsb = $&node_lsb
 alterparam clocked=1
 reset
 tran 1n 12u uic
 meas tran strobe_off find v(xadc.sum) at=6.249u
 meas tran strobe_on find v(xadc.sum) at=9.249u
-let clocked_off = abs(strobe_off - held_off) / node_lsb
-let clocked_on = abs(strobe_on - held_on) / node_lsb
+* the shifted clock at the comparator is low in the evaluation half-cycle only if it strobes
+meas tran clock_eval_v find v(xadc.clk_hv) at=6.4u
+let clocked_off = abs(strobe_off - $held_off) / $node_lsb
+let clocked_on = abs(strobe_on - $held_on) / $node_lsb
+echo "clock_eval_v = $&clock_eval_v"
 echo "clocked_difference_lsb = $&clocked_off"
 echo "clocked_difference_lsb = $&clocked_on"
 .endc

@@ -31,13 +31,16 @@ are schematic figures unless said otherwise.
      - A resistor-loaded NMOS preamplifier sits ahead of the StrongARM, and ref_div is an
        electrical twin of the summing node.
      - cmp_trip: trip point from the real sum and ref_div networks against ideal sources
-       (kickback_error_mv). RESULT_DR2
+       (kickback_error_mv): 0.011 mV or less at tt. transitions: codes a quarter LSB apart
+       across the transitions into 1 and 128, whole converter at tt. RESULT_DR2
    * - DR3
      - The offset budget had no margin for a 20-seed estimate and left out the signal mirror.
      - blocks offset
      - sigma budget 2.5 mV with the signal mirror at 0.7 mV. The mirror has 192 um2 devices.
      - offset (20 seeds at tt) composes A1 with the signal vi_stage, the comparator on the real
-       networks, the divider, the T/H pedestal and the pedestal units. RESULT_DR3
+       networks, the divider, the T/H pedestal and the pedestal units: sigma 1.79 mV and
+       abs(mean) + 3 sigma 5.72 mV against 12 mV. Part sigmas: V-to-I 1.22, comparator 1.30,
+       divider 0.38, pedestal units 0.16 mV; T/H pedestal -0.43 mV with a sigma of 0.03 mV.
    * - DR4
      - One conversion a level leaves up to 0.5 LSB of quantisation in the 16-level fit.
      - erodes linearity
@@ -54,7 +57,10 @@ are schematic figures unless said otherwise.
      - false failure of settling
      - settle holds the comparator in precharge with its clock input high and keeps ref_div on
        its twin.
-     - settle (msb_error_lsb). RESULT_DR6
+     - settle at ss_cold (msb_error_lsb): 0.115 LSB falling and 0.004 LSB rising against 0.25
+       LSB (node LSB 3.91 mV). The same steps with the comparator strobing (its shifted clock
+       1.9e-12 V in the evaluation half-cycle) move the node 250 ns after the step by 0.0010
+       and 0.0013 LSB, so holding it in precharge hides no kick from the node.
    * - DR7
      - Follower body effect at the top of the range needs about 2.6 V of gate drive.
      - erodes linearity at ss_cold
@@ -65,7 +71,10 @@ are schematic figures unless said otherwise.
      - Level shifters can stop at AVDD 3.6 V with DVDD 1.14 V, a pair that no sign-off corner has.
      - converter could stop
      - The shifter is designed at that crossing.
-     - shifter at slow, -40 C, 3.6 V, 1.14 V with a DVDD sweep. RESULT_DR8
+     - shifter at slow, -40 C, 3.6 V, 1.14 V with a DVDD sweep: delay 2.78 ns there (2.87,
+       3.02 and 2.77 ns at tt, ss_cold and ff_hot), lowest working DVDD 0.89 V, pull-down
+       margin 2.85. convert at ss_cold run with --at vdd=3.6 (avdd 3.6 V, dvdd 1.14 V): codes 33, 84, 169 and
+       219 for 34, 85, 170 and 221, worst error 2 LSB, as at tt.
    * - DR9
      - The bias core at ss_cold sat near the 5 uA start-up floor.
      - erodes start-up and speed

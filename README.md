@@ -25,7 +25,24 @@ The analog part runs from avdd (3.0 to 3.6 V, sg13_hv devices) and the controlle
 
 Figures are from the schematic (xschem leaves with the hand-written top) unless marked. Each
 names the bench, under `signoff sim signoff/pegsar.toml BENCH --corner C`, that made it.
-RESULTS_TABLE
+| Row | Figure | Limit | Result | Run (schematic) |
+|---|---|---|---|---|
+| converts_typical | convert.max_error_lsb | 4 LSB | 2 LSB: codes 33, 84, 169, 219 for 34, 85, 170, 221; met | convert, tt |
+| rate_400k (stretch) | convert400.max_error_lsb | 4 LSB | 2 LSB: codes 34, 84, 169, 219; met | convert400, tt |
+| linearity | levels16.fit_error_lsb | 1.0 LSB | 0.52 LSB at tt; met | levels16, tt |
+| gain | levels16.gain_error_pct | -2 to +2 % | -0.48 % at tt (-0.5 % designed); met | levels16, tt |
+| converts | levels16.max_error_lsb | 10 LSB | 2 LSB at tt; met | levels16, tt |
+| offset | offset.offset_mv | -12 to +12 mV | abs(mean) + 3 sigma 5.72 mV, sigma 1.79 mV, 20 seeds; met | offset, tt |
+| dnl | dnl.dnl_lsb | 0.6 LSB | 0.146, 0.154, 0.141 LSB, worst of 20 seeds; met on the schematic array | dnl, tt / ss_cold / ff_hot |
+| dnl_stretch | dnl.dnl_lsb | 0.4 LSB | as dnl; met on the schematic array | dnl, tt / ss_cold / ff_hot |
+| settling | settle.msb_error_lsb | 0.25 LSB | 0.115 LSB falling, 0.004 LSB rising; met on the schematic array | settle, ss_cold |
+| power | power.power_mw | 2.4 mW | 1.54 mW (avdd 459 uA, dvdd 0.11 uA, 0.02 mW logic estimate); met | power, tt |
+| loop_signal, loop_reference | loop.pm_*_deg | 55 deg | 80.3 deg or more; met | loop, tt / ss_cold / ff_hot |
+| startup | startup.bias_ua | 5 uA | 12.3, 8.95, 17.2 uA; met | startup, tt / ss_cold / ff_hot |
+| sndr, model_agreement, logic rows | | | not built yet: listed in signoff/pending | |
+
+The dnl and settling rows of the specification are on the extracted array; the array is not
+drawn yet, so these are schematic figures and the layout is listed in signoff/pending.
 
 Rows still open, with their reasons, are in signoff/pending, which CI prints.
 
@@ -81,4 +98,6 @@ Run the tests (what CI calls after the sign-off):
     make test
 
 CI runs `.ci/run`: it builds the netlists and the controller from source, runs
-`signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
+`signoff run` on each configuration in signoff/, prints the CPU minutes of every ngspice run
+that the sign-off makes (tools/cpu_watch.py), prints signoff/pending, runs `make test`, and
+prints the CPU minutes of the whole run.
