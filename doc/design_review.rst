@@ -32,7 +32,10 @@ are schematic figures unless said otherwise.
        electrical twin of the summing node.
      - cmp_trip: trip point from the real sum and ref_div networks against ideal sources
        (kickback_error_mv): 0.011 mV or less at tt. transitions: codes a quarter LSB apart
-       across the transitions into 1 and 128, whole converter at tt. RESULT_DR2
+       across the transitions into 1 and 128, whole converter at tt (make transitions): every
+       step of a quarter LSB reads the same code or the next one up, and each code that lies
+       wholly inside a window (1, 127 and 128) holds for four steps, one LSB, so the input
+       networks' kick keeps or rejects no bit early.
    * - DR3
      - The offset budget had no margin for a 20-seed estimate and left out the signal mirror.
      - blocks offset
@@ -51,7 +54,14 @@ are schematic figures unless said otherwise.
      - Levels at 0.25 V + k LSB sit on transitions of the truncating transfer.
      - erodes converts_typical
      - Every bench places its levels at code centres, 0.25 V + (k + 1/2) LSB.
-     - convert and levels16 (levels from tools/measure.py). RESULT_DR5
+     - convert and levels16 (levels from tools/measure.py). The transition search (make
+       transitions, whole converter at tt, no mismatch) finds the transition into 1 at +1.125
+       LSB and into 128 (0.75 V) at +1.375 LSB from the truncating transfer, where the designed
+       gain of -0.5% alone puts them at +0.005 and +0.64 LSB. The levels16 line at tt agrees
+       (slope 0.9952, intercept 0.70 LSB). So the whole converter carries 2.7 to 4.4 mV of
+       offset that the offset bench's composition does not hold (its mean is 0.35 mV); added
+       to that bench's three sigma it gives about 9.8 mV against 12 mV. Its cause is not found
+       yet and is listed in signoff/pending (offset_whole_converter).
    * - DR6
      - A clocked comparator on the summing node puts its own kick into the settling window.
      - false failure of settling

@@ -32,7 +32,7 @@ names the bench, under `signoff sim signoff/pegsar.toml BENCH --corner C`, that 
 | linearity | levels16.fit_error_lsb | 1.0 LSB | 0.52 LSB at tt; met | levels16, tt |
 | gain | levels16.gain_error_pct | -2 to +2 % | -0.48 % at tt (-0.5 % designed); met | levels16, tt |
 | converts | levels16.max_error_lsb | 10 LSB | 2 LSB at tt; met | levels16, tt |
-| offset | offset.offset_mv | -12 to +12 mV | abs(mean) + 3 sigma 5.72 mV, sigma 1.79 mV, 20 seeds; met | offset, tt |
+| offset | offset.offset_mv | -12 to +12 mV | abs(mean) + 3 sigma 5.72 mV, sigma 1.79 mV, 20 seeds; met, but see below | offset, tt |
 | dnl | dnl.dnl_lsb | 0.6 LSB | 0.146, 0.154, 0.141 LSB, worst of 20 seeds; met on the schematic array | dnl, tt / ss_cold / ff_hot |
 | dnl_stretch | dnl.dnl_lsb | 0.4 LSB | as dnl; met on the schematic array | dnl, tt / ss_cold / ff_hot |
 | settling | settle.msb_error_lsb | 0.25 LSB | 0.115 LSB falling, 0.004 LSB rising; met on the schematic array | settle, ss_cold |
@@ -40,6 +40,12 @@ names the bench, under `signoff sim signoff/pegsar.toml BENCH --corner C`, that 
 | loop_signal, loop_reference | loop.pm_*_deg | 55 deg | 80.3 deg or more; met | loop, tt / ss_cold / ff_hot |
 | startup | startup.bias_ua | 5 uA | 12.3, 8.95, 17.2 uA; met | startup, tt / ss_cold / ff_hot |
 | sndr, model_agreement, logic rows | | | not built yet: listed in signoff/pending | |
+
+The whole converter at tt, without mismatch, shows more offset than the offset bench composes:
+its transition into code 1 lies at +1.125 LSB and into 128 at +1.375 LSB from the truncating
+transfer (make transitions), where the designed gain alone puts them at +0.005 and +0.64 LSB.
+That is 2.7 to 4.4 mV that the offset bench does not hold; with it the offset figure would be
+about 9.8 mV, still under 12 mV. Its cause is not found yet and it is listed in signoff/pending.
 
 The dnl and settling rows of the specification are on the extracted array; the array is not
 drawn yet, so these are schematic figures and the layout is listed in signoff/pending.
