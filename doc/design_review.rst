@@ -95,7 +95,13 @@ are schematic figures unless said otherwise.
      - The whole-converter runs cost 11 to 35 CPU minutes a corner.
      - CI time
      - levels16 runs its levels in four ngspice processes side by side.
-     - CPU minutes of each whole-converter bench, from the CI log. RESULT_DR10
+     - CPU minutes of each whole-converter bench, from the CI log of a clean clone
+       (.ci/run, 2026-12-25, 8 cores): levels16 57.2, 58.9 and 56.9 at tt, ss_cold and ff_hot
+       (173.0 in all, four processes a corner), convert 13.0 and convert400 12.4 at tt, power 8.7
+       at tt, settle 7.2 at ss_cold, the fault's convert 10.4; offset 13.6 over 70 runs and dnl
+       4.9 over 60 runs. All ngspice runs 243.4, the whole CI run 245.9 CPU minutes; the sign-off
+       took 2562 s of wall time, over the specification's 30-minute aim for CI, and this is
+       listed in signoff/pending.
    * - 11
      - DNL computed from DC bit currents on a capacitance-only extraction cannot see unequal source
        return wiring: 40 ohm more in the MSB's returns moves the 127 to 128 step by 0.86 LSB.

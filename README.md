@@ -29,9 +29,9 @@ names the bench, under `signoff sim signoff/pegsar.toml BENCH --corner C`, that 
 |---|---|---|---|---|
 | converts_typical | convert.max_error_lsb | 4 LSB | 2 LSB: codes 33, 84, 169, 219 for 34, 85, 170, 221; met | convert, tt |
 | rate_400k (stretch) | convert400.max_error_lsb | 4 LSB | 2 LSB: codes 34, 84, 169, 219; met | convert400, tt |
-| linearity | levels16.fit_error_lsb | 1.0 LSB | 0.52 LSB at tt; met | levels16, tt |
-| gain | levels16.gain_error_pct | -2 to +2 % | -0.48 % at tt (-0.5 % designed); met | levels16, tt |
-| converts | levels16.max_error_lsb | 10 LSB | 2 LSB at tt; met | levels16, tt |
+| linearity | levels16.fit_error_lsb | 1.0 LSB | 0.52, 0.78, 0.50 LSB; met | levels16, tt / ss_cold / ff_hot |
+| gain | levels16.gain_error_pct | -2 to +2 % | -0.48, -0.13, -0.42 % (-0.5 % designed); met | levels16, tt / ss_cold / ff_hot |
+| converts | levels16.max_error_lsb | 10 LSB | 2 LSB at each corner; met | levels16, tt / ss_cold / ff_hot |
 | offset | offset.offset_mv | -12 to +12 mV | abs(mean) + 3 sigma 5.72 mV, sigma 1.79 mV, 20 seeds; met, but see below | offset, tt |
 | dnl | dnl.dnl_lsb | 0.6 LSB | 0.146, 0.154, 0.141 LSB, worst of 20 seeds; met on the schematic array | dnl, tt / ss_cold / ff_hot |
 | dnl_stretch | dnl.dnl_lsb | 0.4 LSB | as dnl; met on the schematic array | dnl, tt / ss_cold / ff_hot |
