@@ -1,8 +1,10 @@
 track_hold settling and pedestal
 .option method=gear reltol=1e-4
 
-* SUPPLY
+* SUPPLIES AND BIAS
 va avdd 0 {vdd}
+vd dvdd 0 {vddd}
+xbias avdd 0 vbp vbn vcasp bias
 
 * SOURCE
 * Each track window starts 20 mV low and steps to its level; the level then holds to the hold edge.
@@ -13,17 +15,23 @@ vsrc src 0 pwl(0 0.23 0.3u 0.23 0.301u 0.25
 + 5.6u 1.0 5.601u 1.23 6.3u 1.23 6.301u 1.25)
 rsrc src vin 1k
 
-* PHASES
-vsamp samp_drv 0 pulse({vdd} 0 1u 1n 1n 0.499u 1.5u)
-vsampb sampb_drv 0 pulse(0 {vdd} 1u 1n 1n 0.499u 1.5u)
-rsamp samp_drv sample 500
-rsampb sampb_drv sampleb 500
+* PHASES THROUGH THE BUFFER AND LEVEL SHIFTER
+* cw_* are estimated wire loads, as in the analog top
+vsamp samp_drv 0 pulse({vddd} 0 1u 1n 1n 0.499u 1.5u)
+rsamp samp_drv samp_a 100
+xbuf samp_buf samp_a dvdd 0 sg13g2_buf_1
+xshift samp_buf sample sampleb dvdd avdd 0 level_shifter
+cw_sample sample 0 20f
+cw_sampleb sampleb 0 20f
 
 xdut vin vhold sample sampleb avdd 0 track_hold
 
-* OP-AMP INPUT GATE
-vload_bias load_bias 0 2.0
-xload load_bias vhold load_bias avdd sg13_hv_pmos w=20u l=2u ng=2 m=1
+* SIGNAL V-TO-I AS THE LOAD
+* Without the DAC, sum rises above its balance at high inputs; the hold node sees only A1.
+xa1 vhold src_v gate avdd 0 vbp vbn vi_opamp
+xstage gate src_v iout avdd 0 vcasp vi_stage
+xres src_v 0 0 vi_resistors
+xload iout ref_div avdd 0 sum_load
 
 .control
 save v(vhold) v(vin) v(src)
@@ -45,6 +53,7 @@ let level[2] = 0.75
 let level[3] = 1.0
 let level[4] = 1.25
 
+let failures = 0
 let k = 0
 while k < 5
   let from_time = step_at[k]
@@ -52,27 +61,37 @@ while k < 5
   let near_level = level[k] - 8m
   let close_level = level[k] - 0.8m
   let after_hold = hold_time + 50n
+  let t_near = -1
+  let t_close = -1
+  let held = -1
+  let source = -1
   meas tran t_near when v(vhold)=$&near_level rise=1 from=$&from_time
   meas tran t_close when v(vhold)=$&close_level rise=1 from=$&from_time
   meas tran held find v(vhold) at=$&after_hold
   meas tran source find v(src) at=$&after_hold
-  let tau = (t_close - t_near)/ln10
-  let pedestal = held - source
   let this_level = level[k]
-  echo "level $&this_level V tau $&tau s pedestal $&pedestal V"
-  if tau > tau_worst
-    let tau_worst = tau
+  if t_near > 0 & t_close > t_near & held > 0 & source > 0
+    let tau = (t_close - t_near)/ln10
+    let pedestal = held - source
+    echo "level $&this_level V tau $&tau s pedestal $&pedestal V"
+    if tau > tau_worst
+      let tau_worst = tau
+    end
+    if abs(pedestal) > ped_worst
+      let ped_worst = abs(pedestal)
+    end
+  else
+    echo "Error: no settling or pedestal measurement at $&this_level V"
+    let failures = failures + 1
   end
-  if abs(pedestal) > ped_worst
-    let ped_worst = abs(pedestal)
-  end
-  unlet t_near t_close held source
   let k = k + 1
 end
 
-let th_tau_ns = tau_worst*1e9
-let th_pedestal_mv = ped_worst*1e3
-echo "th_tau_ns = $&th_tau_ns"
-echo "th_pedestal_mv = $&th_pedestal_mv"
+if failures = 0
+  let th_tau_ns = tau_worst*1e9
+  let th_pedestal_mv = ped_worst*1e3
+  echo "th_tau_ns = $&th_tau_ns"
+  echo "th_pedestal_mv = $&th_pedestal_mv"
+end
 .endc
 .end
