@@ -1,18 +1,18 @@
 comparator decision time at half an LSB
 .option method=gear reltol=1e-4
 
-* SUPPLIES
+* SUPPLIES AND BIAS
 va avdd 0 {vdd}
 vd dvdd 0 {vddd}
+xbias avdd 0 vbp vbn vcasp bias
 
-* BIAS STAND-IN
-* 8 uA is the weakest current the bias delivers, so every corner runs at it.
-ibias avdd vbn 8u
-xbias vbn vbn 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
-
-* CLOCK
-vclk clk_drv 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
-rclk clk_drv clk 500
+* CLOCK THROUGH THE BUFFER AND LEVEL SHIFTER
+* The comparator takes the shifter's complement output, so the dvdd clock is low to strobe.
+vclk clk_drv 0 pulse({vddd} 0 250n 1n 1n 249n 500n)
+rclk clk_drv clk_a 100
+xbuf_clk clk_buf clk_a dvdd 0 sg13g2_buf_1
+xshift clk_buf clk_hv clk dvdd avdd 0 level_shifter
+cw_clk clk 0 40f
 
 * INPUTS
 * -2 mV, +2 mV, -2 mV on the three strobes, so dout must rise and then fall.

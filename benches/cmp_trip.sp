@@ -5,19 +5,93 @@ comparator trip point from the summing-node networks
 va avdd 0 {vdd}
 vd dvdd 0 {vddd}
 
-* BIAS STAND-IN
-ibias avdd vbn 12u
-xbias vbn vbn 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
+* BIAS
+xbias avdd 0 vbp vbn vcasp bias
 
-* CLOCK
-vclk clk_drv 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
-rclk clk_drv clk 500
+* CLOCK THROUGH THE BUFFER AND LEVEL SHIFTER
+* The comparator takes the shifter's complement output, so the dvdd clock is low to strobe.
+vclk clk_drv 0 pulse({vddd} 0 120n 1n 1n 249n 500n)
+rclk clk_drv clk_a 100
+xbuf_clk clk_buf clk_a dvdd 0 sg13g2_buf_1
+xshift clk_buf clk_hv clk dvdd avdd 0 level_shifter
+cw_clk clk 0 40f
 
-* SUMMING NODE AND REFERENCE
-* isum stands in for isig - idac, and the cap for the mirror output and DAC.
+* HELD INPUT AND REFERENCE
+* The search starts from 0.7538 V, the balance at code 128 with the designed -0.5 % gain.
+vin vin_drv 0 0.7538
+rin vin_drv vhold 1k
+xchold vhold 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+vref vref_drv 0 1.0
+rref vref_drv vref 200
+
+* SIGNAL V-TO-I
+xa1 vhold sig_src sig_gate avdd 0 vbp vbn vi_opamp
+xvi_sig sig_gate sig_src sum avdd 0 vcasp vi_stage
+
+* REFERENCE V-TO-I
+xa2 vref ref_src ref_gate avdd 0 vbp vbn vi_opamp
+xvi_ref ref_gate ref_src mref avdd 0 vcasp vi_stage
+xres sig_src ref_src 0 vi_resistors
+
+* BIT DRIVES AT CODE 128
+vd0 d0_drv 0 0
+vd1 d1_drv 0 0
+vd2 d2_drv 0 0
+vd3 d3_drv 0 0
+vd4 d4_drv 0 0
+vd5 d5_drv 0 0
+vd6 d6_drv 0 0
+vd7 d7_drv 0 {vdd}
+vdb0 db0_drv 0 {vdd}
+vdb1 db1_drv 0 {vdd}
+vdb2 db2_drv 0 {vdd}
+vdb3 db3_drv 0 {vdd}
+vdb4 db4_drv 0 {vdd}
+vdb5 db5_drv 0 {vdd}
+vdb6 db6_drv 0 {vdd}
+vdb7 db7_drv 0 0
+rd0 d0_drv d0 1k
+rd1 d1_drv d1 1k
+rd2 d2_drv d2 1k
+rd3 d3_drv d3 1k
+rd4 d4_drv d4 1k
+rd5 d5_drv d5 1k
+rd6 d6_drv d6 1k
+rd7 d7_drv d7 1k
+rdb0 db0_drv db0 1k
+rdb1 db1_drv db1 1k
+rdb2 db2_drv db2 1k
+rdb3 db3_drv db3 1k
+rdb4 db4_drv db4 1k
+rdb5 db5_drv db5 1k
+rdb6 db6_drv db6 1k
+rdb7 db7_drv db7 1k
+
+* CURRENT DAC
+xarray mref ped b0 b1 b2 b3 b4 b5 b6 b7 0 dac_array
+xsteer ped b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7
++ sum mref avdd 0 vbp dac_steering
+
+* SUMMING NODE AND COMPARATOR
 xload sum ref_div avdd 0 sum_load
-isum 0 sum dc 0
-xcsum sum 0 cap_cmim w=14.1e-6 l=14.1e-6 m=1
+xdut sum ref_div clk dout avdd dvdd 0 vbn comparator
+xbuf buf_out dout dvdd 0 sg13g2_buf_1
+
+* ESTIMATED WIRE LOADS
+cw_sum sum 0 80f
+cw_ref_div ref_div 0 80f
+cw_mref mref 0 150f
+cw_ped ped 0 40f
+cw_b7 b7 0 60f
+cw_b6 b6 0 50f
+cw_b5 b5 0 40f
+cw_b4 b4 0 40f
+cw_b3 b3 0 30f
+cw_b2 b2 0 30f
+cw_b1 b1 0 30f
+cw_b0 b0 0 30f
+cw_sig_src sig_src 0 20f
+cw_ref_src ref_src 0 20f
 
 * IDEAL DRIVE
 * Opened for the real-network search, then set to 1 mOhm to force both inputs.
@@ -26,93 +100,95 @@ vforce_n force_n 0 {vdd/2}
 rforce_p force_p sum 1e12
 rforce_n force_n ref_div 1e12
 
-xdut sum ref_div clk dout avdd dvdd 0 vbn comparator
-xbuf buf_out dout dvdd 0 sg13g2_buf_1
+* Newton from zero never converges here and only delays gmin stepping, so it is skipped.
+.option noopiter
 
 .control
 save v(sum) v(ref_div) v(dout) v(dvdd) v(avdd)
-let steps = 12
 let decision = 0
 let offset = 0
+let supply = 0
+let half_supply = 0
 let force = 0
 let value = 0
 let low = 0
 let high = 0
+let low_tried = 0
+let high_tried = 0
 let offset_low = 0
 let offset_high = 0
 let real_trip = 0
 let ideal_trip = 0
+let missing = 0
+let outside = 0
+let steps = 0
 let mode = 0
-let half_supply = 0
 let k = 0
 
 * SEARCH, REAL NETWORKS THEN IDEAL SOURCES
-* Each run strobes three times and takes the last decision and the offset just before it.
+* Each trial strobes once from its operating point and takes the offset over the 100 ns before
+* the strobe. The ideal search is centred on the real trip point, and a bracket end that no
+* trial reached fails the run.
 while mode lt 2
   if mode = 0
-    let low = -1u
-    let high = 1u
+    let low = 0.7538 - 20m
+    let high = 0.7538 + 20m
+    let steps = 12
   else
     alter rforce_p = 1m
     alter rforce_n = 1m
-    alter isum dc = 0
-    let low = -20m
-    let high = 20m
+    let half_supply = supply/2
+    let low = real_trip - 5m
+    let high = real_trip + 5m
+    let steps = 10
   end
+  let low_tried = 0
+  let high_tried = 0
 
-  let k = -2
+  let k = 0
   while k lt steps
-    if k = -2
-      let value = low
-    end
-    if k = -1
-      let value = high
-    end
-    if k ge 0
-      let value = (low + high)/2
-    end
+    let value = (low + high)/2
     if mode = 0
-      alter isum dc = $&value
+      alter vin dc = $&value
     else
       let force = half_supply + value
       alter vforce_n dc = $&half_supply
       alter vforce_p dc = $&force
     end
-    tran 0.5n 1.45u
-    meas tran level_dvdd find v(dvdd) at=1.44u
-    meas tran level_dout find v(dout) at=1.44u
-    meas tran level_avdd find v(avdd) at=1.44u
+
+    let decision = -1
+    let offset = 1
+    let supply = 0
+    tran 5n 180n
+    meas tran level_dvdd find v(dvdd) at=175n
+    meas tran level_dout find v(dout) at=175n
+    meas tran level_avdd find v(avdd) at=175n
     let difference = v(sum) - v(ref_div)
-    meas tran level_offset avg difference from=1.15u to=1.25u
+    meas tran level_offset avg difference from=20n to=120n
     let decision = level_dout gt level_dvdd/2
     let offset = level_offset
-    let half_supply = level_avdd/2
+    let supply = level_avdd
     destroy all
 
-    if k = -2
-      if decision
-        echo "Error: the low end of the search range gives a decision of 1"
-      end
-      let offset_low = offset
+    if decision lt 0 or offset ge 1 or supply le 0
+      let missing = 1
     end
-    if k = -1
-      if decision = 0
-        echo "Error: the high end of the search range gives a decision of 0"
-      end
+    if decision = 1
+      let high = value
+      let high_tried = 1
       let offset_high = offset
     end
-    if k ge 0
-      if decision
-        let high = value
-        let offset_high = offset
-      else
-        let low = value
-        let offset_low = offset
-      end
+    if decision = 0
+      let low = value
+      let low_tried = 1
+      let offset_low = offset
     end
     let k = k + 1
   end
 
+  if low_tried = 0 or high_tried = 0
+    let outside = 1
+  end
   if mode = 0
     let real_trip = (offset_low + offset_high)/2
   else
@@ -121,13 +197,22 @@ while mode lt 2
   let mode = mode + 1
 end
 
-let trip_real_mv = real_trip*1e3
-let trip_ideal_mv = ideal_trip*1e3
-let kickback_error_mv = trip_real_mv - trip_ideal_mv
-let cmp_offset_mv = trip_ideal_mv
-echo "trip_real_mv = $&trip_real_mv"
-echo "trip_ideal_mv = $&trip_ideal_mv"
-echo "kickback_error_mv = $&kickback_error_mv"
-echo "cmp_offset_mv = $&cmp_offset_mv"
+* FIGURES
+if missing
+  echo "Error: a trial gave no decision or no offset"
+end
+if outside
+  echo "Error: a trip point lies outside its search range"
+end
+if missing = 0 and outside = 0
+  let trip_real_mv = real_trip*1e3
+  let trip_ideal_mv = ideal_trip*1e3
+  let kickback_error_mv = trip_real_mv - trip_ideal_mv
+  let cmp_offset_mv = trip_ideal_mv
+  echo "trip_real_mv = $&trip_real_mv"
+  echo "trip_ideal_mv = $&trip_ideal_mv"
+  echo "kickback_error_mv = $&kickback_error_mv"
+  echo "cmp_offset_mv = $&cmp_offset_mv"
+end
 .endc
 .end

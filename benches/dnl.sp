@@ -1,14 +1,21 @@
 pegsar current DAC, bit currents at sum for DNL
 
-* SUPPLY AND BIAS STAND-IN
+* SUPPLY AND BIAS
 vavdd avdd 0 {vdd}
-ibias vbp 0 12u
-xpbias vbp vbp avdd avdd sg13_hv_pmos w=6u l=2u ng=1 m=1
+xbias avdd 0 vbp vbn vcasp bias
 
-* REFERENCE CURRENT INTO THE MASTER
-iref avdd mref 50u
+* REFERENCE V-TO-I INTO THE MASTER
+* R1 is grounded at its signal end because no signal V-to-I is placed here.
+vref_src vref_s 0 1.0
+rref vref_s vref 200
+xa2 vref ref_src ref_gate avdd 0 vbp vbn vi_opamp
+xvi_ref ref_gate ref_src ref_out avdd 0 vcasp vi_stage
+xres 0 ref_src 0 vi_resistors
 
-* SUM HELD AT AVDD/2
+* MASTER CURRENT SENSE
+vmaster ref_out mref 0
+
+* SUM HELD AT AVDD/2, BIT AMMETER
 vsum sum 0 {vdd/2}
 
 * BIT DRIVES AT AVDD LEVEL, ALL STEERED AWAY
@@ -54,22 +61,30 @@ xsteer ped b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 d
 
 * Start Newton near the bias point: from 0 V the units sit deep in weak inversion
 * at -40 C and the operating point falls back on gmin stepping, which takes minutes.
+* Set the reference loop as well: without A2's nodes and the follower drain, every op
+* falls back on gmin stepping even at tt.
+.nodeset v(vbp)={vdd-1.2} v(vbn)=1.1 v(vcasp)={vdd-1.7}
+.nodeset v(ref_src)=1.0 v(ref_gate)=1.75 v(xvi_ref.fd)={vdd-1.2}
+.nodeset v(xa2.o1)=0.77 v(xa2.o2)=0.77 v(xa2.tail)={vdd-1.5}
 .nodeset v(mref)=0.95 v(xsteer.vcasn)=1.55 v(xsteer.vx)=0.72 v(ped)=0.72
 .nodeset v(b0)=0.72 v(b1)=0.72 v(b2)=0.72 v(b3)=0.72 v(b4)=0.72 v(b5)=0.72 v(b6)=0.72 v(b7)=0.72
-.save i(vsum) v(avdd) v(mref)
+.save i(vsum) i(vmaster) v(avdd) v(mref)
 
 .control
 * PEDESTAL ALONE, THEN EACH BIT ALONE
-* bits.dat feeds tools/dnl.py, and its ref line must match iref above.
 op
+let imaster = i(vmaster)
 let idac = -i(vsum)
 let vhigh_v = v(avdd)
+set master = $&imaster
 set iped = $&idac
 set vhigh = $&vhigh_v
-echo "ref 50e-6" > bits.dat
+echo "ref $master" > bits.dat
 echo "ped $iped" >> bits.dat
 echo "mref_v = $&v(mref)"
-let pedestal_error_lsb = idac / (50e-6 / 256) - 64
+let master_ua = 1e6 * imaster
+echo "master_ua = $&master_ua"
+let pedestal_error_lsb = idac / (imaster / 256) - 64
 echo "pedestal_error_lsb = $&pedestal_error_lsb"
 foreach bit 0 1 2 3 4 5 6 7
   alter vd$bit dc = $vhigh

@@ -1,53 +1,121 @@
 loop: loop gain of the signal and reference V-to-I loops by double injection
 
-* BIAS AND SUPPLY
-vdd avdd 0 {vdd}
+* SUPPLIES AND BIAS
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vddd}
 xbias avdd 0 vbp vbn vcasp bias
 
 * HELD INPUT AND REFERENCE
-.param vin=0.75
-vin in 0 {vin}
+vin in 0 0.75
 xrs in vhold 0 rppd w=2e-6 l=7.45e-6 m=1 b=0
 xch vhold 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
-vref refin 0 1.0
-xrr refin vref 0 rppd w=2e-6 l=7.45e-6 m=1 b=0
+vref_src vref_s 0 1.0
+rref vref_s vref 200
 
 * SIGNAL LOOP, BROKEN AT THE A1 FEEDBACK INPUT
-xa1 vhold fbs gate avdd 0 vbp vbn vi_opamp
-xstage gate src iout avdd 0 vcasp vi_stage
-vis fbs src dc 0 ac 0
+xa1 vhold fbs sig_gate avdd 0 vbp vbn vi_opamp
+xvi_sig sig_gate sig_src iout avdd 0 vcasp vi_stage
+vis fbs sig_src dc 0 ac 0
 iis 0 fbs dc 0 ac 0
+vsense iout sum 0
 
 * REFERENCE LOOP, BROKEN AT THE A2 FEEDBACK INPUT
-xa2 vref fbr rgate avdd 0 vbp vbn vi_opamp
-xrstage rgate rsrc riout avdd 0 vcasp vi_stage
-vir fbr rsrc dc 0 ac 0
+xa2 vref fbr ref_gate avdd 0 vbp vbn vi_opamp
+xvi_ref ref_gate ref_src mref avdd 0 vcasp vi_stage
+vir fbr ref_src dc 0 ac 0
 iir 0 fbr dc 0 ac 0
-xres src rsrc 0 vi_resistors
+xres sig_src ref_src 0 vi_resistors
 
-* SUMMING NODE
-* The DAC is stood in for by a sink at balance (vhold/20k) so that sum stays near avdd/2.
-xra avdd sum 0 rppd w=1e-6 l=154.5e-6 m=1 b=0
-xrb sum 0 0 rppd w=1e-6 l=154.5e-6 m=1 b=0
-xcs sum 0 cap_cmim w=14.1e-6 l=14.1e-6 m=1
-vsense iout sum 0
-bdac sum 0 i=v(vhold)/20e3
+* CURRENT DAC
+xarray mref ped b0 b1 b2 b3 b4 b5 b6 b7 0 dac_array
+xsteer ped b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7
++ sum mref avdd 0 vbp dac_steering
 
-* DAC MASTER STAND-IN
-* 48/8 diode, 50 uA near 1 V
-xmaster riout riout 0 0 sg13_hv_nmos w=48u l=8u ng=8 m=1
+* BIT DRIVES AT AVDD LEVEL
+vd0 d0s 0 0
+vd1 d1s 0 0
+vd2 d2s 0 0
+vd3 d3s 0 0
+vd4 d4s 0 0
+vd5 d5s 0 0
+vd6 d6s 0 0
+vd7 d7s 0 0
+vdb0 db0s 0 {vdd}
+vdb1 db1s 0 {vdd}
+vdb2 db2s 0 {vdd}
+vdb3 db3s 0 {vdd}
+vdb4 db4s 0 {vdd}
+vdb5 db5s 0 {vdd}
+vdb6 db6s 0 {vdd}
+vdb7 db7s 0 {vdd}
+rd0 d0s d0 1k
+rd1 d1s d1 1k
+rd2 d2s d2 1k
+rd3 d3s d3 1k
+rd4 d4s d4 1k
+rd5 d5s d5 1k
+rd6 d6s d6 1k
+rd7 d7s d7 1k
+rdb0 db0s db0 1k
+rdb1 db1s db1 1k
+rdb2 db2s db2 1k
+rdb3 db3s db3 1k
+rdb4 db4s db4 1k
+rdb5 db5s db5 1k
+rdb6 db6s db6 1k
+rdb7 db7s db7 1k
+
+* SUMMING NODE AND COMPARATOR
+xload sum ref_div avdd 0 sum_load
+xcmp sum ref_div clk_hvb cmp_raw avdd dvdd 0 vbn comparator
+xbuf_cmp cmp cmp_raw dvdd 0 sg13g2_buf_1
+
+* COMPARATOR CLOCK IN PRECHARGE
+* The comparator takes the complement output of the clock shifter, so precharge is this pin low.
+vclk clk_s 0 0
+rclk clk_s clk_hvb 100
+
+* WIRE LOADS AS IN THE TOP
+cw_sum sum 0 80f
+cw_ref_div ref_div 0 80f
+cw_mref mref 0 150f
+cw_ped ped 0 40f
+cw_b7 b7 0 60f
+cw_b6 b6 0 50f
+cw_b5 b5 0 40f
+cw_b4 b4 0 40f
+cw_b3 b3 0 30f
+cw_b2 b2 0 30f
+cw_b1 b1 0 30f
+cw_b0 b0 0 30f
+cw_clk_hvb clk_hvb 0 40f
+cw_vhold vhold 0 10f
+cw_sig_src sig_src 0 20f
+cw_ref_src ref_src 0 20f
 
 .option method=gear reltol=1e-4
 
 .control
+let vhigh = @vavdd[dc]
+
+* SIGNAL LOOP AT EACH LEVEL
 * Middlebrook double injection: tv from the voltage run, ti from the current run
 foreach level 0.25 0.75 1.25
-  alterparam vin = $level
-  reset
+  alter vin dc = $level
+  * balancing code
+  let code = floor(($level - 0.25) * 256)
+  let code = code - (code gt 255) * (code - 255)
+  foreach bit 0 1 2 3 4 5 6 7
+    let high = vhigh * (floor(code / 2^$bit) % 2)
+    let low = vhigh - high
+    alter vd$bit dc = $&high
+    alter vdb$bit dc = $&low
+  end
+
   alter vis acmag = 1
   alter iis acmag = 0
   ac dec 40 100 1g
-  let tv = -v(src) / v(fbs)
+  let tv = -v(sig_src) / v(fbs)
   set vplot = $curplot
   alter vis acmag = 0
   alter iis acmag = 1
@@ -63,21 +131,28 @@ foreach level 0.25 0.75 1.25
   echo "pm_signal_deg = $&pm"
   echo "crossover_signal_hz = $&crossover"
   echo "loop_gain_signal_db = $&low_gain"
-meas ac phase_cross when loop_deg = -180
-meas ac margin_db find loop_db at=phase_cross
-let gm_db = -margin_db
-echo "gain_margin_signal_db = $&gm_db"
+  meas ac phase_cross when loop_deg = -180
+  meas ac margin_db find loop_db at=phase_cross
+  let gm_db = -margin_db
+  echo "gain_margin_signal_db = $&gm_db"
   destroy all
 end
 
-alterparam vin = 0.75
-reset
+* REFERENCE LOOP AT MID-RANGE, CODE 128
+alter vin dc = 0.75
+foreach bit 0 1 2 3 4 5 6
+  alter vd$bit dc = 0
+  alter vdb$bit dc = $&vhigh
+end
+alter vd7 dc = $&vhigh
+alter vdb7 dc = 0
 alter vis acmag = 0
 alter iis acmag = 0
+
 alter vir acmag = 1
 alter iir acmag = 0
 ac dec 40 100 1g
-let tv = -v(rsrc) / v(fbr)
+let tv = -v(ref_src) / v(fbr)
 set vplot = $curplot
 alter vir acmag = 0
 alter iir acmag = 1

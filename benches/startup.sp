@@ -34,6 +34,7 @@ meas tran kick_fast find @n.xbias.xms3.nsg13_hv_pmos[ids] at=20u
 let share = 100 * abs(kick_fast / core_fast)
 echo "startup_share_pct = $&share"
 
+unlet core_fast kick_fast bias_ua share
 alterparam ramp=100u
 reset
 tran 50n 150u

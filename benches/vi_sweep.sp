@@ -1,48 +1,128 @@
 vi_sweep: signal V-to-I transfer, A1 with vi_stage and R1 into the summing node
 
-* BIAS AND SUPPLY
-vdd avdd 0 {vdd}
+* SUPPLIES AND BIAS
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vddd}
 xbias avdd 0 vbp vbn vcasp bias
 
-* HELD INPUT
-.param vin=0.75
-vin in 0 {vin}
+* HELD INPUT AND REFERENCE
+vin in 0 0.25
 xrs in vhold 0 rppd w=2e-6 l=7.45e-6 m=1 b=0
 xch vhold 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+vref_src vref_s 0 1.0
+rref vref_s vref 200
 
 * SIGNAL V-TO-I
-xa1 vhold src gate avdd 0 vbp vbn vi_opamp
-xstage gate src iout avdd 0 vcasp vi_stage
-xres src ref 0 vi_resistors
-
-* SUMMING NODE
-* The DAC is stood in for by a sink at balance (vhold/20k) so that sum stays near avdd/2.
+xa1 vhold sig_src sig_gate avdd 0 vbp vbn vi_opamp
+xvi_sig sig_gate sig_src iout avdd 0 vcasp vi_stage
 vsense iout sum 0
-xra avdd sum 0 rppd w=1e-6 l=154.5e-6 m=1 b=0
-xrb sum 0 0 rppd w=1e-6 l=154.5e-6 m=1 b=0
-xcs sum 0 cap_cmim w=14.1e-6 l=14.1e-6 m=1
-bdac sum 0 i=v(vhold)/20e3
+
+* REFERENCE V-TO-I
+xa2 vref ref_src ref_gate avdd 0 vbp vbn vi_opamp
+xvi_ref ref_gate ref_src mref avdd 0 vcasp vi_stage
+xres sig_src ref_src 0 vi_resistors
+
+* CURRENT DAC
+xarray mref ped b0 b1 b2 b3 b4 b5 b6 b7 0 dac_array
+xsteer ped b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7
++ sum mref avdd 0 vbp dac_steering
+
+* BIT DRIVES AT AVDD LEVEL
+vd0 d0s 0 0
+vd1 d1s 0 0
+vd2 d2s 0 0
+vd3 d3s 0 0
+vd4 d4s 0 0
+vd5 d5s 0 0
+vd6 d6s 0 0
+vd7 d7s 0 0
+vdb0 db0s 0 {vdd}
+vdb1 db1s 0 {vdd}
+vdb2 db2s 0 {vdd}
+vdb3 db3s 0 {vdd}
+vdb4 db4s 0 {vdd}
+vdb5 db5s 0 {vdd}
+vdb6 db6s 0 {vdd}
+vdb7 db7s 0 {vdd}
+rd0 d0s d0 1k
+rd1 d1s d1 1k
+rd2 d2s d2 1k
+rd3 d3s d3 1k
+rd4 d4s d4 1k
+rd5 d5s d5 1k
+rd6 d6s d6 1k
+rd7 d7s d7 1k
+rdb0 db0s db0 1k
+rdb1 db1s db1 1k
+rdb2 db2s db2 1k
+rdb3 db3s db3 1k
+rdb4 db4s db4 1k
+rdb5 db5s db5 1k
+rdb6 db6s db6 1k
+rdb7 db7s db7 1k
+
+* SUMMING NODE AND COMPARATOR
+xload sum ref_div avdd 0 sum_load
+xcmp sum ref_div clk_hvb cmp_raw avdd dvdd 0 vbn comparator
+xbuf_cmp cmp cmp_raw dvdd 0 sg13g2_buf_1
+
+* COMPARATOR CLOCK IN PRECHARGE
+* The comparator takes the complement output of the clock shifter, so precharge is this pin low.
+vclk clk_s 0 0
+rclk clk_s clk_hvb 100
 
 .option method=gear reltol=1e-4
-.save v(vhold) v(src) v(gate) v(sum) v(xstage.fd) i(vsense) @n.xstage.xmf.nsg13_hv_nmos[vdss]
+.save v(vhold) v(sig_src) v(sig_gate) v(xvi_sig.fd) i(vsense) @n.xvi_sig.xmf.nsg13_hv_nmos[vdss]
 
 .control
-dc vin 0.2 1.3 0.01
-let margin = v(xstage.fd) - v(src) - @n.xstage.xmf.nsg13_hv_nmos[vdss]
-meas dc follower_margin_1v3_v find margin at=1.3
-meas dc gate_at_1v3_v find v(gate) at=1.3
+let vhigh = @vavdd[dc]
 
-* converter range, least-squares line
-dc vin 0.25 1.25 0.01
-let margin = v(xstage.fd) - v(src) - @n.xstage.xmf.nsg13_hv_nmos[vdss]
-let x = v(vhold)
-let y = i(vsense)
+* 1.3 V, DAC AT CODE 255
+alter vin dc = 1.3
+foreach bit 0 1 2 3 4 5 6 7
+  alter vd$bit dc = $&vhigh
+  alter vdb$bit dc = 0
+end
+op
+let margin = v(xvi_sig.fd) - v(sig_src) - @n.xvi_sig.xmf.nsg13_hv_nmos[vdss]
+echo "follower_margin_1v3_v = $&margin"
+let gate = v(sig_gate)
+echo "gate_at_1v3_v = $&gate"
+destroy all
+
+* CONVERTER RANGE IN 10 MV STEPS, DAC AT THE BALANCING CODE
+let points = 101
+let x = vector(points)
+let y = vector(points)
+let margins = vector(points)
+let step = 0
+while step lt points
+  let level = 0.25 + step * 0.01
+  * balancing code
+  let code = floor(step * 256 / 100)
+  let code = code - (code gt 255) * (code - 255)
+  foreach bit 0 1 2 3 4 5 6 7
+    let high = vhigh * (floor(code / 2^$bit) % 2)
+    let low = vhigh - high
+    alter vd$bit dc = $&high
+    alter vdb$bit dc = $&low
+  end
+  alter vin dc = $&level
+  op
+  let x[step] = v(vhold)
+  let y[step] = i(vsense)
+  let margins[step] = v(xvi_sig.fd) - v(sig_src) - @n.xvi_sig.xmf.nsg13_hv_nmos[vdss]
+  let step = step + 1
+  destroy all
+end
+
+* LEAST-SQUARES LINE
 let xm = mean(x)
 let ym = mean(y)
 let slope = mean((x - xm) * (y - ym)) / mean((x - xm) * (x - xm))
 let residual = abs(y - ym - slope * (x - xm))
 let worst = vecmax(residual) / 195.3e-9
-let least = vecmin(margin)
+let least = vecmin(margins)
 echo "follower_margin_v = $&least"
 echo "vi_error_lsb = $&worst"
 .endc
