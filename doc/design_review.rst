@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and hand calculation against the
-requirements alone. Each finding below names the case that fails, how much it matters, what was
+Before any circuit was drawn, the plan was read and its figures were checked by hand
+calculation against the requirements alone. Each finding below names the case that fails, how much it matters, what was
 changed, and the test or run that now covers it. Rows 11 to 13 came from a second reading of the
 plan and the specification. The figures quoted are from the runs named in the last column and
 are schematic figures unless said otherwise.

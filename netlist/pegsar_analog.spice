@@ -54,6 +54,8 @@ xcmp sum ref_div clk_hvb cmp_raw avdd dvdd vss vbn comparator
 xbuf_cmp cmp cmp_raw dvdd vss sg13g2_buf_1
 
 * ESTIMATED WIRE LOADS
+* route lengths guessed at about 0.2 fF/um: sum and ref_div 400 um, the master gate line 750 um,
+* ped and the bit lines 150 to 300 um (longest for the MSB), clk_hvb 200 um, short local nets 50 to 100 um
 cw_sum sum vss 80f
 cw_ref_div ref_div vss 80f
 cw_mref mref vss 150f

@@ -9,16 +9,16 @@ T {50k loads, gain 6.8 at tt} 40 -760 0 0 0.2 0.2 {}
 T {area 120u2 for offset} 40 -620 0 0 0.2 0.2 {}
 T {two vbn units} 140 -400 0 0 0.2 0.2 {}
 T {StrongARM} 500 -820 0 0 0.3 0.3 {}
-T {precharge, minimum size} 500 -780 0 0 0.2 0.2 {}
+T {precharge, all four minimum size} 500 -780 0 0 0.2 0.2 {}
 T {latch pairs, L 2u for offset} 850 -620 0 0 0.2 0.2 {}
 T {input pair L 2u for offset} 850 -420 0 0 0.2 0.2 {}
-T {clocked tail} 760 -250 0 0 0.2 0.2 {}
+T {clocked tail, short L for a fast evaluation edge} 760 -250 0 0 0.2 0.2 {}
 T {SR latch} 1100 -820 0 0 0.3 0.3 {}
-T {inverters give both latch outputs one load} 1100 -780 0 0 0.2 0.2 {}
-T {NOR latch holds through precharge} 1300 -200 0 0 0.2 0.2 {}
+T {inverters give both latch outputs one load, minimum size} 1100 -780 0 0 0.2 0.2 {}
+T {NOR latch holds through precharge. PMOS 2u in series against NMOS 1u in parallel for a mid-rail trip} 1300 -200 0 0 0.2 0.2 {}
 T {level-down to dvdd} 1900 -820 0 0 0.3 0.3 {}
-T {HV pull-downs take avdd gates} 1900 -480 0 0 0.2 0.2 {}
-T {output buffer} 2250 -780 0 0 0.2 0.2 {}
+T {HV pull-downs take avdd gates. LV pull-ups 0.5u/0.13u stay weaker than the 1u pull-downs at dvdd 1.14 V} 1900 -480 0 0 0.2 0.2 {}
+T {output buffer, 1u/0.5u for one kit cell input} 2250 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -700 0 0 {name=R1 w=2e-6 l=386e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -730 0 1 {name=l1 lab=avdd}
 C {lab_pin.sym} 0 -670 0 1 {name=l2 lab=pa_n}

@@ -9,8 +9,8 @@ T {W 5u, divider sigma under 0.5 mV} 40 -150 0 0 0.2 0.2 {}
 T {twin of Ra} 40 -60 0 0 0.2 0.2 {}
 T {reference divider twin} 300 -260 0 0 0.3 0.3 {}
 T {same body as Ra and Rb} 340 -150 0 0 0.2 0.2 {}
-T {stands in for mirror and DAC,} 540 -150 0 0 0.2 0.2 {}
-T {half to each rail} 540 -130 0 0 0.2 0.2 {}
+T {0.3 pF in all, an estimate of the mirror and DAC} 540 -150 0 0 0.2 0.2 {}
+T {drains on sum, half to each rail} 540 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=Ra w=5e-6 l=771e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -180 0 1 {name=l1 lab=avdd}
 C {lab_pin.sym} 0 -120 0 1 {name=l2 lab=sum}
