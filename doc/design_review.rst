@@ -31,11 +31,13 @@ are schematic figures unless said otherwise.
      - A resistor-loaded NMOS preamplifier sits ahead of the StrongARM, and ref_div is an
        electrical twin of the summing node.
      - cmp_trip: trip point from the real sum and ref_div networks against ideal sources
-       (kickback_error_mv): 0.011 mV or less at tt. transitions: codes a quarter LSB apart
-       across the transitions into 1 and 128, whole converter at tt (make transitions): every
-       step of a quarter LSB reads the same code or the next one up, and each code that lies
-       wholly inside a window (1, 127 and 128) holds for four steps, one LSB, so the input
-       networks' kick keeps or rejects no bit early.
+       (kickback_error_mv), with the real signal V-to-I, DAC, sum_load and clock shifter
+       around the comparator: -0.31 mV at tt (signoff sim cmp_trip). The sum node dips more
+       than ref_div at the strobe, so the twin's 0.3 pF does not yet match the real capacitance
+       on sum. transitions: codes a quarter LSB apart across the transitions into
+       1 and 128, whole converter at tt (make transitions): every step reads the same code or
+       the next one up. Codes 1, 128 and 129 hold four steps (0.75 to 1.25 LSB wide) and code 2
+       five (1.0 to 1.5 LSB), so no bit is kept or rejected early by the networks' kick.
    * - DR3
      - The offset budget had no margin for a 20-seed estimate and left out the signal mirror.
      - blocks offset
@@ -55,13 +57,15 @@ are schematic figures unless said otherwise.
      - erodes converts_typical
      - Every bench places its levels at code centres, 0.25 V + (k + 1/2) LSB.
      - convert and levels16 (levels from tools/measure.py). The transition search (make
-       transitions, whole converter at tt, no mismatch) finds the transition into 1 at +1.125
-       LSB and into 128 (0.75 V) at +1.375 LSB from the truncating transfer, where the designed
-       gain of -0.5% alone puts them at +0.005 and +0.64 LSB. The levels16 line at tt agrees
-       (slope 0.9952, intercept 0.70 LSB). So the whole converter carries 2.7 to 4.4 mV of
-       offset that the offset bench's composition does not hold (its mean is 0.35 mV); added
-       to that bench's three sigma it gives about 9.8 mV against 12 mV. Its cause is not found
-       yet and is listed in signoff/pending (offset_whole_converter).
+       transitions, whole converter at tt, no mismatch, quarter-LSB steps) puts the transition
+       into 1 at +0.125 LSB and into 128 (0.75 V) at +0.625 LSB from the truncating transfer.
+       The designed gain of -0.5% pivots the transfer about zero current, because the pedestal
+       scales with the unit, and alone puts them at +0.33 and +0.96 LSB. The whole converter
+       therefore sits 0.2 and 0.33 LSB (0.8 and 1.3 mV, each within 0.5 mV) below that, where the
+       offset bench's parts at tt without mismatch add up to a shift of only 0.1 mV the same way. The
+       first search, before the T/H fix, found +1.125 and +1.375 LSB: the real level shifter's
+       skewed phases gave a T/H pedestal of about -3.8 mV that the old th bench, driven by
+       ideal complementary pulses, did not show (doc/failures/track_hold-dummy-order.md).
    * - DR6
      - A clocked comparator on the summing node puts its own kick into the settling window.
      - false failure of settling

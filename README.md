@@ -41,11 +41,12 @@ names the bench, under `signoff sim signoff/pegsar.toml BENCH --corner C`, that 
 | startup | startup.bias_ua | 5 uA | 12.3, 8.95, 17.2 uA; met | startup, tt / ss_cold / ff_hot |
 | sndr, model_agreement, logic rows | | | not built yet: listed in signoff/pending | |
 
-The whole converter at tt, without mismatch, shows more offset than the offset bench composes:
-its transition into code 1 lies at +1.125 LSB and into 128 at +1.375 LSB from the truncating
-transfer (make transitions), where the designed gain alone puts them at +0.005 and +0.64 LSB.
-That is 2.7 to 4.4 mV that the offset bench does not hold; with it the offset figure would be
-about 9.8 mV, still under 12 mV. Its cause is not found yet and it is listed in signoff/pending.
+The whole converter at tt, without mismatch, puts its transition into code 1 at +0.125 LSB and
+into 128 at +0.625 LSB from the truncating transfer (make transitions, quarter-LSB steps). The
+designed -0.5% gain pivots about zero current and alone puts them at +0.33 and +0.96 LSB, so
+the whole converter sits 0.8 to 1.3 mV below that, where the offset bench's parts at tt
+without mismatch add up to a shift of only 0.1 mV the same way. That difference of about 1 mV is not explained yet. It is small
+against the offset limit and is recorded in the design review (DR5).
 
 The dnl and settling rows of the specification are on the extracted array; the array is not
 drawn yet, so these are schematic figures and the layout is listed in signoff/pending.
