@@ -79,8 +79,11 @@ are schematic figures unless said otherwise.
      - Follower body effect at the top of the range needs about 2.6 V of gate drive.
      - erodes linearity at ss_cold
      - The follower sits in an isolated p-well (the kit's isolbox) with its body on its source.
-     - vi_sweep at ss_cold and at slow MOS, -40 C, 3.0 V with rppd bcs: follower margin 0.29 V and
-       0.23 V, V-to-I error 0.012 LSB and 0.0013 LSB.
+     - vi_sweep at ss_cold, with the real DAC holding sum at the balancing code of each
+       point: follower margin 0.29 V and V-to-I error 0.0073 LSB (signoff sim vi_sweep). At slow
+       MOS, -40 C, 3.0 V with rppd bcs the earlier vi_sweep, whose sum node was held by an ideal
+       sink at balance, gave 0.23 V and 0.0013 LSB. That crossing has not been re-run on the
+       present bench.
    * - DR8
      - Level shifters can stop at AVDD 3.6 V with DVDD 1.14 V, a pair that no sign-off corner has.
      - converter could stop
