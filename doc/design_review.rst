@@ -65,7 +65,8 @@ are schematic figures unless said otherwise.
        offset bench's parts at tt without mismatch add up to a shift of only 0.1 mV the same way. The
        first search, before the T/H fix, found +1.125 and +1.375 LSB: the real level shifter's
        skewed phases gave a T/H pedestal of about -3.8 mV that the old th bench, driven by
-       ideal complementary pulses, did not show (doc/failures/track_hold-dummy-order.md).
+       ideal complementary pulses, did not show (design failures, "T/H pedestal from the shifter's
+       skewed phases").
    * - DR6
      - A clocked comparator on the summing node puts its own kick into the settling window.
      - false failure of settling
