@@ -103,6 +103,22 @@ rforce_n force_n ref_div 1e12
 * Newton from zero never converges here and only delays gmin stepping, so it is skipped.
 .option noopiter
 
+* STARTING POINT
+* Without the shunts and node sets, gmin and source stepping both fail at some inputs of some
+* mismatch seeds (tt seeds 6 and 13, near 0.74 and 0.75 V). The 1 TOhm shunt on every node
+* carries at most 3.6 pA, a millionth of the smallest branch current here. The node sets are
+* the loops' own operating points at tt, rounded; the latch state is arbitrary, as the strobe
+* sets it.
+.option rshunt=1e12
+.nodeset v(vbp)={vdd-1.2} v(vbn)=1.1 v(vcasp)={vdd-1.7}
+.nodeset v(sig_src)=0.75 v(sig_gate)=1.45 v(xvi_sig.fd)={vdd-1.15}
+.nodeset v(xa1.o1)=0.77 v(xa1.o2)=0.77 v(xa1.tail)={vdd-1.75}
+.nodeset v(ref_src)=1.0 v(ref_gate)=1.75 v(xvi_ref.fd)={vdd-1.2}
+.nodeset v(xa2.o1)=0.77 v(xa2.o2)=0.77 v(xa2.tail)={vdd-1.5}
+.nodeset v(sum)={vdd/2} v(ref_div)={vdd/2} v(xdut.tail)=0.75 v(xdut.q)={vdd} v(xdut.qb)=0
+.nodeset v(mref)=0.95 v(xsteer.vcasn)=1.55 v(xsteer.vx)=0.72 v(ped)=0.72
+.nodeset v(b0)=0.72 v(b1)=0.72 v(b2)=0.72 v(b3)=0.72 v(b4)=0.72 v(b5)=0.72 v(b6)=0.72 v(b7)=0.72
+
 .control
 save v(sum) v(ref_div) v(dout) v(dvdd) v(avdd)
 let decision = 0
@@ -126,8 +142,9 @@ let mode = 0
 let k = 0
 
 * SEARCH, REAL NETWORKS THEN IDEAL SOURCES
-* Each trial strobes once from its operating point and takes the offset over the 100 ns before
-* the strobe. The ideal search is centred on the real trip point, and a bracket end that no
+* Each trial starts from a reset circuit, so its operating point is found from the node sets
+* and not from the last trial's end, and strobes once; the offset is taken over the 100 ns
+* before the strobe. The ideal search is centred on the real trip point, and a bracket end that no
 * trial reached fails the run.
 while mode lt 2
   if mode = 0
@@ -135,8 +152,6 @@ while mode lt 2
     let high = 0.7538 + 20m
     let steps = 12
   else
-    alter rforce_p = 1m
-    alter rforce_n = 1m
     let half_supply = supply/2
     let low = real_trip - 5m
     let high = real_trip + 5m
@@ -148,9 +163,12 @@ while mode lt 2
   let k = 0
   while k lt steps
     let value = (low + high)/2
+    reset
     if mode = 0
       alter vin dc = $&value
     else
+      alter rforce_p = 1m
+      alter rforce_n = 1m
       let force = half_supply + value
       alter vforce_n dc = $&half_supply
       alter vforce_p dc = $&force
