@@ -42,10 +42,13 @@ are schematic figures unless said otherwise.
      - The offset budget had no margin for a 20-seed estimate and left out the signal mirror.
      - blocks offset
      - sigma budget 2.5 mV with the signal mirror at 0.7 mV. The mirror has 192 um2 devices.
-     - offset (20 seeds at tt) composes A1 with the signal vi_stage, the comparator on the real
-       networks, the divider, the T/H pedestal and the pedestal units: sigma 1.79 mV and
-       abs(mean) + 3 sigma 5.72 mV against 12 mV. Part sigmas: V-to-I 1.22, comparator 1.30,
-       divider 0.38, pedestal units 0.16 mV; T/H pedestal -0.43 mV with a sigma of 0.03 mV.
+     - offset (20 seeds at tt, CI run of a clean clone on 2026-12-25) composes A1 with the
+       signal vi_stage, the comparator on its real neighbours, the divider, the T/H pedestal and
+       the pedestal units, each at its own node and added with the bench's signs: mean -0.07 mV,
+       sigma 1.50 mV, mean - 3 sigma -4.56 mV and mean + 3 sigma +4.42 mV against 12 mV. Part
+       means and sigmas: V-to-I +0.11 and 1.22, comparator -0.25 and 1.40, divider +0.03 and
+       0.38, pedestal units -0.25 and 0.16 mV; T/H pedestal at zero input -0.34 mV with a sigma
+       of 0.04 mV. The comparator part is cmp_trip's search on the real networks.
    * - DR4
      - One conversion a level leaves up to 0.5 LSB of quantisation in the 16-level fit.
      - erodes linearity
@@ -104,12 +107,14 @@ are schematic figures unless said otherwise.
      - CI time
      - levels16 runs its levels in four ngspice processes side by side.
      - CPU minutes of each whole-converter bench, from the CI log of a clean clone
-       (.ci/run, 2026-12-25, 8 cores): levels16 57.2, 58.9 and 56.9 at tt, ss_cold and ff_hot
-       (173.0 in all, four processes a corner), convert 13.0 and convert400 12.4 at tt, power 8.7
-       at tt, settle 7.2 at ss_cold, the fault's convert 10.4; offset 13.6 over 70 runs and dnl
-       4.9 over 60 runs. All ngspice runs 243.4, the whole CI run 245.9 CPU minutes; the sign-off
-       took 2562 s of wall time, over the specification's 30-minute aim for CI, and this is
-       listed in signoff/pending.
+       (.ci/run, 2026-12-25, 8 logical CPUs, load average about 17 while the sign-off ran):
+       levels16 71.0, 73.1 and 68.8 at tt, ss_cold and ff_hot (212.9 in all, four processes a
+       corner), convert 17.5 and convert400 16.8 at tt, power 10.5 at tt, settle 8.9 at ss_cold,
+       the fault's convert 16.7; offset 75.3 over 84 runs (its comparator part, the trip search
+       on the real neighbours, takes 2.5 to 4 minutes a seed) and dnl 12.6 over 60 runs. All
+       ngspice runs 372.6, the whole CI run 375.9 CPU minutes; the sign-off took 4336 s of wall
+       time, over the specification's 30-minute aim for CI, and this is listed in
+       signoff/pending.
    * - 11
      - DNL computed from DC bit currents on a capacitance-only extraction cannot see unequal source
        return wiring: 40 ohm more in the MSB's returns moves the 127 to 128 step by 0.86 LSB.

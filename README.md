@@ -24,20 +24,21 @@ The analog part runs from avdd (3.0 to 3.6 V, sg13_hv devices) and the controlle
 ## Results
 
 Figures are from the schematic (xschem leaves with the hand-written top) unless marked. Each
-names the bench, under `signoff sim signoff/pegsar.toml BENCH --corner C`, that made it.
+names the bench that made it; all come from the `signoff run` of the CI run on a clean clone on
+2026-12-25, and one bench alone runs as `signoff sim signoff/pegsar.toml BENCH --corner C`.
 | Row | Figure | Limit | Result | Run (schematic) |
 |---|---|---|---|---|
-| converts_typical | convert.max_error_lsb | 4 LSB | 2 LSB: codes 33, 84, 169, 219 for 34, 85, 170, 221; met | convert, tt |
-| rate_400k (stretch) | convert400.max_error_lsb | 4 LSB | 2 LSB: codes 34, 84, 169, 219; met | convert400, tt |
-| linearity | levels16.fit_error_lsb | 1.0 LSB | 0.52, 0.78, 0.50 LSB; met | levels16, tt / ss_cold / ff_hot |
-| gain | levels16.gain_error_pct | -2 to +2 % | -0.48, -0.13, -0.42 % (-0.5 % designed); met | levels16, tt / ss_cold / ff_hot |
-| converts | levels16.max_error_lsb | 10 LSB | 2 LSB at each corner; met | levels16, tt / ss_cold / ff_hot |
-| offset | offset.offset_mv | -12 to +12 mV | abs(mean) + 3 sigma 5.72 mV, sigma 1.79 mV, 20 seeds; met, but see below | offset, tt |
-| dnl | dnl.dnl_lsb | 0.6 LSB | 0.146, 0.154, 0.141 LSB, worst of 20 seeds; met on the schematic array | dnl, tt / ss_cold / ff_hot |
+| converts_typical | convert.max_error_lsb | 4 LSB | 1 LSB: codes 34, 84, 169, 220 for 34, 85, 170, 221; met | convert, tt |
+| rate_400k (stretch) | convert400.max_error_lsb | 4 LSB | 1 LSB: codes 34, 85, 169, 220; met | convert400, tt |
+| linearity | levels16.fit_error_lsb | 1.0 LSB | 0.50, 0.52, 0.50 LSB; met | levels16, tt / ss_cold / ff_hot |
+| gain | levels16.gain_error_pct | -2 to +2 % | -0.42, -0.48, -0.42 % (-0.5 % designed); met | levels16, tt / ss_cold / ff_hot |
+| converts | levels16.max_error_lsb | 10 LSB | 1 LSB at each corner; met | levels16, tt / ss_cold / ff_hot |
+| offset | offset.offset_mv | -12 to +12 mV | mean -0.07 mV, sigma 1.50 mV, mean - 3 sigma -4.56 mV, 20 seeds; met, but see below | offset, tt |
+| dnl | dnl.dnl_lsb | 0.6 LSB | 0.154, 0.172, 0.137 LSB, worst of 20 seeds; met on the schematic array | dnl, tt / ss_cold / ff_hot |
 | dnl_stretch | dnl.dnl_lsb | 0.4 LSB | as dnl; met on the schematic array | dnl, tt / ss_cold / ff_hot |
 | settling | settle.msb_error_lsb | 0.25 LSB | 0.115 LSB falling, 0.004 LSB rising; met on the schematic array | settle, ss_cold |
 | power | power.power_mw | 2.4 mW | 1.54 mW (avdd 459 uA, dvdd 0.11 uA, 0.02 mW logic estimate); met | power, tt |
-| loop_signal, loop_reference | loop.pm_*_deg | 55 deg | 80.3 deg or more; met | loop, tt / ss_cold / ff_hot |
+| loop_signal, loop_reference | loop.pm_*_deg | 55 deg | 80.2 deg or more; met | loop, tt / ss_cold / ff_hot |
 | startup | startup.bias_ua | 5 uA | 12.3, 8.95, 17.2 uA; met | startup, tt / ss_cold / ff_hot |
 | sndr, model_agreement, logic rows | | | not built yet: listed in signoff/pending | |
 
