@@ -16,6 +16,7 @@ xres 0 ref_src 0 vi_resistors
 vmaster ref_out mref 0
 
 * SUM HELD AT AVDD/2, BIT AMMETER
+* avdd/2 is ref_div's level, where sum stands whenever the comparator decides.
 vsum sum 0 {vdd/2}
 
 * BIT DRIVES AT AVDD LEVEL, ALL STEERED AWAY
@@ -86,12 +87,16 @@ let master_ua = 1e6 * imaster
 echo "master_ua = $&master_ua"
 let pedestal_error_lsb = idac / (imaster / 256) - 64
 echo "pedestal_error_lsb = $&pedestal_error_lsb"
+* Each op's plot is destroyed after use, so an op that fails leaves no earlier current to
+* read: its line in bits.dat is left without a number and the DNL measurement fails.
+destroy all
 foreach bit 0 1 2 3 4 5 6 7
   alter vd$bit dc = $vhigh
   alter vdb$bit dc = 0
   op
   let ibit = -i(vsum) - $iped
   echo "b$bit $&ibit" >> bits.dat
+  destroy all
   alter vd$bit dc = 0
   alter vdb$bit dc = $vhigh
 end

@@ -77,8 +77,9 @@ rclk clk_s clk_hvb 100
 .control
 * ENDS OF THE RANGE, DAC AT CODES 0 AND 255
 let vhigh = @vavdd[dc]
-let x = vector(2)
-let y = vector(2)
+* -1 marks a point whose op failed; such a point fails the run.
+let x = vector(2) * 0 - 1
+let y = vector(2) * 0 - 1
 let point = 0
 foreach level 0.25 1.25
   * balancing code
@@ -99,10 +100,14 @@ foreach level 0.25 1.25
 end
 
 * LINE THROUGH THE END POINTS, ZERO-CURRENT INPUT IN MV
-let intercept = 1e3 * (x[0] - y[0] * (x[1] - x[0]) / (y[1] - y[0]))
-let slope = (y[1] - y[0]) / (x[1] - x[0])
-echo "vi_intercept_mv = $&intercept"
-let slope_us = 1e6 * slope
-echo "vi_slope_us = $&slope_us"
+if vecmin(x) lt 0 or vecmin(y) lt 0
+  echo "Error: an end point's op failed"
+else
+  let intercept = 1e3 * (x[0] - y[0] * (x[1] - x[0]) / (y[1] - y[0]))
+  let slope = (y[1] - y[0]) / (x[1] - x[0])
+  echo "vi_intercept_mv = $&intercept"
+  let slope_us = 1e6 * slope
+  echo "vi_slope_us = $&slope_us"
+end
 .endc
 .end

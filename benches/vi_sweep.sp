@@ -92,8 +92,9 @@ destroy all
 
 * CONVERTER RANGE IN 10 MV STEPS, DAC AT THE BALANCING CODE
 let points = 101
-let x = vector(points)
-let y = vector(points)
+* -1 marks a point whose op failed; such a point fails the run.
+let x = vector(points) * 0 - 1
+let y = vector(points) * 0 - 1
 let margins = vector(points)
 let step = 0
 while step lt points
@@ -117,13 +118,17 @@ while step lt points
 end
 
 * LEAST-SQUARES LINE
-let xm = mean(x)
-let ym = mean(y)
-let slope = mean((x - xm) * (y - ym)) / mean((x - xm) * (x - xm))
-let residual = abs(y - ym - slope * (x - xm))
-let worst = vecmax(residual) / 195.3e-9
-let least = vecmin(margins)
-echo "follower_margin_v = $&least"
-echo "vi_error_lsb = $&worst"
+if vecmin(x) lt 0 or vecmin(y) lt 0
+  echo "Error: a point's op failed"
+else
+  let xm = mean(x)
+  let ym = mean(y)
+  let slope = mean((x - xm) * (y - ym)) / mean((x - xm) * (x - xm))
+  let residual = abs(y - ym - slope * (x - xm))
+  let worst = vecmax(residual) / 195.3e-9
+  let least = vecmin(margins)
+  echo "follower_margin_v = $&least"
+  echo "vi_error_lsb = $&worst"
+end
 .endc
 .end
