@@ -106,15 +106,16 @@ are schematic figures unless said otherwise.
      - The whole-converter runs cost 11 to 35 CPU minutes a corner.
      - CI time
      - levels16 runs its levels in four ngspice processes side by side.
-     - CPU minutes of each whole-converter bench, from the CI log of a clean clone
-       (.ci/run, 2026-12-25, 8 logical CPUs, load average about 17 while the sign-off ran):
-       levels16 71.0, 73.1 and 68.8 at tt, ss_cold and ff_hot (212.9 in all, four processes a
-       corner), convert 17.5 and convert400 16.8 at tt, power 10.5 at tt, settle 8.9 at ss_cold,
-       the fault's convert 16.7; offset 75.3 over 84 runs (its comparator part, the trip search
-       on the real neighbours, takes 2.5 to 4 minutes a seed) and dnl 12.6 over 60 runs. All
-       ngspice runs 372.6, the whole CI run 375.9 CPU minutes; the sign-off took 4336 s of wall
+     - CPU minutes of each whole-converter bench, from the CI log of a clean clone of the
+       commit that adds failure handling to dnl, vi_offset and vi_sweep (.ci/run, 2026-12-25,
+       8 logical CPUs): levels16 59.6, 61.3 and 58.2 at tt, ss_cold and ff_hot (179.0 in all,
+       four processes a corner), convert 12.2 and convert400 11.3 at tt, power 7.4 at tt, settle
+       6.0 at ss_cold, the fault's convert 11.0; offset 65.7 over 84 runs (its comparator part,
+       the trip search on the real neighbours, is most of it) and dnl 9.8 over 60 runs. All
+       ngspice runs 303.4, the whole CI run 306.1 CPU minutes; the sign-off took 3326 s of wall
        time, over the specification's 30-minute aim for CI, and this is listed in
-       signoff/pending.
+       signoff/pending. The run before it, on the same benches but for that failure handling,
+       took 375.9 CPU minutes and 4336 s with the same figures.
    * - 11
      - DNL computed from DC bit currents on a capacitance-only extraction cannot see unequal source
        return wiring: 40 ohm more in the MSB's returns moves the 127 to 128 step by 0.86 LSB.
