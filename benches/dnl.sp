@@ -8,7 +8,7 @@ xbias avdd 0 vbp vbn vcasp bias
 * R1 is grounded at its signal end because no signal V-to-I is placed here.
 vref_src vref_s 0 1.0
 rref vref_s vref 200
-xa2 vref ref_src ref_gate avdd 0 vbp vbn vi_opamp
+xa2 vref ref_src ref_gate avdd 0 vbp vi_opamp
 xvi_ref ref_gate ref_src ref_out avdd 0 vcasp vi_stage
 xres 0 ref_src 0 vi_resistors
 
@@ -56,7 +56,7 @@ rdb7 db7s db7 1k
 * DAC
 xarray mref ped b0 b1 b2 b3 b4 b5 b6 b7 0 dac_array
 xsteer ped b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7
-+ sum mref avdd 0 vbp dac_steering
++ sum avdd 0 vbp dac_steering
 
 .option method=gear reltol=1e-4
 

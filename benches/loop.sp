@@ -13,14 +13,14 @@ vref_src vref_s 0 1.0
 rref vref_s vref 200
 
 * SIGNAL LOOP, BROKEN AT THE A1 FEEDBACK INPUT
-xa1 vhold fbs sig_gate avdd 0 vbp vbn vi_opamp
+xa1 vhold fbs sig_gate avdd 0 vbp vi_opamp
 xvi_sig sig_gate sig_src iout avdd 0 vcasp vi_stage
 vis fbs sig_src dc 0 ac 0
 iis 0 fbs dc 0 ac 0
 vsense iout sum 0
 
 * REFERENCE LOOP, BROKEN AT THE A2 FEEDBACK INPUT
-xa2 vref fbr ref_gate avdd 0 vbp vbn vi_opamp
+xa2 vref fbr ref_gate avdd 0 vbp vi_opamp
 xvi_ref ref_gate ref_src mref avdd 0 vcasp vi_stage
 vir fbr ref_src dc 0 ac 0
 iir 0 fbr dc 0 ac 0
@@ -29,7 +29,7 @@ xres sig_src ref_src 0 vi_resistors
 * CURRENT DAC
 xarray mref ped b0 b1 b2 b3 b4 b5 b6 b7 0 dac_array
 xsteer ped b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7
-+ sum mref avdd 0 vbp dac_steering
++ sum avdd 0 vbp dac_steering
 
 * BIT DRIVES AT AVDD LEVEL
 vd0 d0s 0 0

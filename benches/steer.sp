@@ -15,11 +15,11 @@ vref_src vref_s 0 1.0
 rref vref_s vref 200
 
 * SIGNAL V-TO-I
-xa1 vhold sig_src sig_gate avdd 0 vbp vbn vi_opamp
+xa1 vhold sig_src sig_gate avdd 0 vbp vi_opamp
 xvi_sig sig_gate sig_src sum avdd 0 vcasp vi_stage
 
 * REFERENCE V-TO-I
-xa2 vref ref_src ref_gate avdd 0 vbp vbn vi_opamp
+xa2 vref ref_src ref_gate avdd 0 vbp vi_opamp
 xvi_ref ref_gate ref_src mref avdd 0 vcasp vi_stage
 xres sig_src ref_src 0 vi_resistors
 
@@ -45,7 +45,7 @@ rhigh avdd dhigh 1k
 * DAC
 xarray mref ped b0 b1 b2 b3 b4 b5 b6 b7 0 dac_array
 xsteer ped b0 b1 b2 b3 b4 b5 b6 b7 dlow dlow dlow dlow dlow dlow dlow d7
-+ dhigh dhigh dhigh dhigh dhigh dhigh dhigh db7 sum mref avdd 0 vbp dac_steering
++ dhigh dhigh dhigh dhigh dhigh dhigh dhigh db7 sum avdd 0 vbp dac_steering
 
 * ESTIMATED WIRE LOADS, AS IN THE ANALOG TOP
 cw_sum sum 0 80f

@@ -28,7 +28,7 @@ xdut vin vhold sample sampleb avdd 0 track_hold
 
 * SIGNAL V-TO-I AS THE LOAD
 * Without the DAC, sum rises above its balance at high inputs; the hold node sees only A1.
-xa1 vhold src_v gate avdd 0 vbp vbn vi_opamp
+xa1 vhold src_v gate avdd 0 vbp vi_opamp
 xstage gate src_v iout avdd 0 vcasp vi_stage
 xres src_v 0 0 vi_resistors
 xload iout ref_div avdd 0 sum_load

@@ -13,19 +13,19 @@ vref_src vref_s 0 1.0
 rref vref_s vref 200
 
 * SIGNAL V-TO-I
-xa1 vhold sig_src sig_gate avdd 0 vbp vbn vi_opamp
+xa1 vhold sig_src sig_gate avdd 0 vbp vi_opamp
 xvi_sig sig_gate sig_src iout avdd 0 vcasp vi_stage
 vsense iout sum 0
 
 * REFERENCE V-TO-I
-xa2 vref ref_src ref_gate avdd 0 vbp vbn vi_opamp
+xa2 vref ref_src ref_gate avdd 0 vbp vi_opamp
 xvi_ref ref_gate ref_src mref avdd 0 vcasp vi_stage
 xres sig_src ref_src 0 vi_resistors
 
 * CURRENT DAC
 xarray mref ped b0 b1 b2 b3 b4 b5 b6 b7 0 dac_array
 xsteer ped b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7
-+ sum mref avdd 0 vbp dac_steering
++ sum avdd 0 vbp dac_steering
 
 * BIT DRIVES AT AVDD LEVEL
 vd0 d0s 0 0

@@ -35,18 +35,18 @@ xls_dac0 dac0_buf d0 db0 dvdd avdd vss level_shifter
 xth vin vhold sample_hv sample_hvb avdd vss track_hold
 
 * SIGNAL V-TO-I
-xa1 vhold sig_src sig_gate avdd vss vbp vbn vi_opamp
+xa1 vhold sig_src sig_gate avdd vss vbp vi_opamp
 xvi_sig sig_gate sig_src sum avdd vss vcasp vi_stage
 
 * REFERENCE V-TO-I
-xa2 vref ref_src ref_gate avdd vss vbp vbn vi_opamp
+xa2 vref ref_src ref_gate avdd vss vbp vi_opamp
 xvi_ref ref_gate ref_src mref avdd vss vcasp vi_stage
 xres sig_src ref_src vss vi_resistors
 
 * CURRENT DAC
 xarray mref ped b0 b1 b2 b3 b4 b5 b6 b7 vss dac_array
 xsteer ped b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7
-+ sum mref avdd vss vbp dac_steering
++ sum avdd vss vbp dac_steering
 
 * SUMMING NODE AND COMPARATOR
 xload sum ref_div avdd vss sum_load

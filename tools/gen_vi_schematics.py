@@ -98,7 +98,7 @@ o = [
     ("rppd", "RZ", {"p": "o1", "m": "cz"}, {"w": "1e-6", "l": "48e-6"}, "zero nulling, 12k"),
     ("cap", "CC", {"p": "cz", "m": "out"}, {"w": "44.7e-6", "l": "44.7e-6"}, "Miller cap, 3 pF"),
 ]
-write(root + "vi_opamp.sch", [("in", "inp"), ("in", "inn"), ("out", "out"), ("io", "avdd"), ("io", "vss"), ("in", "vbp"), ("in", "vbn")], o)
+write(root + "vi_opamp.sch", [("in", "inp"), ("in", "inn"), ("out", "out"), ("io", "avdd"), ("io", "vss"), ("in", "vbp")], o)
 
 # vi_stage
 s = [

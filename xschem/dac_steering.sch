@@ -165,7 +165,6 @@ C {lab_pin.sym} 5870 370 0 1 {name=l7_25 lab=c7}
 C {lab_pin.sym} 5830 400 0 0 {name=l7_26 lab=vcasn}
 C {lab_pin.sym} 5870 430 0 1 {name=l7_27 lab=b7}
 C {lab_pin.sym} 5870 400 0 1 {name=l7_28 lab=vss}
-T {no master cascode: mref_cas is tied to mref above this cell} -560 -420 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=ped}
 C {ipin.sym} -600 -360 0 0 {name=p2 lab=b0}
 C {ipin.sym} -600 -320 0 0 {name=p3 lab=b1}
@@ -192,7 +191,6 @@ C {ipin.sym} -600 480 0 0 {name=p23 lab=db5}
 C {ipin.sym} -600 520 0 0 {name=p24 lab=db6}
 C {ipin.sym} -600 560 0 0 {name=p25 lab=db7}
 C {iopin.sym} -600 600 0 0 {name=p26 lab=sum}
-C {iopin.sym} -600 640 0 0 {name=p27 lab=mref_cas}
 C {iopin.sym} -600 680 0 0 {name=p28 lab=avdd}
 C {iopin.sym} -600 720 0 0 {name=p29 lab=vss}
 C {ipin.sym} -600 760 0 0 {name=p30 lab=vbp}

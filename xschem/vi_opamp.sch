@@ -61,4 +61,3 @@ C {opin.sym} -200 80 0 0 {name=p3 lab=out}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=avdd}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=vss}
 C {ipin.sym} -200 200 0 0 {name=p6 lab=vbp}
-C {ipin.sym} -200 240 0 0 {name=p7 lab=vbn}
