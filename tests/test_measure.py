@@ -9,6 +9,19 @@ def test_code_centre_is_half_a_code_above_the_transition():
     assert measure.code_centre_v(255) == pytest.approx(1.25 - 0.5 / 256)
 
 
+def test_designed_centre_follows_the_resistor_ratio():
+    assert measure.designed_centre_v(0) == pytest.approx(64.5 * 38.42 / 38.23 / 256)
+    assert measure.designed_centre_v(191) == pytest.approx(255.5 * 38.42 / 38.23 / 256)
+    assert measure.designed_centre_v(191) > measure.code_centre_v(191)
+
+
+def test_designed_transfer_reads_as_its_designed_gain():
+    codes = np.arange(0, 256, 17)
+    levels = [measure.designed_centre_v(code) for code in codes]
+    assert measure.gain_error_pct(levels, codes) == pytest.approx(100 * (38.23 / 38.42 - 1), rel=1e-9)
+    assert measure.fit_error_lsb(levels, codes) == pytest.approx(0.0, abs=1e-9)
+
+
 def test_ideal_transfer_has_no_gain_or_fit_error():
     codes = np.array([3, 17, 34, 51, 252])
     levels = [measure.code_centre_v(code) for code in codes]

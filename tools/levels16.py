@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # every bit kept and rejected with differing low bits; the ends moved inside the range
 CODES = [3] + [17 * k for k in range(1, 15)] + [252]
-GROUPS = 4
+GROUPS = 2
 FAILED = re.compile(r"(?im)^\s*error|aborted|timestep too small|failed!")
 CLOCK_NS = 500.0
 
@@ -81,12 +81,12 @@ def convert(inputs_v, groups=GROUPS):
 def main():
     # one group is the 85 us single deck, kept for the record
     groups = int(sys.argv[1]) if len(sys.argv) > 1 else GROUPS
-    found = convert([measure.code_centre_v(code) for code in CODES], groups)
+    found = convert([measure.designed_centre_v(code) for code in CODES], groups)
     codes = dict(zip(CODES, found))
 
     expected = sorted(codes)
     read = [codes[code] for code in expected]
-    levels = [measure.code_centre_v(code) for code in expected]
+    levels = [measure.designed_centre_v(code) for code in expected]
     for code, value in zip(expected, read):
         print(f"level_{code} = {value:g}")
     print(f"fit_error_lsb = {measure.fit_error_lsb(levels, read):.4f}")

@@ -6,11 +6,19 @@ import numpy as np
 
 CODES_PER_VOLT = 256.0
 BOTTOM_V = 0.25
+PEDESTAL_UNITS = 64
+# R1 over R2 from the drawn rppd bodies in vi_resistors, 4 x 38.42 um against 4 x 38.23 um
+R1_OVER_R2 = 38.42 / 38.23
 
 
 def code_centre_v(code):
     """Input that sits in the middle of a code of the truncating transfer."""
     return BOTTOM_V + (code + 0.5) / CODES_PER_VOLT
+
+
+def designed_centre_v(code):
+    """Middle of a code of the designed transfer, which the pedestal pivots about zero current."""
+    return (PEDESTAL_UNITS + code + 0.5) * R1_OVER_R2 / CODES_PER_VOLT
 
 
 def _checked(levels_v, codes):
