@@ -145,8 +145,10 @@ let k = 0
 * Each trial starts from a reset circuit, so its operating point is found from the node sets
 * and not from the last trial's end, and strobes once; the offset is taken over the 100 ns
 * before the strobe. The ideal search is centred on the real trip point, and a bracket end that no
-* trial reached fails the run.
-while mode lt 2
+* trial reached fails the run. The offset bench composes the real-network trip alone and sets
+* searches to 1.
+let searches = 2
+while mode lt searches
   if mode = 0
     let low = 0.7538 - 20m
     let high = 0.7538 + 20m
@@ -224,10 +226,12 @@ if outside
 end
 if missing = 0 and outside = 0
   let trip_real_mv = real_trip*1e3
+  echo "trip_real_mv = $&trip_real_mv"
+end
+if missing = 0 and outside = 0 and searches = 2
   let trip_ideal_mv = ideal_trip*1e3
   let kickback_error_mv = trip_real_mv - trip_ideal_mv
   let cmp_offset_mv = trip_ideal_mv
-  echo "trip_real_mv = $&trip_real_mv"
   echo "trip_ideal_mv = $&trip_ideal_mv"
   echo "kickback_error_mv = $&kickback_error_mv"
   echo "cmp_offset_mv = $&cmp_offset_mv"

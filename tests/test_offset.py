@@ -39,8 +39,20 @@ def test_pedestal_without_both_ends_fails():
 
 
 def test_relative_includes_become_whole_paths():
-    text = offset.with_cells("title\n.include netlist/top.spice\nx1 a b c\n.end\n", "/h.spice", "/n.spice")
+    text = offset.with_cells("title\n.include netlist/top.spice\nx1 a b c\n.end\n", "/h.spice", "/n.spice", 35)
     lines = text.split("\n")
     assert lines[0] == "title"
-    assert lines[1:3] == [".include /h.spice", ".include /n.spice"]
-    assert lines[3] == f".include {offset.ROOT}/netlist/top.spice"
+    assert lines[1] == ".option seed=35"
+    assert lines[2:4] == [".include /h.spice", ".include /n.spice"]
+    assert lines[4] == f".include {offset.ROOT}/netlist/top.spice"
+
+
+def test_part_seeds_differ_across_parts_and_samples():
+    seeds = [offset.part_seed(sample, part) for sample in range(1, 401) for part in offset.PARTS]
+    assert len(set(seeds)) == len(seeds)
+    assert offset.part_seed(2, "vi") != offset.part_seed(1, "vi")
+
+
+def test_unknown_part_fails():
+    with pytest.raises(ValueError):
+        offset.part_seed(1, "mirror")

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """offset bench: input-referred offset at one mismatch seed, composed from block benches.
 
-Run by signoff as a command bench once for each seed. Every part runs at the seed's mismatch
-through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the parts add with the signs below.
+Run by signoff as a command bench once for each seed. Every part runs through $SIGNOFF_HEADER
+and $SIGNOFF_NETLIST with a seed of its own, derived from the sample's seed and the part, so the
+parts are independent draws of their own blocks. The parts add with the signs below.
 """
 
 import os
@@ -17,6 +18,8 @@ import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 FAILED = re.compile(r"(?im)^\s*error|aborted|timestep too small|failed!")
 LSB_MV = 1000.0 / 256
+PARTS = ("vi", "comparator", "divider", "th", "pedestal_units")
+SEEDS_A_SAMPLE = 16
 
 DIVIDER_DECK = """divider: summing node against its twin with no current
 va avdd 0 {vdd}
@@ -30,17 +33,26 @@ echo "divider_mv = $&divider_mv"
 """
 
 
-def with_cells(text, header, netlist):
-    """The deck with the seed's models and the cells after its title line, and whole include paths."""
+def part_seed(sample_seed, name):
+    """Seed of one part at one sample: no two parts or samples share a stream."""
+    return SEEDS_A_SAMPLE * sample_seed + PARTS.index(name) + 1
+
+
+def with_cells(text, header, netlist, seed):
+    """The deck with its own seed, the models and the cells after its title line, and whole include paths.
+
+    ngspice keeps the first seed option that it reads, so the part's seed goes ahead of the header's.
+    """
     title, _, body = text.partition("\n")
     body = re.sub(r"(?im)^(\.include\s+)(?![/$])(\S+)", lambda match: f"{match[1]}{ROOT / match[2]}", body)
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    return f"{title}\n.option seed={seed}\n.include {header}\n.include {netlist}\n{body}"
 
 
 def run(name, text, header, netlist, work):
     folder = Path(work) / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(with_cells(text, header, netlist))
+    seed = part_seed(int(os.environ["SIGNOFF_SEED"]), name)
+    (folder / "run.sp").write_text(with_cells(text, header, netlist, seed))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (folder / "run.log").write_text(output)
@@ -72,7 +84,10 @@ def main():
     parts = {}
     text = run("vi", bench("vi_offset.sp"), header, netlist, work)
     parts["vi_intercept_mv"] = measure.read_figures(text, ["vi_intercept_mv"])["vi_intercept_mv"]
-    text = run("comparator", bench("cmp_trip.sp"), header, netlist, work)
+    trip = bench("cmp_trip.sp")
+    if "let searches = 2\n" not in trip:
+        raise ValueError("cmp_trip.sp has no 'let searches = 2' line to narrow to the real-network search")
+    text = run("comparator", trip.replace("let searches = 2\n", "let searches = 1\n"), header, netlist, work)
     parts["comparator_mv"] = measure.read_figures(text, ["trip_real_mv"])["trip_real_mv"]
     text = run("divider", DIVIDER_DECK, header, netlist, work)
     parts["divider_mv"] = measure.read_figures(text, ["divider_mv"])["divider_mv"]
