@@ -11,8 +11,9 @@ vdvdd dvdd 0 pwl(0 0 1u {vddd})
 vref_src vref_s 0 pwl(0 0 1u 1.0)
 rref vref_s vref 200
 
-* input at the MSB trial's balance, tracking
-vin_src vin_s 0 {0.25+128.5*lsb}
+* input at the MSB trial's balance, tracking; the bottom case moves it to code 0's designed centre
+.param vin_level={0.25+128.5*lsb}
+vin_src vin_s 0 {vin_level}
 rin vin_s vin 1k
 vsample sample_s 0 pwl(0 0 1u {vddd})
 rsample sample_s sample 100
@@ -28,6 +29,8 @@ vlow dac_low 0 0
 xadc vin vref clk sample dac7 dac_low dac_low dac_low dac_low dac_low dac_low dac_low cmp avdd dvdd 0 pegsar_analog
 
 .save v(xadc.sum) v(xadc.ref_div) v(dac7) v(xadc.clk_hv)
+.save @n.xadc.xsteer.xmc7.nsg13_hv_nmos[vds] @n.xadc.xsteer.xmc7.nsg13_hv_nmos[vdss]
+.save @n.xadc.xsteer.xmcp.nsg13_hv_nmos[vds] @n.xadc.xsteer.xmcp.nsg13_hv_nmos[vdss]
 .control
 tran 1n 12u uic
 meas tran sum_on find v(xadc.sum) at=5.999u
@@ -42,6 +45,12 @@ let node_lsb_mv = 1e3 * node_lsb
 echo "node_lsb_mv = $&node_lsb_mv"
 echo "msb_error_lsb = $&falling"
 echo "msb_error_lsb = $&rising"
+* lowest sum and the MSB and pedestal cascodes' Vds - Vdsat once the master line has charged
+meas tran lowest_sum_v min v(xadc.sum) from=2u to=12u
+let msb_cascode = @n.xadc.xsteer.xmc7.nsg13_hv_nmos[vds] - @n.xadc.xsteer.xmc7.nsg13_hv_nmos[vdss]
+let ped_cascode = @n.xadc.xsteer.xmcp.nsg13_hv_nmos[vds] - @n.xadc.xsteer.xmcp.nsg13_hv_nmos[vdss]
+meas tran msb_cascode_margin_v min msb_cascode from=2u to=12u
+meas tran ped_cascode_margin_v min ped_cascode from=2u to=12u
 
 * the same steps with the comparator strobing: sum just before each strobe; vectors of the
 * first run go with its plot, so its values are carried over as variables
@@ -60,5 +69,32 @@ let clocked_on = abs(strobe_on - $held_on) / $node_lsb
 echo "clock_eval_v = $&clock_eval_v"
 echo "clocked_difference_lsb = $&clocked_off"
 echo "clocked_difference_lsb = $&clocked_on"
+
+* BOTTOM OF THE RANGE
+* vin at code 0's designed centre: the MSB trial pulls sum to its lowest, next to the DAC's
+* compliance, and is rejected from there
+alterparam clocked=0
+* 64.5 R1/R2 / 256 V, R1/R2 = 38.42/38.23 from the drawn bodies
+alterparam vin_level=0.2532053
+reset
+tran 1n 12u uic
+* new names throughout, so that no measure can read a value left by the first run
+meas tran bottom_on find v(xadc.sum) at=5.999u
+meas tran bottom_off find v(xadc.sum) at=8.999u
+meas tran bottom_off_250 find v(xadc.sum) at=6.249u
+meas tran bottom_on_250 find v(xadc.sum) at=9.249u
+meas tran bottom_on_end find v(xadc.sum) at=12u
+let bottom_lsb = abs(bottom_off - bottom_on) / 128
+let bottom_falling = abs(bottom_off_250 - bottom_off) / bottom_lsb
+let bottom_rising = abs(bottom_on_250 - bottom_on_end) / bottom_lsb
+let bottom_lsb_mv = 1e3 * bottom_lsb
+echo "bottom_node_lsb_mv = $&bottom_lsb_mv"
+echo "msb_error_lsb = $&bottom_falling"
+echo "msb_error_lsb = $&bottom_rising"
+meas tran bottom_lowest_sum_v min v(xadc.sum) from=2u to=12u
+let bottom_msb_cascode = @n.xadc.xsteer.xmc7.nsg13_hv_nmos[vds] - @n.xadc.xsteer.xmc7.nsg13_hv_nmos[vdss]
+let bottom_ped_cascode = @n.xadc.xsteer.xmcp.nsg13_hv_nmos[vds] - @n.xadc.xsteer.xmcp.nsg13_hv_nmos[vdss]
+meas tran bottom_msb_cascode_margin_v min bottom_msb_cascode from=2u to=12u
+meas tran bottom_ped_cascode_margin_v min bottom_ped_cascode from=2u to=12u
 .endc
 .end
