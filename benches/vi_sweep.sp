@@ -73,6 +73,7 @@ rclk clk_s clk_hvb 100
 
 .option method=gear reltol=1e-4
 .save v(vhold) v(sig_src) v(sig_gate) v(xvi_sig.fd) i(vsense) @n.xvi_sig.xmf.nsg13_hv_nmos[vdss]
+.save @n.xvi_sig.xmac.nsg13_hv_pmos[vds] @n.xvi_sig.xmac.nsg13_hv_pmos[vdss]
 
 .control
 let vhigh = @vavdd[dc]
@@ -96,6 +97,7 @@ let points = 101
 let x = vector(points) * 0 - 1
 let y = vector(points) * 0 - 1
 let margins = vector(points)
+let diode_margins = vector(points)
 let step = 0
 while step lt points
   let level = 0.25 + step * 0.01
@@ -113,6 +115,8 @@ while step lt points
   let x[step] = v(vhold)
   let y[step] = i(vsense)
   let margins[step] = v(xvi_sig.fd) - v(sig_src) - @n.xvi_sig.xmf.nsg13_hv_nmos[vdss]
+  * diode-side PMOS cascode, whose Vds shrinks at low input
+  let diode_margins[step] = abs(@n.xvi_sig.xmac.nsg13_hv_pmos[vds]) - abs(@n.xvi_sig.xmac.nsg13_hv_pmos[vdss])
   let step = step + 1
   destroy all
 end
@@ -128,6 +132,8 @@ else
   let worst = vecmax(residual) / 195.3e-9
   let least = vecmin(margins)
   echo "follower_margin_v = $&least"
+  let least_diode = vecmin(diode_margins)
+  echo "diode_cascode_margin_v = $&least_diode"
   echo "vi_error_lsb = $&worst"
 end
 .endc
