@@ -41,7 +41,8 @@ typical: all
 .PHONY: offset200 transitions converter85us
 
 offset200: all
-	signoff sim signoff/pegsar.toml offset --corner tt --samples 200
+	signoff sim signoff/pegsar.toml offset --corner tt --samples 200 --out build/offset200
+	python3 tools/offset_parts.py build/offset200
 
 transitions: all
 	signoff sim signoff/pegsar.toml transitions --corner tt
