@@ -11,9 +11,10 @@ vdvdd dvdd 0 pwl(0 0 1u {vddd})
 vref_src vref_s 0 pwl(0 0 1u 1.0)
 rref vref_s vref 200
 
-* input at the MSB trial's balance, tracking; the bottom case moves it to code 0's designed centre
-.param vin_level={0.25+128.5*lsb}
-vin_src vin_s 0 {vin_level}
+* input tracking at the MSB trial's balance, then from 12 us at code 0's designed centre,
+* 64.5 R1/R2 / 256 V with R1/R2 = 38.42/38.23 from the drawn bodies
+.param vin_bottom=0.2532053
+vin_src vin_s 0 pwl(0 {0.25+128.5*lsb} 12u {0.25+128.5*lsb} 12.01u {vin_bottom})
 rin vin_s vin 1k
 vsample sample_s 0 pwl(0 0 1u {vddd})
 rsample sample_s sample 100
@@ -22,8 +23,10 @@ rsample sample_s sample 100
 vclk clk_s 0 pulse({vddd*(1-clocked)} {vddd} 0 1n 1n 249n 500n)
 rclk clk_s clk 100
 
-* MSB trial, switched off and back on with real edges once the master gate line has charged
-vmsb dac7_s 0 pwl(0 0 1u {vddd} 6u {vddd} 6.001u 0 9u 0 9.001u {vddd})
+* MSB trial, switched off and back on with real edges once the master gate line has charged,
+* and again at the bottom of the range, where it is rejected from sum's lowest level
+vmsb dac7_s 0 pwl(0 0 1u {vddd} 6u {vddd} 6.001u 0 9u 0 9.001u {vddd}
++ 15u {vddd} 15.001u 0 18u 0 18.001u {vddd})
 rmsb dac7_s dac7 100
 vlow dac_low 0 0
 xadc vin vref clk sample dac7 dac_low dac_low dac_low dac_low dac_low dac_low dac_low cmp avdd dvdd 0 pegsar_analog
@@ -32,7 +35,7 @@ xadc vin vref clk sample dac7 dac_low dac_low dac_low dac_low dac_low dac_low da
 .save @n.xadc.xsteer.xmc7.nsg13_hv_nmos[vds] @n.xadc.xsteer.xmc7.nsg13_hv_nmos[vdss]
 .save @n.xadc.xsteer.xmcp.nsg13_hv_nmos[vds] @n.xadc.xsteer.xmcp.nsg13_hv_nmos[vdss]
 .control
-tran 1n 12u uic
+tran 1n 21u uic
 meas tran sum_on find v(xadc.sum) at=5.999u
 meas tran sum_off find v(xadc.sum) at=8.999u
 meas tran sum_off_250 find v(xadc.sum) at=6.249u
@@ -52,6 +55,25 @@ let ped_cascode = @n.xadc.xsteer.xmcp.nsg13_hv_nmos[vds] - @n.xadc.xsteer.xmcp.n
 meas tran msb_cascode_margin_v min msb_cascode from=2u to=12u
 meas tran ped_cascode_margin_v min ped_cascode from=2u to=12u
 
+* BOTTOM OF THE RANGE
+* The MSB trial pulls sum to its lowest, next to the DAC's compliance, and is rejected from
+* there. New names throughout, so that no measure can read a value left by the first case.
+meas tran bottom_on find v(xadc.sum) at=14.999u
+meas tran bottom_off find v(xadc.sum) at=17.999u
+meas tran bottom_off_250 find v(xadc.sum) at=15.249u
+meas tran bottom_on_250 find v(xadc.sum) at=18.249u
+meas tran bottom_on_end find v(xadc.sum) at=21u
+let bottom_lsb = abs(bottom_off - bottom_on) / 128
+let bottom_falling = abs(bottom_off_250 - bottom_off) / bottom_lsb
+let bottom_rising = abs(bottom_on_250 - bottom_on_end) / bottom_lsb
+let bottom_lsb_mv = 1e3 * bottom_lsb
+echo "bottom_node_lsb_mv = $&bottom_lsb_mv"
+echo "msb_error_lsb = $&bottom_falling"
+echo "msb_error_lsb = $&bottom_rising"
+meas tran bottom_lowest_sum_v min v(xadc.sum) from=12u to=21u
+meas tran bottom_msb_cascode_margin_v min msb_cascode from=12u to=21u
+meas tran bottom_ped_cascode_margin_v min ped_cascode from=12u to=21u
+
 * the same steps with the comparator strobing: sum just before each strobe; vectors of the
 * first run go with its plot, so its values are carried over as variables
 set held_off = $&sum_off_250
@@ -70,31 +92,5 @@ echo "clock_eval_v = $&clock_eval_v"
 echo "clocked_difference_lsb = $&clocked_off"
 echo "clocked_difference_lsb = $&clocked_on"
 
-* BOTTOM OF THE RANGE
-* vin at code 0's designed centre: the MSB trial pulls sum to its lowest, next to the DAC's
-* compliance, and is rejected from there
-alterparam clocked=0
-* 64.5 R1/R2 / 256 V, R1/R2 = 38.42/38.23 from the drawn bodies
-alterparam vin_level=0.2532053
-reset
-tran 1n 12u uic
-* new names throughout, so that no measure can read a value left by the first run
-meas tran bottom_on find v(xadc.sum) at=5.999u
-meas tran bottom_off find v(xadc.sum) at=8.999u
-meas tran bottom_off_250 find v(xadc.sum) at=6.249u
-meas tran bottom_on_250 find v(xadc.sum) at=9.249u
-meas tran bottom_on_end find v(xadc.sum) at=12u
-let bottom_lsb = abs(bottom_off - bottom_on) / 128
-let bottom_falling = abs(bottom_off_250 - bottom_off) / bottom_lsb
-let bottom_rising = abs(bottom_on_250 - bottom_on_end) / bottom_lsb
-let bottom_lsb_mv = 1e3 * bottom_lsb
-echo "bottom_node_lsb_mv = $&bottom_lsb_mv"
-echo "msb_error_lsb = $&bottom_falling"
-echo "msb_error_lsb = $&bottom_rising"
-meas tran bottom_lowest_sum_v min v(xadc.sum) from=2u to=12u
-let bottom_msb_cascode = @n.xadc.xsteer.xmc7.nsg13_hv_nmos[vds] - @n.xadc.xsteer.xmc7.nsg13_hv_nmos[vdss]
-let bottom_ped_cascode = @n.xadc.xsteer.xmcp.nsg13_hv_nmos[vds] - @n.xadc.xsteer.xmcp.nsg13_hv_nmos[vdss]
-meas tran bottom_msb_cascode_margin_v min bottom_msb_cascode from=2u to=12u
-meas tran bottom_ped_cascode_margin_v min bottom_ped_cascode from=2u to=12u
 .endc
 .end
