@@ -76,8 +76,12 @@ meas tran bottom_ped_cascode_margin_v min ped_cascode from=12u to=21u
 
 * the same steps with the comparator strobing: sum just before each strobe; vectors of the
 * first run go with its plot, so its values are carried over as variables
+meas tran ref_off_250 find v(xadc.ref_div) at=6.249u
+meas tran ref_on_250 find v(xadc.ref_div) at=9.249u
 set held_off = $&sum_off_250
 set held_on = $&sum_on_250
+set held_ref_off = $&ref_off_250
+set held_ref_on = $&ref_on_250
 set node_lsb = $&node_lsb
 alterparam clocked=1
 reset
@@ -91,6 +95,15 @@ let clocked_on = abs(strobe_on - $held_on) / $node_lsb
 echo "clock_eval_v = $&clock_eval_v"
 echo "clocked_difference_lsb = $&clocked_off"
 echo "clocked_difference_lsb = $&clocked_on"
+
+* comparator input, sum - ref_div, at the strobe against the held run: the DC part of the
+* inputs' kick charge at 2 MHz would show here, on ref_div as well as on sum
+meas tran strobe_ref_off find v(xadc.ref_div) at=6.249u
+meas tran strobe_ref_on find v(xadc.ref_div) at=9.249u
+let input_shift_off = 1e3 * ((strobe_off - strobe_ref_off) - ($held_off - $held_ref_off))
+let input_shift_on = 1e3 * ((strobe_on - strobe_ref_on) - ($held_on - $held_ref_on))
+echo "clocked_input_shift_mv = $&input_shift_off"
+echo "clocked_input_shift_mv = $&input_shift_on"
 
 .endc
 .end
