@@ -48,12 +48,13 @@ let node_lsb_mv = 1e3 * node_lsb
 echo "node_lsb_mv = $&node_lsb_mv"
 echo "msb_error_lsb = $&falling"
 echo "msb_error_lsb = $&rising"
-* lowest sum and the MSB and pedestal cascodes' Vds - Vdsat once the master line has charged
-meas tran lowest_sum_v min v(xadc.sum) from=2u to=12u
+* lowest sum once the master line has charged, and the MSB and pedestal cascodes' Vds - Vdsat
+* with the MSB trial on, just before it switches
+meas tran lowest_sum_v min v(xadc.sum) from=5u to=12u
 let msb_cascode = @n.xadc.xsteer.xmc7.nsg13_hv_nmos[vds] - @n.xadc.xsteer.xmc7.nsg13_hv_nmos[vdss]
 let ped_cascode = @n.xadc.xsteer.xmcp.nsg13_hv_nmos[vds] - @n.xadc.xsteer.xmcp.nsg13_hv_nmos[vdss]
-meas tran msb_cascode_margin_v min msb_cascode from=2u to=12u
-meas tran ped_cascode_margin_v min ped_cascode from=2u to=12u
+meas tran msb_cascode_margin_v find msb_cascode at=5.999u
+meas tran ped_cascode_margin_v find ped_cascode at=5.999u
 
 * BOTTOM OF THE RANGE
 * The MSB trial pulls sum to its lowest, next to the DAC's compliance, and is rejected from
@@ -71,8 +72,8 @@ echo "bottom_node_lsb_mv = $&bottom_lsb_mv"
 echo "msb_error_lsb = $&bottom_falling"
 echo "msb_error_lsb = $&bottom_rising"
 meas tran bottom_lowest_sum_v min v(xadc.sum) from=12u to=21u
-meas tran bottom_msb_cascode_margin_v min msb_cascode from=12u to=21u
-meas tran bottom_ped_cascode_margin_v min ped_cascode from=12u to=21u
+meas tran bottom_msb_cascode_margin_v find msb_cascode at=14.999u
+meas tran bottom_ped_cascode_margin_v find ped_cascode at=14.999u
 
 * the same steps with the comparator strobing: sum just before each strobe; vectors of the
 * first run go with its plot, so its values are carried over as variables
