@@ -4,73 +4,112 @@ K {}
 V {}
 S {}
 E {}
-T {Written by tools/gen_vi_schematics.py from its device lists} 300 -200 0 0 0.3 0.3 {}
-T {reference PMOS copy} 340 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MP1 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 30 0 1 {name=l1 lab=vbn}
-C {lab_pin.sym} 320 -30 0 1 {name=l2 lab=avdd}
-C {lab_pin.sym} 280 0 0 0 {name=l3 lab=vbp}
-C {lab_pin.sym} 320 0 0 1 {name=l4 lab=avdd}
-T {vbp reference diode} 660 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 0 0 0 {name=MP2 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 30 0 1 {name=l5 lab=vbp}
-C {lab_pin.sym} 640 -30 0 1 {name=l6 lab=avdd}
-C {lab_pin.sym} 600 0 0 0 {name=l7 lab=vbp}
-C {lab_pin.sym} 640 0 0 1 {name=l8 lab=avdd}
-T {vbn reference diode} 980 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 0 0 0 {name=MN1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 -30 0 1 {name=l9 lab=vbn}
-C {lab_pin.sym} 960 30 0 1 {name=l10 lab=vss}
-C {lab_pin.sym} 920 0 0 0 {name=l11 lab=vbn}
-C {lab_pin.sym} 960 0 0 1 {name=l12 lab=vss}
-T {K = 4, same 2u fingers} 1300 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 0 0 0 {name=MN2 l=2u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=vbp}
-C {lab_pin.sym} 1280 30 0 1 {name=l14 lab=deg}
-C {lab_pin.sym} 1240 0 0 0 {name=l15 lab=vbn}
-C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=vss}
-T {sets Ib, 8 uA at ss_cold} 1620 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1580 0 0 0 {name=RS w=1e-6 l=66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1580 -30 0 1 {name=l17 lab=deg}
-C {lab_pin.sym} 1580 30 0 1 {name=l18 lab=vss}
-T {vcasp, Vsg with margin} 340 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 240 0 0 {name=MC1 l=2u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 270 0 1 {name=l19 lab=vcasp}
-C {lab_pin.sym} 320 210 0 1 {name=l20 lab=avdd}
-C {lab_pin.sym} 280 240 0 0 {name=l21 lab=vcasp}
-C {lab_pin.sym} 320 240 0 1 {name=l22 lab=avdd}
-T {Ib copy} 660 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 240 0 0 {name=MC2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 210 0 1 {name=l23 lab=vcasp}
-C {lab_pin.sym} 640 270 0 1 {name=l24 lab=vss}
-C {lab_pin.sym} 600 240 0 0 {name=l25 lab=vbn}
-C {lab_pin.sym} 640 240 0 1 {name=l26 lab=vss}
-T {start-up kick} 980 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 240 0 0 {name=MS1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 210 0 1 {name=l27 lab=vbp}
-C {lab_pin.sym} 960 270 0 1 {name=l28 lab=vbn}
-C {lab_pin.sym} 920 240 0 0 {name=l29 lab=st}
-C {lab_pin.sym} 960 240 0 1 {name=l30 lab=vss}
-T {weak pull-up, L 120u} 1300 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 240 0 0 {name=MS2 l=120u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 270 0 1 {name=l31 lab=su}
-C {lab_pin.sym} 1280 210 0 1 {name=l32 lab=avdd}
-C {lab_pin.sym} 1240 240 0 0 {name=l33 lab=su}
-C {lab_pin.sym} 1280 240 0 1 {name=l34 lab=avdd}
-T {weak pull-up, L 120u} 1620 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1580 240 0 0 {name=MS3 l=120u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1600 270 0 1 {name=l35 lab=st}
-C {lab_pin.sym} 1600 210 0 1 {name=l36 lab=su}
-C {lab_pin.sym} 1560 240 0 0 {name=l37 lab=st}
-C {lab_pin.sym} 1600 240 0 1 {name=l38 lab=avdd}
-T {holds st low when running} 340 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 480 0 0 {name=MS4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 450 0 1 {name=l39 lab=st}
-C {lab_pin.sym} 320 510 0 1 {name=l40 lab=vss}
-C {lab_pin.sym} 280 480 0 0 {name=l41 lab=vbn}
-C {lab_pin.sym} 320 480 0 1 {name=l42 lab=vss}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=avdd}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
-C {opin.sym} -200 80 0 0 {name=p3 lab=vbp}
-C {opin.sym} -200 120 0 0 {name=p4 lab=vbn}
-C {opin.sym} -200 160 0 0 {name=p5 lab=vcasp}
+T {weak pull-up, L 120u} 180 -290 0 0 0.2 0.2 {}
+T {weak pull-up, L 120u} 180 -190 0 0 0.2 0.2 {}
+T {holds st low when running} 180 20 0 0 0.2 0.2 {}
+T {start-up kick} 330 -100 0 0 0.2 0.2 {}
+T {reference PMOS copy} 320 -290 0 0 0.2 0.2 {}
+T {vbp reference diode} 760 -300 0 0 0.2 0.2 {}
+T {vbn reference diode} 300 -60 0 0 0.2 0.2 {}
+T {K = 4, same 2u fingers} 770 -100 0 0 0.2 0.2 {}
+T {sets Ib, 8 uA at ss_cold} 720 60 0 0 0.2 0.2 {}
+T {vcasp, Vsg with margin} 1045 -290 0 0 0.2 0.2 {}
+T {Ib copy} 1045 -100 0 0 0.2 0.2 {}
+N 120 -280 120 -320 {}
+N 120 -250 170 -250 {}
+N 170 -250 170 -320 {}
+N 80 -250 80 -200 {}
+N 80 -200 120 -200 {}
+N 120 -220 120 -200 {}
+N 120 -200 120 -180 {}
+N 120 -150 170 -150 {}
+N 80 -150 80 -100 {}
+N 80 -100 120 -100 {}
+N 120 -120 120 -100 {}
+N 120 -100 120 30 {}
+N 120 90 120 160 {}
+N 120 60 170 60 {}
+N 170 60 170 160 {}
+N 80 60 40 60 {}
+N 120 -100 240 -100 {}
+N 240 -100 240 -150 {}
+N 240 -150 280 -150 {}
+N 320 -150 370 -150 {}
+N 320 -180 320 -200 {}
+N 320 -200 600 -200 {}
+N 320 -120 480 -120 {}
+N 480 -280 480 -320 {}
+N 700 -280 700 -320 {}
+N 480 -250 430 -250 {}
+N 430 -250 430 -320 {}
+N 700 -250 750 -250 {}
+N 750 -250 750 -320 {}
+N 520 -250 600 -250 {}
+N 600 -250 660 -250 {}
+N 600 -250 600 -200 {}
+N 600 -200 700 -200 {}
+N 700 -220 700 -200 {}
+N 700 -200 700 -160 {}
+N 700 -160 700 -80 {}
+N 480 -220 480 -120 {}
+N 480 -120 480 -80 {}
+N 480 -120 600 -120 {}
+N 600 -120 600 -50 {}
+N 520 -50 600 -50 {}
+N 600 -50 660 -50 {}
+N 480 -20 480 160 {}
+N 480 -50 430 -50 {}
+N 430 -50 430 160 {}
+N 700 -20 700 100 {}
+N 700 -50 750 -50 {}
+N 980 -280 980 -320 {}
+N 980 -250 1030 -250 {}
+N 1030 -250 1030 -320 {}
+N 940 -250 940 -190 {}
+N 940 -190 980 -190 {}
+N 980 -220 980 -190 {}
+N 980 -190 980 -80 {}
+N 980 -20 980 160 {}
+N 980 -50 1030 -50 {}
+N 1030 -50 1030 160 {}
+N 920 -120 920 -50 {}
+N 920 -50 940 -50 {}
+N 0 -320 120 -320 {}
+N 120 -320 170 -320 {}
+N 170 -320 430 -320 {}
+N 430 -320 480 -320 {}
+N 480 -320 700 -320 {}
+N 700 -320 750 -320 {}
+N 750 -320 980 -320 {}
+N 980 -320 1030 -320 {}
+N 0 160 120 160 {}
+N 120 160 170 160 {}
+N 170 160 430 160 {}
+N 430 160 480 160 {}
+N 480 160 700 160 {}
+N 700 160 980 160 {}
+N 980 160 1030 160 {}
+N 700 -160 1160 -160 {}
+N 600 -120 920 -120 {}
+N 920 -120 1160 -120 {}
+N 980 -190 1160 -190 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -250 0 1 {name=MP1 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 -250 0 0 {name=MP2 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -50 0 1 {name=MN1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 -50 0 0 {name=MN2 l=2u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 700 130 0 0 {name=RS w=1e-6 l=66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 -250 0 0 {name=MC1 l=2u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 -50 0 0 {name=MC2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -150 0 0 {name=MS1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -250 0 0 {name=MS2 l=120u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -150 0 0 {name=MS3 l=120u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 60 0 0 {name=MS4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 -150 0 1 {name=l1 lab=avdd}
+C {lab_pin.sym} 40 60 0 0 {name=l2 lab=vbn}
+C {lab_pin.sym} 370 -150 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 750 -50 0 1 {name=l4 lab=vss}
+C {iopin.sym} 0 -320 0 1 {name=p1 lab=avdd}
+C {iopin.sym} 0 160 0 1 {name=p2 lab=vss}
+C {opin.sym} 1160 -160 0 0 {name=p3 lab=vbp}
+C {opin.sym} 1160 -120 0 0 {name=p4 lab=vbn}
+C {opin.sym} 1160 -190 0 0 {name=p5 lab=vcasp}
