@@ -4,193 +4,261 @@ K {}
 V {}
 S {}
 E {}
-T {CASCODE BIAS} -40 -340 0 0 0.3 0.3 {}
-T {copy of the vbp reference} 60 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MPB l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=lb1 lab=avdd}
-C {lab_pin.sym} -20 -200 0 0 {name=lb2 lab=vbp}
-C {lab_pin.sym} 20 -170 0 1 {name=lb3 lab=vcasn}
-C {lab_pin.sym} 20 -200 0 1 {name=lb4 lab=avdd}
-T {cascode density at Ib} 60 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MCB l=1u w=64u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=lb5 lab=vcasn}
-C {lab_pin.sym} -20 0 0 0 {name=lb6 lab=vcasn}
-C {lab_pin.sym} 20 30 0 1 {name=lb7 lab=vx}
-C {lab_pin.sym} 20 0 0 1 {name=lb8 lab=vss}
-T {wide diode sets unit Vds} 60 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MXB l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=lb9 lab=vx}
-C {lab_pin.sym} -20 200 0 0 {name=lb10 lab=vx}
-C {lab_pin.sym} 20 230 0 1 {name=lb11 lab=vss}
-C {lab_pin.sym} 20 200 0 1 {name=lb12 lab=vss}
-T {holds vcasn against switch kicks} 260 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=CB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 170 0 1 {name=lb13 lab=vcasn}
-C {lab_pin.sym} 300 230 0 1 {name=lb14 lab=vss}
-T {PEDESTAL} 260 340 0 0 0.3 0.3 {}
-T {64 unit fingers, always to sum} 360 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=MCP l=1u w=64u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 370 0 1 {name=lb15 lab=sum}
-C {lab_pin.sym} 280 400 0 0 {name=lb16 lab=vcasn}
-C {lab_pin.sym} 320 430 0 1 {name=lb17 lab=ped}
-C {lab_pin.sym} 320 400 0 1 {name=lb18 lab=vss}
-T {the shifter's rising outputs lead its falling ones, so the pair makes before it breaks} 760 -420 0 0 0.3 0.3 {}
-T {switches: one size for every bit to keep the timing equal} 760 -380 0 0 0.3 0.3 {}
-T {cascodes: one 1u finger per unit current} 760 520 0 0 0.3 0.3 {}
-T {BIT 0} 760 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=MS0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 170 0 1 {name=l0_17 lab=sum}
-C {lab_pin.sym} 780 200 0 0 {name=l0_18 lab=d0}
-C {lab_pin.sym} 820 230 0 1 {name=l0_19 lab=c0}
-C {lab_pin.sym} 820 200 0 1 {name=l0_20 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 200 0 0 {name=MD0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 170 0 1 {name=l0_21 lab=avdd}
-C {lab_pin.sym} 1080 200 0 0 {name=l0_22 lab=db0}
-C {lab_pin.sym} 1120 230 0 1 {name=l0_23 lab=c0}
-C {lab_pin.sym} 1120 200 0 1 {name=l0_24 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 950 400 0 0 {name=MC0 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 970 370 0 1 {name=l0_25 lab=c0}
-C {lab_pin.sym} 930 400 0 0 {name=l0_26 lab=vcasn}
-C {lab_pin.sym} 970 430 0 1 {name=l0_27 lab=b0}
-C {lab_pin.sym} 970 400 0 1 {name=l0_28 lab=vss}
-T {BIT 1} 1460 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 200 0 0 {name=MS1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 170 0 1 {name=l1_17 lab=sum}
-C {lab_pin.sym} 1480 200 0 0 {name=l1_18 lab=d1}
-C {lab_pin.sym} 1520 230 0 1 {name=l1_19 lab=c1}
-C {lab_pin.sym} 1520 200 0 1 {name=l1_20 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 200 0 0 {name=MD1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 170 0 1 {name=l1_21 lab=avdd}
-C {lab_pin.sym} 1780 200 0 0 {name=l1_22 lab=db1}
-C {lab_pin.sym} 1820 230 0 1 {name=l1_23 lab=c1}
-C {lab_pin.sym} 1820 200 0 1 {name=l1_24 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1650 400 0 0 {name=MC1 l=1u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1670 370 0 1 {name=l1_25 lab=c1}
-C {lab_pin.sym} 1630 400 0 0 {name=l1_26 lab=vcasn}
-C {lab_pin.sym} 1670 430 0 1 {name=l1_27 lab=b1}
-C {lab_pin.sym} 1670 400 0 1 {name=l1_28 lab=vss}
-T {BIT 2} 2160 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 200 0 0 {name=MS2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 170 0 1 {name=l2_17 lab=sum}
-C {lab_pin.sym} 2180 200 0 0 {name=l2_18 lab=d2}
-C {lab_pin.sym} 2220 230 0 1 {name=l2_19 lab=c2}
-C {lab_pin.sym} 2220 200 0 1 {name=l2_20 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 200 0 0 {name=MD2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 170 0 1 {name=l2_21 lab=avdd}
-C {lab_pin.sym} 2480 200 0 0 {name=l2_22 lab=db2}
-C {lab_pin.sym} 2520 230 0 1 {name=l2_23 lab=c2}
-C {lab_pin.sym} 2520 200 0 1 {name=l2_24 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2350 400 0 0 {name=MC2 l=1u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2370 370 0 1 {name=l2_25 lab=c2}
-C {lab_pin.sym} 2330 400 0 0 {name=l2_26 lab=vcasn}
-C {lab_pin.sym} 2370 430 0 1 {name=l2_27 lab=b2}
-C {lab_pin.sym} 2370 400 0 1 {name=l2_28 lab=vss}
-T {BIT 3} 2860 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 200 0 0 {name=MS3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 170 0 1 {name=l3_17 lab=sum}
-C {lab_pin.sym} 2880 200 0 0 {name=l3_18 lab=d3}
-C {lab_pin.sym} 2920 230 0 1 {name=l3_19 lab=c3}
-C {lab_pin.sym} 2920 200 0 1 {name=l3_20 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 200 0 0 {name=MD3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 170 0 1 {name=l3_21 lab=avdd}
-C {lab_pin.sym} 3180 200 0 0 {name=l3_22 lab=db3}
-C {lab_pin.sym} 3220 230 0 1 {name=l3_23 lab=c3}
-C {lab_pin.sym} 3220 200 0 1 {name=l3_24 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3050 400 0 0 {name=MC3 l=1u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3070 370 0 1 {name=l3_25 lab=c3}
-C {lab_pin.sym} 3030 400 0 0 {name=l3_26 lab=vcasn}
-C {lab_pin.sym} 3070 430 0 1 {name=l3_27 lab=b3}
-C {lab_pin.sym} 3070 400 0 1 {name=l3_28 lab=vss}
-T {BIT 4} 3560 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 200 0 0 {name=MS4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 170 0 1 {name=l4_17 lab=sum}
-C {lab_pin.sym} 3580 200 0 0 {name=l4_18 lab=d4}
-C {lab_pin.sym} 3620 230 0 1 {name=l4_19 lab=c4}
-C {lab_pin.sym} 3620 200 0 1 {name=l4_20 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 200 0 0 {name=MD4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3920 170 0 1 {name=l4_21 lab=avdd}
-C {lab_pin.sym} 3880 200 0 0 {name=l4_22 lab=db4}
-C {lab_pin.sym} 3920 230 0 1 {name=l4_23 lab=c4}
-C {lab_pin.sym} 3920 200 0 1 {name=l4_24 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3750 400 0 0 {name=MC4 l=1u w=16u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3770 370 0 1 {name=l4_25 lab=c4}
-C {lab_pin.sym} 3730 400 0 0 {name=l4_26 lab=vcasn}
-C {lab_pin.sym} 3770 430 0 1 {name=l4_27 lab=b4}
-C {lab_pin.sym} 3770 400 0 1 {name=l4_28 lab=vss}
-T {BIT 5} 4260 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4300 200 0 0 {name=MS5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4320 170 0 1 {name=l5_17 lab=sum}
-C {lab_pin.sym} 4280 200 0 0 {name=l5_18 lab=d5}
-C {lab_pin.sym} 4320 230 0 1 {name=l5_19 lab=c5}
-C {lab_pin.sym} 4320 200 0 1 {name=l5_20 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4600 200 0 0 {name=MD5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4620 170 0 1 {name=l5_21 lab=avdd}
-C {lab_pin.sym} 4580 200 0 0 {name=l5_22 lab=db5}
-C {lab_pin.sym} 4620 230 0 1 {name=l5_23 lab=c5}
-C {lab_pin.sym} 4620 200 0 1 {name=l5_24 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4450 400 0 0 {name=MC5 l=1u w=32u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4470 370 0 1 {name=l5_25 lab=c5}
-C {lab_pin.sym} 4430 400 0 0 {name=l5_26 lab=vcasn}
-C {lab_pin.sym} 4470 430 0 1 {name=l5_27 lab=b5}
-C {lab_pin.sym} 4470 400 0 1 {name=l5_28 lab=vss}
-T {BIT 6} 4960 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5000 200 0 0 {name=MS6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5020 170 0 1 {name=l6_17 lab=sum}
-C {lab_pin.sym} 4980 200 0 0 {name=l6_18 lab=d6}
-C {lab_pin.sym} 5020 230 0 1 {name=l6_19 lab=c6}
-C {lab_pin.sym} 5020 200 0 1 {name=l6_20 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5300 200 0 0 {name=MD6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5320 170 0 1 {name=l6_21 lab=avdd}
-C {lab_pin.sym} 5280 200 0 0 {name=l6_22 lab=db6}
-C {lab_pin.sym} 5320 230 0 1 {name=l6_23 lab=c6}
-C {lab_pin.sym} 5320 200 0 1 {name=l6_24 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5150 400 0 0 {name=MC6 l=1u w=64u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5170 370 0 1 {name=l6_25 lab=c6}
-C {lab_pin.sym} 5130 400 0 0 {name=l6_26 lab=vcasn}
-C {lab_pin.sym} 5170 430 0 1 {name=l6_27 lab=b6}
-C {lab_pin.sym} 5170 400 0 1 {name=l6_28 lab=vss}
-T {BIT 7} 5660 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5700 200 0 0 {name=MS7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5720 170 0 1 {name=l7_17 lab=sum}
-C {lab_pin.sym} 5680 200 0 0 {name=l7_18 lab=d7}
-C {lab_pin.sym} 5720 230 0 1 {name=l7_19 lab=c7}
-C {lab_pin.sym} 5720 200 0 1 {name=l7_20 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6000 200 0 0 {name=MD7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 6020 170 0 1 {name=l7_21 lab=avdd}
-C {lab_pin.sym} 5980 200 0 0 {name=l7_22 lab=db7}
-C {lab_pin.sym} 6020 230 0 1 {name=l7_23 lab=c7}
-C {lab_pin.sym} 6020 200 0 1 {name=l7_24 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5850 400 0 0 {name=MC7 l=1u w=128u ng=128 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5870 370 0 1 {name=l7_25 lab=c7}
-C {lab_pin.sym} 5830 400 0 0 {name=l7_26 lab=vcasn}
-C {lab_pin.sym} 5870 430 0 1 {name=l7_27 lab=b7}
-C {lab_pin.sym} 5870 400 0 1 {name=l7_28 lab=vss}
-C {ipin.sym} -600 -400 0 0 {name=p1 lab=ped}
-C {ipin.sym} -600 -360 0 0 {name=p2 lab=b0}
-C {ipin.sym} -600 -320 0 0 {name=p3 lab=b1}
-C {ipin.sym} -600 -280 0 0 {name=p4 lab=b2}
-C {ipin.sym} -600 -240 0 0 {name=p5 lab=b3}
-C {ipin.sym} -600 -200 0 0 {name=p6 lab=b4}
-C {ipin.sym} -600 -160 0 0 {name=p7 lab=b5}
-C {ipin.sym} -600 -120 0 0 {name=p8 lab=b6}
-C {ipin.sym} -600 -80 0 0 {name=p9 lab=b7}
-C {ipin.sym} -600 -40 0 0 {name=p10 lab=d0}
-C {ipin.sym} -600 0 0 0 {name=p11 lab=d1}
-C {ipin.sym} -600 40 0 0 {name=p12 lab=d2}
-C {ipin.sym} -600 80 0 0 {name=p13 lab=d3}
-C {ipin.sym} -600 120 0 0 {name=p14 lab=d4}
-C {ipin.sym} -600 160 0 0 {name=p15 lab=d5}
-C {ipin.sym} -600 200 0 0 {name=p16 lab=d6}
-C {ipin.sym} -600 240 0 0 {name=p17 lab=d7}
-C {ipin.sym} -600 280 0 0 {name=p18 lab=db0}
-C {ipin.sym} -600 320 0 0 {name=p19 lab=db1}
-C {ipin.sym} -600 360 0 0 {name=p20 lab=db2}
-C {ipin.sym} -600 400 0 0 {name=p21 lab=db3}
-C {ipin.sym} -600 440 0 0 {name=p22 lab=db4}
-C {ipin.sym} -600 480 0 0 {name=p23 lab=db5}
-C {ipin.sym} -600 520 0 0 {name=p24 lab=db6}
-C {ipin.sym} -600 560 0 0 {name=p25 lab=db7}
-C {iopin.sym} -600 600 0 0 {name=p26 lab=sum}
-C {iopin.sym} -600 680 0 0 {name=p28 lab=avdd}
-C {iopin.sym} -600 720 0 0 {name=p29 lab=vss}
-C {ipin.sym} -600 760 0 0 {name=p30 lab=vbp}
+T {BIT 0} 640 -240 0 0 0.3 0.3 {}
+T {BIT 1} 1120 -240 0 0 0.3 0.3 {}
+T {BIT 2} 1600 -240 0 0 0.3 0.3 {}
+T {BIT 3} 2080 -240 0 0 0.3 0.3 {}
+T {BIT 4} 2560 -240 0 0 0.3 0.3 {}
+T {BIT 5} 3040 -240 0 0 0.3 0.3 {}
+T {BIT 6} 3520 -240 0 0 0.3 0.3 {}
+T {BIT 7} 4000 -240 0 0 0.3 0.3 {}
+T {CASCODE BIAS} 0 -380 0 0 0.3 0.3 {}
+T {copy of the vbp reference} 60 -250 0 1 0.2 0.2 {}
+T {cascode density at Ib} 60 -90 0 1 0.2 0.2 {}
+T {wide diode sets unit Vds} 60 50 0 1 0.2 0.2 {}
+T {holds vcasn against switch kicks} 300 90 0 0 0.2 0.2 {}
+T {PEDESTAL} 330 -240 0 0 0.3 0.3 {}
+T {64 unit fingers, always to sum} 420 40 0 0 0.2 0.2 {}
+T {the shifter's rising outputs lead its falling ones, so the pair makes before it breaks} 600 -380 0 0 0.2 0.2 {}
+T {switches: one size for every bit to keep the timing equal} 600 -350 0 0 0.2 0.2 {}
+T {cascodes: one 1u finger per unit current} 600 360 0 0 0.2 0.2 {}
+N 120 -230 120 -300 {}
+N 120 -200 170 -200 {}
+N 170 -200 170 -300 {}
+N 0 -200 80 -200 {}
+N 120 -170 120 -130 {}
+N 120 -130 120 -110 {}
+N 120 -110 120 -90 {}
+N 80 -60 80 -110 {}
+N 80 -110 120 -110 {}
+N 120 -60 170 -60 {}
+N 120 -30 120 0 {}
+N 120 0 120 20 {}
+N 120 20 120 50 {}
+N 80 80 80 20 {}
+N 80 20 120 20 {}
+N 120 110 120 400 {}
+N 120 80 170 80 {}
+N 170 80 170 400 {}
+N 120 -130 180 -130 {}
+N 180 -130 280 -130 {}
+N 280 -130 280 10 {}
+N 280 70 280 400 {}
+N 280 -130 320 -130 {}
+N 320 -130 320 0 {}
+N 320 0 360 0 {}
+N 400 -30 400 -140 {}
+N 400 30 400 300 {}
+N 400 0 450 0 {}
+N 620 -30 620 -140 {}
+N 820 -30 820 -60 {}
+N 620 0 710 0 {}
+N 710 0 820 0 {}
+N 620 30 620 60 {}
+N 620 60 710 60 {}
+N 710 60 820 60 {}
+N 820 60 820 30 {}
+N 710 60 710 90 {}
+N 710 120 760 120 {}
+N 710 150 710 300 {}
+N 580 0 540 0 {}
+N 860 0 900 0 {}
+N 1100 -30 1100 -140 {}
+N 1300 -30 1300 -60 {}
+N 1100 0 1190 0 {}
+N 1190 0 1300 0 {}
+N 1100 30 1100 60 {}
+N 1100 60 1190 60 {}
+N 1190 60 1300 60 {}
+N 1300 60 1300 30 {}
+N 1190 60 1190 90 {}
+N 1190 120 1240 120 {}
+N 1190 150 1190 300 {}
+N 1060 0 1020 0 {}
+N 1340 0 1380 0 {}
+N 1580 -30 1580 -140 {}
+N 1780 -30 1780 -60 {}
+N 1580 0 1670 0 {}
+N 1670 0 1780 0 {}
+N 1580 30 1580 60 {}
+N 1580 60 1670 60 {}
+N 1670 60 1780 60 {}
+N 1780 60 1780 30 {}
+N 1670 60 1670 90 {}
+N 1670 120 1720 120 {}
+N 1670 150 1670 300 {}
+N 1540 0 1500 0 {}
+N 1820 0 1860 0 {}
+N 2060 -30 2060 -140 {}
+N 2260 -30 2260 -60 {}
+N 2060 0 2150 0 {}
+N 2150 0 2260 0 {}
+N 2060 30 2060 60 {}
+N 2060 60 2150 60 {}
+N 2150 60 2260 60 {}
+N 2260 60 2260 30 {}
+N 2150 60 2150 90 {}
+N 2150 120 2200 120 {}
+N 2150 150 2150 300 {}
+N 2020 0 1980 0 {}
+N 2300 0 2340 0 {}
+N 2540 -30 2540 -140 {}
+N 2740 -30 2740 -60 {}
+N 2540 0 2630 0 {}
+N 2630 0 2740 0 {}
+N 2540 30 2540 60 {}
+N 2540 60 2630 60 {}
+N 2630 60 2740 60 {}
+N 2740 60 2740 30 {}
+N 2630 60 2630 90 {}
+N 2630 120 2680 120 {}
+N 2630 150 2630 300 {}
+N 2500 0 2460 0 {}
+N 2780 0 2820 0 {}
+N 3020 -30 3020 -140 {}
+N 3220 -30 3220 -60 {}
+N 3020 0 3110 0 {}
+N 3110 0 3220 0 {}
+N 3020 30 3020 60 {}
+N 3020 60 3110 60 {}
+N 3110 60 3220 60 {}
+N 3220 60 3220 30 {}
+N 3110 60 3110 90 {}
+N 3110 120 3160 120 {}
+N 3110 150 3110 300 {}
+N 2980 0 2940 0 {}
+N 3260 0 3300 0 {}
+N 3500 -30 3500 -140 {}
+N 3700 -30 3700 -60 {}
+N 3500 0 3590 0 {}
+N 3590 0 3700 0 {}
+N 3500 30 3500 60 {}
+N 3500 60 3590 60 {}
+N 3590 60 3700 60 {}
+N 3700 60 3700 30 {}
+N 3590 60 3590 90 {}
+N 3590 120 3640 120 {}
+N 3590 150 3590 300 {}
+N 3460 0 3420 0 {}
+N 3740 0 3780 0 {}
+N 3980 -30 3980 -140 {}
+N 4180 -30 4180 -60 {}
+N 3980 0 4070 0 {}
+N 4070 0 4180 0 {}
+N 3980 30 3980 60 {}
+N 3980 60 4070 60 {}
+N 4070 60 4180 60 {}
+N 4180 60 4180 30 {}
+N 4070 60 4070 90 {}
+N 4070 120 4120 120 {}
+N 4070 150 4070 300 {}
+N 3940 0 3900 0 {}
+N 4220 0 4260 0 {}
+N 0 -300 120 -300 {}
+N 120 -300 170 -300 {}
+N 0 400 120 400 {}
+N 120 400 170 400 {}
+N 170 400 280 400 {}
+N 400 -140 620 -140 {}
+N 620 -140 1100 -140 {}
+N 1100 -140 1580 -140 {}
+N 1580 -140 2060 -140 {}
+N 2060 -140 2540 -140 {}
+N 2540 -140 3020 -140 {}
+N 3020 -140 3500 -140 {}
+N 3500 -140 3980 -140 {}
+N 3980 -140 4040 -140 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -200 0 0 {name=MPB l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -60 0 0 {name=MCB l=1u w=64u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 80 0 0 {name=MXB l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 280 40 0 0 {name=CB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 0 0 0 {name=MCP l=1u w=64u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MS0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 1 {name=MD0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 690 120 0 0 {name=MC0 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=MS1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 0 0 1 {name=MD1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1170 120 0 0 {name=MC1 l=1u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=MS2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 1 {name=MD2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1650 120 0 0 {name=MC2 l=1u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 0 0 0 {name=MS3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 0 0 1 {name=MD3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2130 120 0 0 {name=MC3 l=1u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 0 0 0 {name=MS4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2760 0 0 1 {name=MD4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2610 120 0 0 {name=MC4 l=1u w=16u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 0 0 0 {name=MS5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3240 0 0 1 {name=MD5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3090 120 0 0 {name=MC5 l=1u w=32u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3480 0 0 0 {name=MS6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3720 0 0 1 {name=MD6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3570 120 0 0 {name=MC6 l=1u w=64u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3960 0 0 0 {name=MS7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 0 0 1 {name=MD7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4050 120 0 0 {name=MC7 l=1u w=128u ng=128 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 -60 0 1 {name=l1 lab=vss}
+C {lab_wire.sym} 120 0 0 1 {name=l2 lab=vx}
+C {lab_wire.sym} 180 -130 0 0 {name=l3 lab=vcasn}
+C {gnd.sym} 450 0 0 0 {name=l4 lab=vss}
+C {vdd.sym} 820 -60 0 0 {name=l5 lab=avdd}
+C {gnd.sym} 710 0 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} 670 120 0 0 {name=l7 lab=vcasn}
+C {gnd.sym} 760 120 0 0 {name=l8 lab=vss}
+C {vdd.sym} 1300 -60 0 0 {name=l9 lab=avdd}
+C {gnd.sym} 1190 0 0 0 {name=l10 lab=vss}
+C {lab_pin.sym} 1150 120 0 0 {name=l11 lab=vcasn}
+C {gnd.sym} 1240 120 0 0 {name=l12 lab=vss}
+C {vdd.sym} 1780 -60 0 0 {name=l13 lab=avdd}
+C {gnd.sym} 1670 0 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} 1630 120 0 0 {name=l15 lab=vcasn}
+C {gnd.sym} 1720 120 0 0 {name=l16 lab=vss}
+C {vdd.sym} 2260 -60 0 0 {name=l17 lab=avdd}
+C {gnd.sym} 2150 0 0 0 {name=l18 lab=vss}
+C {lab_pin.sym} 2110 120 0 0 {name=l19 lab=vcasn}
+C {gnd.sym} 2200 120 0 0 {name=l20 lab=vss}
+C {vdd.sym} 2740 -60 0 0 {name=l21 lab=avdd}
+C {gnd.sym} 2630 0 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} 2590 120 0 0 {name=l23 lab=vcasn}
+C {gnd.sym} 2680 120 0 0 {name=l24 lab=vss}
+C {vdd.sym} 3220 -60 0 0 {name=l25 lab=avdd}
+C {gnd.sym} 3110 0 0 0 {name=l26 lab=vss}
+C {lab_pin.sym} 3070 120 0 0 {name=l27 lab=vcasn}
+C {gnd.sym} 3160 120 0 0 {name=l28 lab=vss}
+C {vdd.sym} 3700 -60 0 0 {name=l29 lab=avdd}
+C {gnd.sym} 3590 0 0 0 {name=l30 lab=vss}
+C {lab_pin.sym} 3550 120 0 0 {name=l31 lab=vcasn}
+C {gnd.sym} 3640 120 0 0 {name=l32 lab=vss}
+C {vdd.sym} 4180 -60 0 0 {name=l33 lab=avdd}
+C {gnd.sym} 4070 0 0 0 {name=l34 lab=vss}
+C {lab_pin.sym} 4030 120 0 0 {name=l35 lab=vcasn}
+C {gnd.sym} 4120 120 0 0 {name=l36 lab=vss}
+C {ipin.sym} 400 300 3 0 {name=p1 lab=ped}
+C {ipin.sym} 710 300 3 0 {name=p2 lab=b0}
+C {ipin.sym} 1190 300 3 0 {name=p3 lab=b1}
+C {ipin.sym} 1670 300 3 0 {name=p4 lab=b2}
+C {ipin.sym} 2150 300 3 0 {name=p5 lab=b3}
+C {ipin.sym} 2630 300 3 0 {name=p6 lab=b4}
+C {ipin.sym} 3110 300 3 0 {name=p7 lab=b5}
+C {ipin.sym} 3590 300 3 0 {name=p8 lab=b6}
+C {ipin.sym} 4070 300 3 0 {name=p9 lab=b7}
+C {ipin.sym} 540 0 0 0 {name=p10 lab=d0}
+C {ipin.sym} 1020 0 0 0 {name=p11 lab=d1}
+C {ipin.sym} 1500 0 0 0 {name=p12 lab=d2}
+C {ipin.sym} 1980 0 0 0 {name=p13 lab=d3}
+C {ipin.sym} 2460 0 0 0 {name=p14 lab=d4}
+C {ipin.sym} 2940 0 0 0 {name=p15 lab=d5}
+C {ipin.sym} 3420 0 0 0 {name=p16 lab=d6}
+C {ipin.sym} 3900 0 0 0 {name=p17 lab=d7}
+C {ipin.sym} 900 0 0 1 {name=p18 lab=db0}
+C {ipin.sym} 1380 0 0 1 {name=p19 lab=db1}
+C {ipin.sym} 1860 0 0 1 {name=p20 lab=db2}
+C {ipin.sym} 2340 0 0 1 {name=p21 lab=db3}
+C {ipin.sym} 2820 0 0 1 {name=p22 lab=db4}
+C {ipin.sym} 3300 0 0 1 {name=p23 lab=db5}
+C {ipin.sym} 3780 0 0 1 {name=p24 lab=db6}
+C {ipin.sym} 4260 0 0 1 {name=p25 lab=db7}
+C {iopin.sym} 4040 -140 0 0 {name=p26 lab=sum}
+C {iopin.sym} 0 -300 0 1 {name=p28 lab=avdd}
+C {iopin.sym} 0 400 0 1 {name=p29 lab=vss}
+C {ipin.sym} 0 -200 0 0 {name=p30 lab=vbp}
