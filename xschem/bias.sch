@@ -19,7 +19,8 @@ N 120 -280 120 -320 {}
 N 120 -250 170 -250 {}
 N 170 -250 170 -320 {}
 N 80 -250 80 -200 {}
-N 80 -200 120 -200 {}
+N 80 -200 100 -200 {}
+N 100 -200 120 -200 {}
 N 120 -220 120 -200 {}
 N 120 -200 120 -180 {}
 N 120 -150 170 -150 {}
@@ -31,7 +32,8 @@ N 120 90 120 160 {}
 N 120 60 170 60 {}
 N 170 60 170 160 {}
 N 80 60 40 60 {}
-N 120 -100 240 -100 {}
+N 120 -100 180 -100 {}
+N 180 -100 240 -100 {}
 N 240 -100 240 -150 {}
 N 240 -150 280 -150 {}
 N 320 -150 370 -150 {}
@@ -60,7 +62,8 @@ N 600 -50 660 -50 {}
 N 480 -20 480 160 {}
 N 480 -50 430 -50 {}
 N 430 -50 430 160 {}
-N 700 -20 700 100 {}
+N 700 -20 700 40 {}
+N 700 40 700 100 {}
 N 700 -50 750 -50 {}
 N 980 -280 980 -320 {}
 N 980 -250 1030 -250 {}
@@ -108,6 +111,9 @@ C {lab_pin.sym} 170 -150 0 1 {name=l1 lab=avdd}
 C {lab_pin.sym} 40 60 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 370 -150 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 750 -50 0 1 {name=l4 lab=vss}
+C {lab_wire.sym} 100 -200 0 1 {name=l5 lab=su}
+C {lab_wire.sym} 180 -100 0 1 {name=l6 lab=st}
+C {lab_wire.sym} 700 40 0 1 {name=l7 lab=deg}
 C {iopin.sym} 0 -320 0 1 {name=p1 lab=avdd}
 C {iopin.sym} 0 160 0 1 {name=p2 lab=vss}
 C {opin.sym} 1160 -160 0 0 {name=p3 lab=vbp}

@@ -71,8 +71,10 @@ N 1300 -650 1180 -650 {}
 N 1180 -650 1100 -650 {}
 N 900 -550 900 -490 {}
 N 1100 -550 1100 -490 {}
-N 620 -550 900 -550 {}
-N 1380 -550 1100 -550 {}
+N 620 -550 800 -550 {}
+N 800 -550 900 -550 {}
+N 1380 -550 1200 -550 {}
+N 1200 -550 1100 -550 {}
 N 620 -610 620 -800 {}
 N 1380 -610 1380 -800 {}
 N 620 -580 670 -580 {}
@@ -82,7 +84,8 @@ N 1100 -580 1150 -580 {}
 N 900 -460 950 -460 {}
 N 1100 -460 1050 -460 {}
 N 900 -430 900 -400 {}
-N 900 -400 1000 -400 {}
+N 900 -400 950 -400 {}
+N 950 -400 1000 -400 {}
 N 1000 -400 1100 -400 {}
 N 1100 -400 1100 -430 {}
 N 1000 -370 1000 -400 {}
@@ -103,11 +106,13 @@ N 1540 -630 1540 -560 {}
 N 1580 -670 1580 -630 {}
 N 1580 -630 1580 -590 {}
 N 1540 -630 1500 -630 {}
-N 1580 -630 1680 -630 {}
+N 1580 -630 1650 -630 {}
+N 1650 -630 1680 -630 {}
 N 1780 -730 1780 -800 {}
 N 1780 -700 1830 -700 {}
 N 1830 -700 1830 -800 {}
-N 1780 -670 1780 -630 {}
+N 1780 -670 1780 -650 {}
+N 1780 -650 1780 -630 {}
 N 1780 -600 1730 -600 {}
 N 1820 -600 1860 -600 {}
 N 1780 -570 1780 -500 {}
@@ -136,11 +141,13 @@ N 2040 -630 2040 -560 {}
 N 2080 -670 2080 -630 {}
 N 2080 -630 2080 -590 {}
 N 2040 -630 2000 -630 {}
-N 2080 -630 2180 -630 {}
+N 2080 -630 2150 -630 {}
+N 2150 -630 2180 -630 {}
 N 2280 -730 2280 -800 {}
 N 2280 -700 2330 -700 {}
 N 2330 -700 2330 -800 {}
-N 2280 -670 2280 -630 {}
+N 2280 -670 2280 -650 {}
+N 2280 -650 2280 -630 {}
 N 2280 -600 2230 -600 {}
 N 2320 -600 2360 -600 {}
 N 2280 -570 2280 -500 {}
@@ -165,7 +172,8 @@ N 2550 -700 2550 -860 {}
 N 2800 -700 2850 -700 {}
 N 2850 -700 2850 -860 {}
 N 2600 -670 2600 -620 {}
-N 2600 -620 2600 -550 {}
+N 2600 -620 2600 -590 {}
+N 2600 -590 2600 -550 {}
 N 2800 -670 2800 -640 {}
 N 2800 -640 2800 -580 {}
 N 2800 -580 2800 -550 {}
@@ -185,7 +193,8 @@ N 3020 -560 3070 -560 {}
 N 3070 -560 3070 -200 {}
 N 2980 -700 2980 -580 {}
 N 2980 -580 2980 -560 {}
-N 2800 -580 2980 -580 {}
+N 2800 -580 2900 -580 {}
+N 2900 -580 2980 -580 {}
 N 3020 -670 3020 -630 {}
 N 3020 -630 3020 -590 {}
 N 3020 -630 3150 -630 {}
@@ -302,6 +311,15 @@ C {lab_pin.sym} 2650 -520 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 2750 -520 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 2560 -520 0 0 {name=l32 lab=qb}
 C {lab_pin.sym} 2840 -520 0 1 {name=l33 lab=q}
+C {lab_wire.sym} 950 -400 0 0 {name=l34 lab=sa_tail}
+C {lab_wire.sym} 800 -550 0 0 {name=l35 lab=xn}
+C {lab_wire.sym} 1200 -550 0 0 {name=l36 lab=xp}
+C {lab_wire.sym} 1650 -630 0 0 {name=l37 lab=rst}
+C {lab_wire.sym} 2150 -630 0 0 {name=l38 lab=set}
+C {lab_wire.sym} 1780 -650 0 1 {name=l39 lab=pq}
+C {lab_wire.sym} 2280 -650 0 1 {name=l40 lab=pqb}
+C {lab_wire.sym} 2600 -590 0 1 {name=l41 lab=lv_q}
+C {lab_wire.sym} 2900 -580 0 0 {name=l42 lab=lv_qb}
 C {ipin.sym} 50 -520 0 0 {name=p1 lab=inp}
 C {ipin.sym} 580 -520 0 1 {name=p2 lab=inn}
 C {ipin.sym} 880 -340 0 0 {name=p3 lab=clk}

@@ -55,7 +55,8 @@ N 820 -30 820 -60 {}
 N 620 0 710 0 {}
 N 710 0 820 0 {}
 N 620 30 620 60 {}
-N 620 60 710 60 {}
+N 620 60 660 60 {}
+N 660 60 710 60 {}
 N 710 60 820 60 {}
 N 820 60 820 30 {}
 N 710 60 710 90 {}
@@ -68,7 +69,8 @@ N 1300 -30 1300 -60 {}
 N 1100 0 1190 0 {}
 N 1190 0 1300 0 {}
 N 1100 30 1100 60 {}
-N 1100 60 1190 60 {}
+N 1100 60 1140 60 {}
+N 1140 60 1190 60 {}
 N 1190 60 1300 60 {}
 N 1300 60 1300 30 {}
 N 1190 60 1190 90 {}
@@ -81,7 +83,8 @@ N 1780 -30 1780 -60 {}
 N 1580 0 1670 0 {}
 N 1670 0 1780 0 {}
 N 1580 30 1580 60 {}
-N 1580 60 1670 60 {}
+N 1580 60 1620 60 {}
+N 1620 60 1670 60 {}
 N 1670 60 1780 60 {}
 N 1780 60 1780 30 {}
 N 1670 60 1670 90 {}
@@ -94,7 +97,8 @@ N 2260 -30 2260 -60 {}
 N 2060 0 2150 0 {}
 N 2150 0 2260 0 {}
 N 2060 30 2060 60 {}
-N 2060 60 2150 60 {}
+N 2060 60 2100 60 {}
+N 2100 60 2150 60 {}
 N 2150 60 2260 60 {}
 N 2260 60 2260 30 {}
 N 2150 60 2150 90 {}
@@ -107,7 +111,8 @@ N 2740 -30 2740 -60 {}
 N 2540 0 2630 0 {}
 N 2630 0 2740 0 {}
 N 2540 30 2540 60 {}
-N 2540 60 2630 60 {}
+N 2540 60 2580 60 {}
+N 2580 60 2630 60 {}
 N 2630 60 2740 60 {}
 N 2740 60 2740 30 {}
 N 2630 60 2630 90 {}
@@ -120,7 +125,8 @@ N 3220 -30 3220 -60 {}
 N 3020 0 3110 0 {}
 N 3110 0 3220 0 {}
 N 3020 30 3020 60 {}
-N 3020 60 3110 60 {}
+N 3020 60 3060 60 {}
+N 3060 60 3110 60 {}
 N 3110 60 3220 60 {}
 N 3220 60 3220 30 {}
 N 3110 60 3110 90 {}
@@ -133,7 +139,8 @@ N 3700 -30 3700 -60 {}
 N 3500 0 3590 0 {}
 N 3590 0 3700 0 {}
 N 3500 30 3500 60 {}
-N 3500 60 3590 60 {}
+N 3500 60 3540 60 {}
+N 3540 60 3590 60 {}
 N 3590 60 3700 60 {}
 N 3700 60 3700 30 {}
 N 3590 60 3590 90 {}
@@ -146,7 +153,8 @@ N 4180 -30 4180 -60 {}
 N 3980 0 4070 0 {}
 N 4070 0 4180 0 {}
 N 3980 30 3980 60 {}
-N 3980 60 4070 60 {}
+N 3980 60 4020 60 {}
+N 4020 60 4070 60 {}
 N 4070 60 4180 60 {}
 N 4180 60 4180 30 {}
 N 4070 60 4070 90 {}
@@ -200,39 +208,47 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 4050 120 0 0 {name=MC7 l=1u w=128u ng=128 m=1 mod
 C {lab_pin.sym} 170 -60 0 1 {name=l1 lab=vss}
 C {lab_wire.sym} 120 0 0 1 {name=l2 lab=vx}
 C {lab_wire.sym} 180 -130 0 0 {name=l3 lab=vcasn}
-C {gnd.sym} 450 0 0 0 {name=l4 lab=vss}
-C {vdd.sym} 820 -60 0 0 {name=l5 lab=avdd}
-C {gnd.sym} 710 0 0 0 {name=l6 lab=vss}
-C {lab_pin.sym} 670 120 0 0 {name=l7 lab=vcasn}
-C {gnd.sym} 760 120 0 0 {name=l8 lab=vss}
-C {vdd.sym} 1300 -60 0 0 {name=l9 lab=avdd}
-C {gnd.sym} 1190 0 0 0 {name=l10 lab=vss}
-C {lab_pin.sym} 1150 120 0 0 {name=l11 lab=vcasn}
-C {gnd.sym} 1240 120 0 0 {name=l12 lab=vss}
-C {vdd.sym} 1780 -60 0 0 {name=l13 lab=avdd}
-C {gnd.sym} 1670 0 0 0 {name=l14 lab=vss}
-C {lab_pin.sym} 1630 120 0 0 {name=l15 lab=vcasn}
-C {gnd.sym} 1720 120 0 0 {name=l16 lab=vss}
-C {vdd.sym} 2260 -60 0 0 {name=l17 lab=avdd}
-C {gnd.sym} 2150 0 0 0 {name=l18 lab=vss}
-C {lab_pin.sym} 2110 120 0 0 {name=l19 lab=vcasn}
-C {gnd.sym} 2200 120 0 0 {name=l20 lab=vss}
-C {vdd.sym} 2740 -60 0 0 {name=l21 lab=avdd}
-C {gnd.sym} 2630 0 0 0 {name=l22 lab=vss}
-C {lab_pin.sym} 2590 120 0 0 {name=l23 lab=vcasn}
-C {gnd.sym} 2680 120 0 0 {name=l24 lab=vss}
-C {vdd.sym} 3220 -60 0 0 {name=l25 lab=avdd}
-C {gnd.sym} 3110 0 0 0 {name=l26 lab=vss}
-C {lab_pin.sym} 3070 120 0 0 {name=l27 lab=vcasn}
-C {gnd.sym} 3160 120 0 0 {name=l28 lab=vss}
-C {vdd.sym} 3700 -60 0 0 {name=l29 lab=avdd}
-C {gnd.sym} 3590 0 0 0 {name=l30 lab=vss}
-C {lab_pin.sym} 3550 120 0 0 {name=l31 lab=vcasn}
-C {gnd.sym} 3640 120 0 0 {name=l32 lab=vss}
-C {vdd.sym} 4180 -60 0 0 {name=l33 lab=avdd}
-C {gnd.sym} 4070 0 0 0 {name=l34 lab=vss}
-C {lab_pin.sym} 4030 120 0 0 {name=l35 lab=vcasn}
-C {gnd.sym} 4120 120 0 0 {name=l36 lab=vss}
+C {lab_pin.sym} 450 0 0 1 {name=l4 lab=vss}
+C {lab_pin.sym} 820 -60 0 1 {name=l5 lab=avdd}
+C {lab_pin.sym} 710 0 3 0 {name=l6 lab=vss}
+C {lab_wire.sym} 660 60 0 0 {name=l7 lab=c0}
+C {lab_pin.sym} 670 120 0 0 {name=l8 lab=vcasn}
+C {lab_pin.sym} 760 120 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} 1300 -60 0 1 {name=l10 lab=avdd}
+C {lab_pin.sym} 1190 0 3 0 {name=l11 lab=vss}
+C {lab_wire.sym} 1140 60 0 0 {name=l12 lab=c1}
+C {lab_pin.sym} 1150 120 0 0 {name=l13 lab=vcasn}
+C {lab_pin.sym} 1240 120 0 1 {name=l14 lab=vss}
+C {lab_pin.sym} 1780 -60 0 1 {name=l15 lab=avdd}
+C {lab_pin.sym} 1670 0 3 0 {name=l16 lab=vss}
+C {lab_wire.sym} 1620 60 0 0 {name=l17 lab=c2}
+C {lab_pin.sym} 1630 120 0 0 {name=l18 lab=vcasn}
+C {lab_pin.sym} 1720 120 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 2260 -60 0 1 {name=l20 lab=avdd}
+C {lab_pin.sym} 2150 0 3 0 {name=l21 lab=vss}
+C {lab_wire.sym} 2100 60 0 0 {name=l22 lab=c3}
+C {lab_pin.sym} 2110 120 0 0 {name=l23 lab=vcasn}
+C {lab_pin.sym} 2200 120 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 2740 -60 0 1 {name=l25 lab=avdd}
+C {lab_pin.sym} 2630 0 3 0 {name=l26 lab=vss}
+C {lab_wire.sym} 2580 60 0 0 {name=l27 lab=c4}
+C {lab_pin.sym} 2590 120 0 0 {name=l28 lab=vcasn}
+C {lab_pin.sym} 2680 120 0 1 {name=l29 lab=vss}
+C {lab_pin.sym} 3220 -60 0 1 {name=l30 lab=avdd}
+C {lab_pin.sym} 3110 0 3 0 {name=l31 lab=vss}
+C {lab_wire.sym} 3060 60 0 0 {name=l32 lab=c5}
+C {lab_pin.sym} 3070 120 0 0 {name=l33 lab=vcasn}
+C {lab_pin.sym} 3160 120 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} 3700 -60 0 1 {name=l35 lab=avdd}
+C {lab_pin.sym} 3590 0 3 0 {name=l36 lab=vss}
+C {lab_wire.sym} 3540 60 0 0 {name=l37 lab=c6}
+C {lab_pin.sym} 3550 120 0 0 {name=l38 lab=vcasn}
+C {lab_pin.sym} 3640 120 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 4180 -60 0 1 {name=l40 lab=avdd}
+C {lab_pin.sym} 4070 0 3 0 {name=l41 lab=vss}
+C {lab_wire.sym} 4020 60 0 0 {name=l42 lab=c7}
+C {lab_pin.sym} 4030 120 0 0 {name=l43 lab=vcasn}
+C {lab_pin.sym} 4120 120 0 1 {name=l44 lab=vss}
 C {ipin.sym} 400 300 3 0 {name=p1 lab=ped}
 C {ipin.sym} 710 300 3 0 {name=p2 lab=b0}
 C {ipin.sym} 1190 300 3 0 {name=p3 lab=b1}

@@ -46,7 +46,8 @@ N 80 -160 80 -60 {}
 N 80 -60 340 -60 {}
 N 340 -60 340 -160 {}
 N 340 -160 360 -160 {}
-N 120 -220 520 -220 {}
+N 120 -220 250 -220 {}
+N 250 -220 520 -220 {}
 N 520 -220 520 -160 {}
 N 520 -160 560 -160 {}
 N 820 -360 820 -440 {}
@@ -58,7 +59,8 @@ N 780 -330 780 -250 {}
 N 780 -250 780 -210 {}
 N 820 -300 820 -270 {}
 N 820 -270 820 -240 {}
-N 560 -250 780 -250 {}
+N 560 -250 700 -250 {}
+N 700 -250 780 -250 {}
 N 820 -270 1200 -270 {}
 N 1020 -90 1020 -110 {}
 N 1020 -60 1070 -60 {}
@@ -71,7 +73,8 @@ N 1020 -30 1020 5 {}
 N 1020 5 1020 40 {}
 N 600 -200 700 -200 {}
 N 700 -200 700 5 {}
-N 700 5 980 5 {}
+N 700 5 850 5 {}
+N 850 5 980 5 {}
 N 1020 5 1200 5 {}
 N 0 -440 350 -440 {}
 N 350 -440 400 -440 {}
@@ -97,12 +100,15 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 800 -330 0 0 {name=MPO l=0.45u w=4u ng=2 m=1 mode
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -210 0 0 {name=MNO l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -60 0 0 {name=MPOB l=0.45u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 70 0 0 {name=MNOB l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {gnd.sym} 120 -110 0 0 {name=l1 lab=vss}
-C {gnd.sym} 170 -160 0 0 {name=l2 lab=vss}
-C {gnd.sym} 820 -160 0 0 {name=l3 lab=vss}
-C {gnd.sym} 870 -210 0 0 {name=l4 lab=vss}
-C {vdd.sym} 1020 -110 0 0 {name=l5 lab=avdd}
-C {vdd.sym} 1070 -60 0 0 {name=l6 lab=avdd}
+C {lab_pin.sym} 120 -110 3 0 {name=l1 lab=vss}
+C {lab_pin.sym} 170 -160 0 1 {name=l2 lab=vss}
+C {lab_pin.sym} 820 -160 3 0 {name=l3 lab=vss}
+C {lab_pin.sym} 870 -210 0 1 {name=l4 lab=vss}
+C {lab_pin.sym} 1020 -110 1 0 {name=l5 lab=avdd}
+C {lab_pin.sym} 1070 -60 0 1 {name=l6 lab=avdd}
+C {lab_wire.sym} 250 -220 0 0 {name=l7 lab=inb}
+C {lab_wire.sym} 700 -250 0 0 {name=l8 lab=na}
+C {lab_wire.sym} 850 5 0 0 {name=l9 lab=nb}
 C {ipin.sym} 0 -230 0 0 {name=p1 lab=in}
 C {opin.sym} 1200 -270 0 0 {name=p2 lab=out}
 C {opin.sym} 1200 5 0 0 {name=p3 lab=outb}

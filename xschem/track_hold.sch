@@ -45,7 +45,8 @@ N 440 -200 490 -200 {}
 N 0 -265 300 -265 {}
 N 300 -265 400 -265 {}
 N 300 -265 300 -20 {}
-N 440 -265 600 -265 {}
+N 440 -265 520 -265 {}
+N 520 -265 600 -265 {}
 N 600 -265 600 -20 {}
 N 440 490 440 470 {}
 N 440 520 490 520 {}
@@ -59,7 +60,8 @@ N 490 650 490 720 {}
 N 0 585 300 585 {}
 N 300 585 400 585 {}
 N 300 585 300 340 {}
-N 440 585 600 585 {}
+N 440 585 520 585 {}
+N 520 585 600 585 {}
 N 600 585 600 340 {}
 N 0 -400 440 -400 {}
 N 440 -400 490 -400 {}
@@ -75,14 +77,16 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 420 -330 0 0 {name=MIP1 l=0.45u w=1u ng=1 m=1 mod
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 -200 0 0 {name=MIN1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 520 0 0 {name=MIP2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 650 0 0 {name=MIN2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {gnd.sym} 300 100 0 0 {name=l1 lab=vss}
-C {vdd.sym} 300 210 0 0 {name=l2 lab=avdd}
-C {gnd.sym} 600 100 0 0 {name=l3 lab=vss}
-C {vdd.sym} 600 210 0 0 {name=l4 lab=avdd}
-C {gnd.sym} 440 -150 0 0 {name=l5 lab=vss}
-C {gnd.sym} 490 -200 0 0 {name=l6 lab=vss}
-C {vdd.sym} 440 470 0 0 {name=l7 lab=avdd}
-C {vdd.sym} 490 520 0 0 {name=l8 lab=avdd}
+C {lab_pin.sym} 300 100 3 0 {name=l1 lab=vss}
+C {lab_pin.sym} 300 210 1 0 {name=l2 lab=avdd}
+C {lab_pin.sym} 600 100 3 0 {name=l3 lab=vss}
+C {lab_pin.sym} 600 210 1 0 {name=l4 lab=avdd}
+C {lab_pin.sym} 440 -150 3 0 {name=l5 lab=vss}
+C {lab_pin.sym} 490 -200 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} 440 470 1 0 {name=l7 lab=avdd}
+C {lab_pin.sym} 490 520 0 1 {name=l8 lab=avdd}
+C {lab_wire.sym} 520 -265 0 0 {name=l9 lab=dn}
+C {lab_wire.sym} 520 585 0 0 {name=l10 lab=dp}
 C {ipin.sym} 0 150 0 0 {name=p1 lab=vin}
 C {opin.sym} 900 150 0 0 {name=p2 lab=vhold}
 C {ipin.sym} 0 -265 0 0 {name=p3 lab=sample}

@@ -59,7 +59,8 @@ N 760 -340 720 -340 {}
 N 700 -120 700 -270 {}
 N 700 -270 900 -270 {}
 N 900 -270 900 -250 {}
-N 900 -190 900 -160 {}
+N 900 -190 900 -180 {}
+N 900 -180 900 -160 {}
 N 900 -100 900 -80 {}
 N 800 -80 900 -80 {}
 N 900 -80 1000 -80 {}
@@ -89,6 +90,7 @@ C {lab_wire.sym} 330 -280 0 0 {name=l1 lab=tail}
 C {lab_wire.sym} 360 -120 0 0 {name=l2 lab=o2}
 C {lab_wire.sym} 600 -120 0 0 {name=l3 lab=o1}
 C {lab_pin.sym} 720 -340 0 0 {name=l4 lab=vbp}
+C {lab_wire.sym} 900 -180 0 0 {name=l5 lab=cz}
 C {ipin.sym} 600 -220 0 1 {name=p1 lab=inp}
 C {ipin.sym} 100 -220 0 0 {name=p2 lab=inn}
 C {opin.sym} 1000 -80 0 0 {name=p3 lab=out}

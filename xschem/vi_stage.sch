@@ -18,8 +18,10 @@ N 560 -320 610 -320 {}
 N 610 -320 610 -400 {}
 N 340 -320 430 -320 {}
 N 430 -320 520 -320 {}
-N 300 -290 300 -250 {}
-N 560 -290 560 -250 {}
+N 300 -290 300 -270 {}
+N 300 -270 300 -250 {}
+N 560 -290 560 -270 {}
+N 560 -270 560 -250 {}
 N 300 -220 350 -220 {}
 N 560 -220 510 -220 {}
 N 600 -220 640 -220 {}
@@ -57,6 +59,8 @@ C {lab_pin.sym} 510 -220 0 0 {name=l2 lab=avdd}
 C {lab_pin.sym} 640 -220 0 1 {name=l3 lab=vcasp}
 C {lab_wire.sym} 350 -130 0 0 {name=l4 lab=fd}
 C {lab_pin.sym} 400 100 0 0 {name=l5 lab=avdd}
+C {lab_wire.sym} 300 -270 0 0 {name=l6 lab=ma}
+C {lab_wire.sym} 560 -270 0 1 {name=l7 lab=mb}
 C {ipin.sym} 100 -20 0 0 {name=p1 lab=gate}
 C {iopin.sym} 100 120 0 1 {name=p2 lab=src}
 C {opin.sym} 760 -100 0 0 {name=p3 lab=iout}
