@@ -78,14 +78,13 @@ LSB = 1.0 V / 256. R2 is drawn 0.5% below R1, so the nominal gain is -0.5%.
 | netlist/ | pegsar_analog.spice, the hand-written analog top |
 | rtl/, tb/ | sar_ctrl.sv and its self-checking testbench |
 | benches/ | ngspice decks; benches/common holds the controller hook-up and the converter stimulus |
-| tools/ | levels16 and offset command benches, the DNL and linearity measurements, schematic writers |
+| tools/ | levels16, transitions and offset command benches, the DNL, linearity and offset-part measurements, the array's schematic writer, CI's CPU accounting |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/ | design review, design failures, datasheet |
 | tests/ | tests of the measurement code and the controller; planted faults in tests/faults |
 
-The leaves bias, vi_opamp, vi_stage and vi_resistors are typed out by tools/gen_vi_schematics.py
-and dac_array by tools/gen_dac_array.py, each from its device list. The other leaves were
-written as schematics.
+Every leaf but dac_array is a wired schematic drawn as the circuit. dac_array is a regular
+array, so tools/gen_dac_array.py types it out from its site assignment.
 
 ## Tools
 
