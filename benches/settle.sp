@@ -35,7 +35,7 @@ xadc vin vref clk sample dac7 dac_low dac_low dac_low dac_low dac_low dac_low da
 .save @n.xadc.xsteer.xmc7.nsg13_hv_nmos[vds] @n.xadc.xsteer.xmc7.nsg13_hv_nmos[vdss]
 .save @n.xadc.xsteer.xmcp.nsg13_hv_nmos[vds] @n.xadc.xsteer.xmcp.nsg13_hv_nmos[vdss]
 .control
-tran 1n 21u uic
+tran 5n 21u uic
 meas tran sum_on find v(xadc.sum) at=5.999u
 meas tran sum_off find v(xadc.sum) at=8.999u
 meas tran sum_off_250 find v(xadc.sum) at=6.249u
@@ -86,7 +86,7 @@ set held_ref_on = $&ref_on_250
 set node_lsb = $&node_lsb
 alterparam clocked=1
 reset
-tran 1n 12u uic
+tran 5n 12u uic
 meas tran strobe_off find v(xadc.sum) at=6.249u
 meas tran strobe_on find v(xadc.sum) at=9.249u
 * the shifted clock at the comparator is low in the evaluation half-cycle only if it strobes
