@@ -38,7 +38,10 @@ typical: all
 	signoff sim signoff/pegsar.toml convert --corner tt
 
 # RECORDED RUNS OUTSIDE CI
-.PHONY: offset200 transitions converter85us
+.PHONY: offset200 transitions converter85us crossings
+
+CROSSINGS := ss_hot ff_hot_low ff_cold_low ss_cold_high ss_cold_low_r ff_hot_high_r
+BLOCK_BENCHES := startup th vi_sweep loop cmp_resolve cmp_trip shifter dnl steer
 
 offset200: all
 	signoff sim signoff/pegsar.toml offset --corner tt --samples 200
@@ -48,3 +51,10 @@ transitions: all
 
 converter85us: all
 	signoff sim signoff/pegsar.toml levels16_single --corner tt
+
+# every crossing runs even when one fails, and the make fails at the end; dnl runs without mismatch
+crossings: all
+	@status=0; for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(BLOCK_BENCHES) --corner $$corner --samples 0 -j 2 \
+	    --out build/crossings/$$corner || status=1; \
+	done; times; exit $$status
