@@ -5,8 +5,8 @@ The three sign-off corners pair slow MOS with cold, low supplies and high-resist
 specified ranges allow other pairings, and some blocks meet their hardest case at one of them:
 the level shifters at slow and cold with avdd high and dvdd low, and the signal follower at slow
 and cold with low rppd. We ran each block's shortest bench once at six such crossings, outside
-CI. CI does not run them because every configuration in signoff/ is judged there, so the crossings
-live in benches/crossings.toml, which includes signoff/pegsar.toml and adds the corners below.
+CI. CI runs every configuration in signoff/, so the crossings are kept in benches/crossings.toml,
+which includes signoff/pegsar.toml and adds the corners below.
 
 ## Crossings
 
