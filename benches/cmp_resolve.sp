@@ -26,6 +26,12 @@ xcn inn 0 cap_cmim w=14.1e-6 l=14.1e-6 m=1
 xdut inp inn clk dout avdd dvdd 0 vbn comparator
 xbuf buf_out dout dvdd 0 sg13g2_buf_1
 
+* At slow, -40 C and avdd 3.6 V gmin and source stepping both fail from zero at the bias (vbn).
+* As in cmp_trip, Newton starts from the bias loop's own levels and every node has a 1 TOhm
+* shunt, which carries at most 3.6 pA.
+.option rshunt=1e12
+.nodeset v(vbp)={vdd-1.2} v(vbn)=1.1 v(vcasp)={vdd-1.7} v(xdut.tail)=0.75
+
 .control
 save v(clk) v(dout) v(avdd) v(dvdd) v(inp) v(inn)
 tran 0.1n 1.5u
@@ -44,15 +50,20 @@ meas tran input_second_n find v(inn) at=740n
 let applied_mv = (input_second - input_second_n)*1e3
 echo "applied input $&applied_mv mV on the rising decision"
 let resolve_right = (first lt dout_half) and (second gt dout_half) and (third lt dout_half)
+echo "resolve_right = $&resolve_right"
 
 * DECISION TIMES
-meas tran rise_time trig v(clk) val=$&clk_half rise=1 td=700n targ v(dout) val=$&dout_half rise=1 td=700n
-meas tran fall_time trig v(clk) val=$&clk_half rise=1 td=1200n targ v(dout) val=$&dout_half fall=1 td=1200n
-let resolve_ns = rise_time*1e9
-if fall_time gt rise_time
-  let resolve_ns = fall_time*1e9
+* A wrong decision has no edge to time, so no time is printed and the time row fails too.
+if resolve_right
+  meas tran rise_time trig v(clk) val=$&clk_half rise=1 td=700n targ v(dout) val=$&dout_half rise=1 td=700n
+  meas tran fall_time trig v(clk) val=$&clk_half rise=1 td=1200n targ v(dout) val=$&dout_half fall=1 td=1200n
+  let resolve_ns = rise_time*1e9
+  if fall_time gt rise_time
+    let resolve_ns = fall_time*1e9
+  end
+  echo "resolve_ns = $&resolve_ns"
+else
+  echo "no decision time: the decisions were wrong"
 end
-echo "resolve_right = $&resolve_right"
-echo "resolve_ns = $&resolve_ns"
 .endc
 .end
