@@ -42,8 +42,9 @@ Targets are those of pegsar architecture (Blocks) and of Design review of the ar
 
 ## Results
 
-Every bench ran at every crossing except cmp_resolve at ss_cold_high, and every figure that was
-printed meets its target except the T/H time constant at ss_hot.
+Every bench ran at every crossing except cmp_resolve at ss_cold_high, which was mended and run
+again alone, and every figure meets its target except the T/H time constant at ss_hot, which
+stays open.
 
 ### bias (startup)
 
@@ -106,7 +107,7 @@ The bench strobes -2, +2 and -2 mV (0.5 LSB) and times each decision from the sh
 | ss_hot | 1 | 3.96 | yes |
 | ff_hot_low | 1 | 3.48 | yes |
 | ff_cold_low | 1 | 2.46 | yes |
-| ss_cold_high | none | none | no, the bench finds no operating point |
+| ss_cold_high | 1 | 2.31 | yes, after the bench was mended (below) |
 | ss_cold_low_r | 1 | 2.87 | yes |
 | ff_hot_high_r | 1 | 2.91 | yes |
 
@@ -156,11 +157,8 @@ steer_settle_lsb is held to dac_steering's own target of 0.25 LSB 250 ns after t
 
 ## Misses
 
-Neither case has been mended, and both stand as open until the block or its bench changes and
-the crossing is run again.
-
-- **cmp_resolve at ss_cold_high does not run.** The operating point fails and the transient falls
-  over at its first point, so no figure is printed and `make crossings` fails:
+- **cmp_resolve at ss_cold_high did not run.** The operating point failed from zero at the bias
+  and the transient stopped at its first point, so no figure was printed:
 
   ```
   Warning: source stepping failed
@@ -169,12 +167,13 @@ the crossing is run again.
   doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "vbn"
   ```
 
-  Every node but the sources reads nan in the last iteration, from the bias (vbn, vbp, vcasp)
-  on. The same deck runs at tt, ss_cold and ff_hot (2.86, 2.88 and 2.90 ns), so the failure
-  belongs to this crossing. The comparator is not shown dead there. At ss_cold_high the bias
-  starts from its supply ramp (9.44 uA), the clock shifter switches in 2.78 ns, and cmp_trip,
-  which holds the same comparator, bias and clock shifter and starts from node sets, decides both
-  ways. Its resolution time at this crossing is still unmeasured.
+  The same deck ran at tt, ss_cold and ff_hot, and at this crossing the bias started from its
+  supply ramp and cmp_trip, which holds the same comparator, bias and clock shifter, decided both
+  ways, so the solver and not the circuit was at fault. The bench now starts Newton from the bias
+  loop's levels with a 1 TOhm shunt on every node, as cmp_trip does (design failures, "Comparator
+  resolve bench found no operating point at slow, -40 C, avdd 3.6 V"). Re-run alone at this
+  crossing, `signoff sim benches/crossings.toml cmp_resolve --corner ss_cold_high --samples 0`,
+  it decides right in 2.31 ns. The rest of the table is from the run before the mend.
 - **th at ss_hot misses 5 ns.** The time constant grows with the level, from 3.29 ns at 0.25 V to
   5.25 ns at 1.25 V:
 
@@ -186,7 +185,9 @@ the crossing is run again.
   th_tau_ns is the settling of vhold through the bench's 1 kOhm source and the switch into the
   hold cap, which is 1.1 pF at cap wcs, and A1's input. The target is stated for Ron x 1 pF, but
   the bench does not separate the switch from the rest, so we count the figure as printed. No
-  other crossing comes within 1.7 ns of the target.
+  other crossing comes within 1.7 ns of the target. The input tracks for 1 us at 2 MHz, about 190
+  such time constants, so conversion is not at risk, but the miss stays listed in signoff/pending
+  until the bench separates the switch or the switch is widened.
 
 The follower's worst case (ss_cold_low_r) was the last crossing not run on the present vi_sweep,
 whose sum node is held by the real DAC. It leaves 0.163 V of margin at 1.3 V and 0.0023 LSB of
