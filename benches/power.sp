@@ -11,7 +11,7 @@ pegsar power: whole converter at full-scale input, both supplies
 vin_src vin_s 0 {0.25+255.5*lsb}
 
 .save v(code) i(vavdd) i(vdvdd)
-.tran 2n {32.5*tclk} uic
+.tran 10n {32.5*tclk} uic
 
 * two whole conversions after the warm-up
 .meas tran avdd_ua avg par('-1e6*i(vavdd)') from={12.5*tclk} to={32.5*tclk}

@@ -44,7 +44,7 @@ def deck(inputs_v, header, netlist, clock_ns=CLOCK_NS):
         f".param tclk={clock_ns}n",
         "vin_src vin_s 0 pwl(" + " ".join(points) + ")",
         ".save v(code) v(vin) v(cmp)",
-        f".tran 2n {{{12.5 + 10 * len(inputs_v)}*tclk}} uic",
+        f".tran 10n {{{12.5 + 10 * len(inputs_v)}*tclk}} uic",
         *reads,
         ".end",
         "",

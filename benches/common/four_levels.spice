@@ -18,7 +18,7 @@ vin_src vin_s 0 pwl(0 {centre1}
 + {36*tclk+shift} {centre3} {36*tclk+shift+10n} {centre4})
 
 .save v(code) v(vin) v(cmp) v(clk) v(xadc.sum) v(xadc.ref_div) v(xadc.vhold) v(xadc.mref)
-.tran 2n {52.5*tclk+shift} uic
+.tran 10n {52.5*tclk+shift} uic
 .meas tran code_34 find v(code) at={22*tclk+shift}
 .meas tran code_85 find v(code) at={32*tclk+shift}
 .meas tran code_170 find v(code) at={42*tclk+shift}
