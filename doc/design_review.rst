@@ -32,9 +32,11 @@ are schematic figures unless said otherwise.
        electrical twin of the summing node.
      - cmp_trip: trip point from the real sum and ref_div networks against ideal sources
        (kickback_error_mv), with the real signal V-to-I, DAC, sum_load and clock shifter
-       around the comparator: -0.31 mV at tt (signoff sim cmp_trip). The sum node dips more
-       than ref_div at the strobe, so the twin's 0.3 pF does not yet match the real capacitance
-       on sum. transitions: codes a quarter LSB apart across the transitions into
+       around the comparator, bound by the kickback row at every corner: -0.31 mV at tt,
+       -0.311 mV at ss_cold and -0.343 mV at ff_hot (signoff sim cmp_trip at each), and -0.420 mV
+       at worst over the crossings. The sum node dips more than ref_div at the strobe, so the
+       twin's 0.3 pF does not yet match the real capacitance on sum. The ideal sources are set
+       through ngspice's six printed digits, so the ideal trip point moves in 5 uV steps. transitions: codes a quarter LSB apart across the transitions into
        1 and 128, whole converter at tt (make transitions): every step reads the same code or
        the next one up. Codes 1, 128 and 129 hold four steps (0.75 to 1.25 LSB wide) and code 2
        five (1.0 to 1.5 LSB), so no bit is kept or rejected early by the networks' kick.
@@ -85,17 +87,17 @@ are schematic figures unless said otherwise.
      - The follower sits in an isolated p-well (the kit's isolbox) with its body on its source.
      - vi_sweep at ss_cold, with the real DAC holding sum at the balancing code of each
        point: follower margin 0.29 V and V-to-I error 0.0073 LSB (signoff sim vi_sweep). At slow
-       MOS, -40 C, 3.0 V with rppd bcs the earlier vi_sweep, whose sum node was held by an ideal
-       sink at balance, gave 0.23 V and 0.0013 LSB. That crossing has not been re-run on the
-       present bench.
+       MOS, -40 C, 3.0 V with rppd and MIM bcs (Block benches at the crossings) the same bench
+       gives 0.227 V over the range, 0.163 V at 1.3 V and 0.0023 LSB. The follower_margin and
+       vi_error rows bind both figures at every corner.
    * - DR8
      - Level shifters can stop at AVDD 3.6 V with DVDD 1.14 V, a pair that no sign-off corner has.
      - converter could stop
      - The shifter is designed at that crossing.
-     - shifter at slow, -40 C, 3.6 V, 1.14 V with a DVDD sweep: delay 2.78 ns there (2.87,
-       3.02 and 2.77 ns at tt, ss_cold and ff_hot), lowest working DVDD 0.89 V, pull-down
-       margin 2.85. convert at ss_cold run with --at vdd=3.6 (avdd 3.6 V, dvdd 1.14 V): codes 33, 84, 169 and
-       219 for 34, 85, 170 and 221, worst error 2 LSB, as at tt.
+     - shifter at slow, -40 C, 3.6 V, 1.14 V with a DVDD sweep (Block benches at the crossings):
+       delay 2.78 ns and still switching down to DVDD 0.89 V. The shifter_delay and shifter_dvdd
+       rows run it at every corner at avdd 3.0 and 3.6 V, so ss_cold with 3.6 V is judged in
+       CI. {DR8-CONVERT}
    * - DR9
      - The bias core at ss_cold sat near the 5 uA start-up floor.
      - erodes start-up and speed
@@ -137,3 +139,120 @@ are schematic figures unless said otherwise.
        controller waits in state 0 with sample high and eoc low.
      - tb/sar_ctrl_tb.sv: en low in state 0, en falling inside a conversion, and the first code
        after en rises is a new sample.
+
+Review of the first landed converter
+------------------------------------
+
+The landed converter, its benches and its CI log were read again as at a design review, and one
+warm-up plus one conversion at tt was timed under several simulator settings. The rows continue
+the numbering above. Figures are from the schematic unless said otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR14
+     - The whole CI run took 306 CPU minutes, so a 2-core machine would need over 150 minutes
+       against CI's 120.
+     - blocks landing
+     - The whole-converter decks (levels16, convert, convert400, power, transitions, settle) run
+       at reltol 1e-3, set once as the project variable reltol in signoff/pegsar.toml; the block
+       decks keep reltol 1e-4 in their own option lines. The decks that convert step at 10 ns
+       at most and solve with KLU; settle steps at 5 ns at most. levels16 converts its 16
+       levels in two processes, so a corner has two warm-ups instead of four. The offset
+       bench's comparator part runs the real-network search alone (12 trials instead of 22),
+       since only its trip point enters the offset. The preamplifier fault is caught by the
+       comparator's short bench (cmp_resolve) instead of a whole conversion. settle takes its
+       bottom case in the same transient as the first, after one start-up.
+     - The same runs before and after, each alone at one corner: levels16 at tt, reltol 1e-4
+       against 1e-3, the same 16 codes (3327 against 1742 CPU s). settle at ss_cold, reltol
+       1e-4 against 1e-3 at 1 ns steps: every figure the same to five digits (0.11492 and
+       0.00204 LSB); 1 ns against 5 ns steps: 0.11492 and 0.00409 LSB on the first case,
+       0.00204 against 0.00178 LSB on the bottom case (555, 418 and 194 CPU s). convert at tt,
+       2 ns against 10 ns steps and 10 ns with KLU: codes 34, 85, 170 and 221 each time (606,
+       506 and 433 CPU s). {CI-LEVELS} dnl sets reltol 1e-4 in its own deck, so none of this
+       reaches it. The CPU minutes of every bench and of the whole run are printed by .ci/run:
+       {CI-CPU}
+   * - DR15
+     - With R2 = 0.995 R1 the ideal code centres put codes 34 and 238 within 0.01 LSB of a
+       designed transition, so a few uV moves their codes.
+     - erodes linearity and converts_typical
+     - levels16, convert and convert400 place every level at the designed code centre,
+       (64 + k + 1/2) R1/R2 / 256 V, with R1/R2 = 38.42/38.23 from the drawn rppd bodies.
+       convert400 warms up for two conversions, 5.5 us, as long as convert's one at 2 MHz,
+       because one 4 MHz conversion was about one master-line time constant short.
+     - levels16 at tt (signoff sim): the 16 codes read exactly 3, 17, 34 ... 238, 252, so the fit
+       error is 0 and the gain reads the designed -0.49%. {CI-DR15}
+   * - DR16
+     - Every part deck of the offset bench restarted ngspice's one mismatch stream at the
+       sample's seed, so the parts shared draws by position and were not independent.
+     - honesty, erodes offset margin
+     - Each part deck sets its own seed, 16 times the sample's seed plus the part's number, ahead
+       of the sign-off header, because ngspice keeps the first seed option it reads. The parts
+       are therefore independent draws of their own blocks, and the composed offset is the sum
+       of independent parts, not the offset of one converter at one seed.
+     - offset, 20 seeds at tt; tools/offset_parts.py prints each part's mean and sigma and their
+       RSS beside the composed sigma in the CI log: {CI-OFFSET} make offset200: {OFFSET200}
+   * - DR17
+     - settle toggled sum only between 1.5 and 2.0 V; the recovery from the bottom of the range,
+       where the MSB trial pulls sum to about 1.0 V next to the DAC's compliance, was never run.
+     - erodes the settling row
+     - settle adds a case with vin at code 0's designed centre, where the MSB trial is rejected
+       from sum's lowest level, and prints the lowest sum and the Vds - Vdsat of the MSB and
+       pedestal cascodes with the MSB trial on.
+     - settle at ss_cold (signoff sim, 5 ns steps): first case 0.115 and 0.004 LSB, lowest sum
+       1.499 V, cascode margins 0.614 V (MSB) and 0.651 V (pedestal); bottom case 0.0018 LSB as
+       the MSB is rejected and 0.0051 LSB as it returns, lowest sum 0.9997 V, cascode margins
+       0.133 V and 0.154 V. All four errors are judged by the settling row.
+   * - DR18
+     - The figures that cover DR2, DR6, DR7, DR8 and DR9 were printed but bound by no row.
+     - erodes margin
+     - Rows of the project's own in signoff/pegsar.toml at every corner: follower_margin
+       (over 0.1 V), vi_error (under 0.1 LSB), shifter_delay (under 20 ns) and shifter_dvdd (still
+       switching at 1.14 V), both at avdd 3.0 and 3.6 V so that ss_cold reaches the shifter's
+       hard case, kickback (within 0.5 mV), clocked_settle (under 0.1 LSB), startup_share (under
+       1%), and the comparator's own comparator_decides and comparator_resolve (0.5 LSB in 100
+       ns). The follower's worst case, slow MOS with low rppd, is no sign-off corner and stays
+       in make crossings.
+     - signoff run: {CI-DR18}
+   * - DR19
+     - The crossings had not been run.
+     - corners not closed
+     - make crossings runs each block's shortest bench at six crossings from
+       benches/crossings.toml, which includes the sign-off configuration and adds the corners.
+     - Block benches at the crossings: 52 of 54 runs met their targets at the first run.
+       cmp_resolve found no operating point at slow, -40 C, avdd 3.6 V; the bench was mended
+       (design failures, "Comparator resolve bench found no operating point at slow, -40 C,
+       avdd 3.6 V") and decides in 2.31 ns there. The T/H time constant at slow, 85 C reads
+       5.25 ns against 5 ns with the bench's 1 kOhm source and the 1.1 pF wcs hold cap in it; it
+       stays listed in signoff/pending.
+   * - DR20
+     - Some figures in the documents were printed by no run: DR8's pull-down margin, a worst
+       error of 2 LSB said to be as at tt, seeds said to settle in benches that run no
+       mismatch, and a phase margin claimed at every crossing.
+     - honesty
+     - Each figure now names the run that printed it or was removed: DR8 below, the
+       operating-point note and the phase-margin note.
+     - reading README.md, this table and the design-failure notes against the runs named in
+       them.
+   * - DR21
+     - dnl and settling are bound to the extracted array but were read as met on the schematic.
+     - honesty, blocks two binding rows
+     - {LAYOUT}
+     - {LAYOUT-RUN}
+   * - DR22
+     - Every leaf was a grid of devices with net labels and no wires, four of them typed by a
+       Python writer.
+     - style
+     - Every leaf but dac_array is drawn as a wired schematic, supplies at the top and ground
+       at the bottom, and the writer is gone. Internal nets keep their old names as wire labels:
+       with xschem's own net names the netlists hold the same devices and connections, but
+       cmp_resolve's first decision at tt came out wrong, because the operating point left the
+       latch in another state. dac_array stays typed by tools/gen_dac_array.py.
+     - The netlists that make writes before and after hold the same devices, parameters, port
+       order and connections (compared net by net); each leaf was looked at as an SVG.
