@@ -97,7 +97,9 @@ are schematic figures unless said otherwise.
      - shifter at slow, -40 C, 3.6 V, 1.14 V with a DVDD sweep (Block benches at the crossings):
        delay 2.78 ns and still switching down to DVDD 0.89 V. The shifter_delay and shifter_dvdd
        rows run it at every corner at avdd 3.0 and 3.6 V, so ss_cold with 3.6 V is judged in
-       CI. {DR8-CONVERT}
+       CI. The whole converter at ss_cold with avdd 3.6 V and dvdd 1.14 V (signoff
+       sim convert --corner ss_cold --at vdd=3.6, levels at the designed centres): codes 34, 85,
+       170 and 221, each right.
    * - DR9
      - The bias core at ss_cold sat near the 5 uA start-up floor.
      - erodes start-up and speed
