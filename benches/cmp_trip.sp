@@ -145,14 +145,15 @@ let k = 0
 * Each trial starts from a reset circuit, so its operating point is found from the node sets
 * and not from the last trial's end, and strobes once; the offset is taken over the 100 ns
 * before the strobe. The ideal search is centred on the real trip point, and a bracket end that no
-* trial reached fails the run. The offset bench composes the real-network trip alone and sets
-* searches to 1.
+* trial reached fails the run. The real search spans 10 mV either side of the designed balance,
+* over five sigma of the trip's spread at the input, and bisects to 20 uV. The offset bench
+* composes the real-network trip alone and sets searches to 1.
 let searches = 2
 while mode lt searches
   if mode = 0
-    let low = 0.7538 - 20m
-    let high = 0.7538 + 20m
-    let steps = 12
+    let low = 0.7538 - 10m
+    let high = 0.7538 + 10m
+    let steps = 10
   else
     let half_supply = supply/2
     let low = real_trip - 5m
