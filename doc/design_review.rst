@@ -167,8 +167,9 @@ the numbering above. Figures are from the schematic unless said otherwise.
        decks keep reltol 1e-4 in their own option lines. The decks that convert step at 10 ns
        at most and solve with KLU; settle steps at 5 ns at most. levels16 converts its 16
        levels in two processes, so a corner has two warm-ups instead of four. The offset
-       bench's comparator part runs the real-network search alone (12 trials instead of 22),
-       since only its trip point enters the offset. The preamplifier fault is caught by the
+       bench's comparator part runs the real-network search alone, since only its trip point
+       enters the offset, and that search spans 10 mV either side of the balance in 10 steps
+       (20 uV) instead of 20 mV in 12, so a sample takes 10 trials instead of 22. The preamplifier fault is caught by the
        comparator's short bench (cmp_resolve) instead of a whole conversion. settle takes its
        bottom case in the same transient as the first, after one start-up.
      - The same runs before and after, each alone at one corner: levels16 at tt, reltol 1e-4
@@ -177,7 +178,8 @@ the numbering above. Figures are from the schematic unless said otherwise.
        0.00204 LSB); 1 ns against 5 ns steps: 0.11492 and 0.00409 LSB on the first case,
        0.00204 against 0.00178 LSB on the bottom case (555, 418 and 194 CPU s). convert at tt,
        2 ns against 10 ns steps and 10 ns with KLU: codes 34, 85, 170 and 221 each time (606,
-       506 and 433 CPU s). {CI-LEVELS} dnl sets reltol 1e-4 in its own deck, so none of this
+       506 and 433 CPU s). cmp_trip at tt with the narrower search: trip point -0.326 against
+       -0.321 mV, kickback -0.311 against -0.31 mV. {CI-LEVELS} dnl sets reltol 1e-4 in its own deck, so none of this
        reaches it. The CPU minutes of every bench and of the whole run are printed by .ci/run:
        {CI-CPU}
    * - DR15
