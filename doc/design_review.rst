@@ -60,18 +60,24 @@ are schematic figures unless said otherwise.
    * - DR5
      - Levels at 0.25 V + k LSB sit on transitions of the truncating transfer.
      - erodes converts_typical
-     - Every bench places its levels at code centres, 0.25 V + (k + 1/2) LSB.
+     - Every bench places its levels at the designed code centres, (64 + k + 1/2) R1/R2 / 256 V
+       (DR15).
      - convert and levels16 (levels from tools/measure.py). The transition search (make
-       transitions, whole converter at tt, no mismatch, quarter-LSB steps) puts the transition
-       into 1 at +0.125 LSB and into 128 (0.75 V) at +0.625 LSB from the truncating transfer.
-       The designed gain of -0.5% pivots the transfer about zero current, because the pedestal
-       scales with the unit, and alone puts them at +0.33 and +0.96 LSB. The whole converter
-       therefore sits 0.2 and 0.33 LSB (0.8 and 1.3 mV, each within 0.5 mV) below that, where the
-       offset bench's parts at tt without mismatch add up to a shift of only 0.1 mV the same way. The
-       first search, before the T/H fix, found +1.125 and +1.375 LSB: the real level shifter's
-       skewed phases gave a T/H pedestal of about -3.8 mV that the old th bench, driven by
-       ideal complementary pulses, did not show (design failures, "T/H pedestal from the shifter's
-       skewed phases").
+       transitions, whole converter at tt, no mismatch, quarter-LSB steps) put the transition
+       into 1 at +0.125 LSB and into 128 (0.75 V) at +0.625 LSB from the truncating transfer at
+       reltol 1e-4, and {TRANSITIONS} The designed gain of -0.5% pivots the transfer about zero
+       current, because the pedestal scales with the unit, and alone would put them at +0.32 and
+       +0.95 LSB. Taken together, the two transitions give the converter's own gain at tt, about
+       -0.40%, and a common shift of about -0.14 LSB (-0.55 mV), each within the staircase's
+       0.125 LSB either way. Against the offset bench's parts at tt without mismatch, which add
+       up to +0.1 mV, about 0.65 mV stays unexplained, with about 0.5 mV of uncertainty from the
+       staircase. Ruled out: the DC part of the comparator's kick at 2 MHz (settle at ss_cold,
+       clocked_input_shift_mv -0.001 and +0.003 mV) and the simulator tolerance (the transition
+       search at reltol 1e-3). A finer staircase has not been run, and the gap is listed in
+       signoff/pending. The first search, before the T/H fix, found +1.125 and +1.375 LSB: the
+       real level shifter's skewed phases gave a T/H pedestal of about -3.8 mV that the old th
+       bench, driven by ideal complementary pulses, did not show (design failures, "T/H
+       pedestal from the shifter's skewed phases").
    * - DR6
      - A clocked comparator on the summing node puts its own kick into the settling window.
      - false failure of settling
