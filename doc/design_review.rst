@@ -67,11 +67,11 @@ are schematic figures unless said otherwise.
        into 1 at +0.125 LSB and into 128 (0.75 V) at +0.625 LSB from the truncating transfer at
        reltol 1e-4, and {TRANSITIONS} The designed gain of -0.5% pivots the transfer about zero
        current, because the pedestal scales with the unit, and alone would put them at +0.32 and
-       +0.95 LSB. Taken together, the two transitions give the converter's own gain at tt, about
-       -0.40%, and a common shift of about -0.14 LSB (-0.55 mV), each within the staircase's
-       0.125 LSB either way. Against the offset bench's parts at tt without mismatch, which add
-       up to +0.1 mV, about 0.65 mV stays unexplained, with about 0.5 mV of uncertainty from the
-       staircase. Ruled out: the DC part of the comparator's kick at 2 MHz (settle at ss_cold,
+       +0.95 LSB. Taken together, the two transitions at reltol 1e-4 give the converter's own
+       gain at tt, about -0.39%, and a common shift of about -0.13 LSB (-0.51 mV). Each
+       transition is known to a quarter LSB, which leaves about 0.45 mV (one sigma) on the common
+       shift. Against the offset bench's parts at tt without mismatch, which add up to +0.1 mV,
+       about 0.6 mV stays unexplained, a gap about as large as that uncertainty. Ruled out: the DC part of the comparator's kick at 2 MHz (settle at ss_cold,
        clocked_input_shift_mv -0.001 and +0.003 mV) and the simulator tolerance (the transition
        search at reltol 1e-3). A finer staircase has not been run, and the gap is listed in
        signoff/pending. The first search, before the T/H fix, found +1.125 and +1.375 LSB: the
