@@ -5,8 +5,10 @@ comparator part, the trip-point search of cmp_trip with the real V-to-I, DAC and
 around the comparator, stopped with "Transient op failed, timestep too small": gmin stepping,
 true gmin stepping and source stepping all failed at some held inputs (seed 6 at 0.7388 and
 0.7488 V, not at 0.7538 V). Each trial's operating point also started from the last trial's
-end, so one failure left NaN behind and every later trial failed as well. The circuit itself
-was not at fault: the same seeds settle normally in the whole-converter benches.
+end, so one failure left NaN behind and every later trial failed as well. The solver, not the
+circuit, lost the operating point: the same seeds' trials all converge and decide once the
+search starts each trial from node sets, below. The whole-converter benches run without
+mismatch, so they say nothing of these seeds.
 
 The search now resets the circuit before each trial and alters the input after the reset, gives
 the loops node sets at their own operating points, and puts a 1 TOhm shunt on every node
