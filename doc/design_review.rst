@@ -65,7 +65,8 @@ are schematic figures unless said otherwise.
      - convert and levels16 (levels from tools/measure.py). The transition search (make
        transitions, whole converter at tt, no mismatch, quarter-LSB steps) put the transition
        into 1 at +0.125 LSB and into 128 (0.75 V) at +0.625 LSB from the truncating transfer at
-       reltol 1e-4, and {TRANSITIONS} The designed gain of -0.5% pivots the transfer about zero
+       reltol 1e-4, and at the same places with reltol 1e-3, 10 ns steps and KLU (make transitions
+       again at the present settings), with the same codes at every step. The designed gain of -0.5% pivots the transfer about zero
        current, because the pedestal scales with the unit, and alone would put them at +0.32 and
        +0.95 LSB. Taken together, the two transitions at reltol 1e-4 give the converter's own
        gain at tt, about -0.39%, and a common shift of about -0.13 LSB (-0.51 mV). Each
@@ -73,7 +74,7 @@ are schematic figures unless said otherwise.
        shift. Against the offset bench's parts at tt without mismatch, which add up to +0.1 mV,
        about 0.6 mV stays unexplained, a gap about as large as that uncertainty. Ruled out: the DC part of the comparator's kick at 2 MHz (settle at ss_cold,
        clocked_input_shift_mv -0.001 and +0.003 mV) and the simulator tolerance (the transition
-       search at reltol 1e-3). A finer staircase has not been run, and the gap is listed in
+       search at the present settings). A finer staircase has not been run, and the gap is listed in
        signoff/pending. The first search, before the T/H fix, found +1.125 and +1.375 LSB: the
        real level shifter's skewed phases gave a T/H pedestal of about -3.8 mV that the old th
        bench, driven by ideal complementary pulses, did not show (design failures, "T/H
