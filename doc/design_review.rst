@@ -179,14 +179,18 @@ the numbering above. Figures are from the schematic unless said otherwise.
        (20 uV) instead of 20 mV in 12, so a sample takes 10 trials instead of 22. The preamplifier fault is caught by the
        comparator's short bench (cmp_resolve) instead of a whole conversion. settle takes its
        bottom case in the same transient as the first, after one start-up.
-     - The same runs before and after, each alone at one corner: levels16 at tt, reltol 1e-4
-       against 1e-3, the same 16 codes (3327 against 1742 CPU s). settle at ss_cold, reltol
+     - The same runs before and after, each alone at one corner (signoff sim, levels at the
+       designed centres): levels16 at reltol 1e-4 with 2 ns steps against the present settings
+       (reltol 1e-3, 10 ns steps, KLU), the same 16 codes at every corner, each code right (tt
+       3327 against 1487 CPU s, ss_cold 3885 against 1592, ff_hot 3793 against 1498); at tt,
+       reltol 1e-3 with 2 ns steps gave the same codes in 1742 CPU s. make transitions at the
+       present settings puts both transitions where the reltol 1e-4 run did (DR5). settle at ss_cold, reltol
        1e-4 against 1e-3 at 1 ns steps: every figure the same to five digits (0.11492 and
        0.00204 LSB); 1 ns against 5 ns steps: 0.11492 and 0.00409 LSB on the first case,
        0.00204 against 0.00178 LSB on the bottom case (555, 418 and 194 CPU s). convert at tt,
        2 ns against 10 ns steps and 10 ns with KLU: codes 34, 85, 170 and 221 each time (606,
        506 and 433 CPU s). cmp_trip at tt with the narrower search: trip point -0.326 against
-       -0.321 mV, kickback -0.311 against -0.31 mV. {CI-LEVELS} dnl sets reltol 1e-4 in its own deck, so none of this
+       -0.321 mV, kickback -0.311 against -0.31 mV. dnl sets reltol 1e-4 in its own deck, so none of this
        reaches it. The CPU minutes of every bench and of the whole run are printed by .ci/run:
        {CI-CPU}
    * - DR15
