@@ -24,6 +24,17 @@ build/netlist/%.spice: xschem/%.sch
 	  -o build/netlist $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
+# DRAWN ARRAY
+.PHONY: layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/gds/dac_array.gds
+
+build/gds/dac_array.gds: layout/dac_array.tcl tools/gen_dac_array.py
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl >build/gds/dac_array.log 2>&1 </dev/null
+	@grep -q 'Generating output for cell dac_array$$' build/gds/dac_array.log || { echo "magic wrote no dac_array, see build/gds/dac_array.log"; exit 1; }
+
 clean:
 	rm -rf build
 

@@ -28,10 +28,9 @@ def assign():
     return nets
 
 
-def device(name, x, y, d, g, s, ng=1):
-    width = f"{2 * ng}u" if ng > 1 else WIDTH
+def device(name, x, y, d, g, s, m=1):
     return [
-        f"C {{sg13g2_pr/sg13_hv_nmos.sym}} {x} {y} 0 0 {{name={name} l={LENGTH} w={width} ng={ng} m=1 model=sg13_hv_nmos spiceprefix=X}}",
+        f"C {{sg13g2_pr/sg13_hv_nmos.sym}} {x} {y} 0 0 {{name={name} l={LENGTH} w={WIDTH} ng=1 m={m} model=sg13_hv_nmos spiceprefix=X}}",
         f"C {{lab_pin.sym}} {x + 20} {y - 30} 0 1 {{name=l{name}d lab={d}}}",
         f"C {{lab_pin.sym}} {x - 20} {y} 0 0 {{name=l{name}g lab={g}}}",
         f"C {{lab_pin.sym}} {x + 20} {y + 30} 0 1 {{name=l{name}s lab={s}}}",
@@ -43,7 +42,7 @@ def schematic():
     lines = ["v {xschem version=3.4.6 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
              "T {written by tools/gen_dac_array.py} 0 -500 0 0 0.4 0.4 {}",
              f"T {{unit W {WIDTH} L {LENGTH}: sigma(I)/I about 0.45 %, overdrive about 0.25 V}} 0 -440 0 0 0.3 0.3 {{}}",
-             "T {dummy ring: gate, drain and source on vss} 0 -400 0 0 0.3 0.3 {}"]
+             "T {dummy ring of single units as drawn: gate, drain and source on vss} 0 -400 0 0 0.3 0.3 {}"]
 
     # PORTS
     ports = ["mref", "ped", "b0", "b1", "b2", "b3", "b4", "b5", "b6", "b7", "vss"]
@@ -55,13 +54,21 @@ def schematic():
         lines += device(f"U{row}_{column}", (column + 1) * PITCH_X, (row + 1) * PITCH_Y, net, "mref", "vss")
 
     # DUMMY RING
-    lines += device("DT", 0, 0, "vss", "vss", "vss", ng=COLUMNS + 2)
-    lines += device("DB", 0, (ROWS + 1) * PITCH_Y, "vss", "vss", "vss", ng=COLUMNS + 2)
-    lines += device("DL", -PITCH_X, PITCH_Y, "vss", "vss", "vss", ng=ROWS)
-    lines += device("DR", (COLUMNS + 2) * PITCH_X, PITCH_Y, "vss", "vss", "vss", ng=ROWS)
+    lines += device("DT", 0, 0, "vss", "vss", "vss", m=COLUMNS + 2)
+    lines += device("DB", 0, (ROWS + 1) * PITCH_Y, "vss", "vss", "vss", m=COLUMNS + 2)
+    lines += device("DL", -PITCH_X, PITCH_Y, "vss", "vss", "vss", m=ROWS)
+    lines += device("DR", (COLUMNS + 2) * PITCH_X, PITCH_Y, "vss", "vss", "vss", m=ROWS)
     return "\n".join(lines) + "\n"
 
 
+def sites():
+    """One line 'row column net' for each core site, for the layout script."""
+    return "".join(f"{row} {column} {net}\n" for (row, column), net in sorted(assign().items()))
+
+
 if __name__ == "__main__":
+    if sys.argv[1:] == ["--sites"]:
+        sys.stdout.write(sites())
+        sys.exit()
     target = Path(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).resolve().parent.parent / "xschem" / "dac_array.sch")
     target.write_text(schematic())
