@@ -25,15 +25,22 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
 # DRAWN ARRAY
-.PHONY: layout
+.PHONY: layout picture
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/gds/dac_array.gds
+
+picture: doc/dac_array_layout.png
 
 build/gds/dac_array.gds: layout/dac_array.tcl tools/gen_dac_array.py
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl >build/gds/dac_array.log 2>&1 </dev/null
 	@grep -q 'Generating output for cell dac_array$$' build/gds/dac_array.log || { echo "magic wrote no dac_array, see build/gds/dac_array.log"; exit 1; }
+
+# committed picture of the array, remade by hand after a layout change
+doc/dac_array_layout.png: build/gds/dac_array.gds doc/dac_array_layout.py
+	klayout -zz -rd gds=$< -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
+	  -rd png=$@ -r doc/dac_array_layout.py
 
 clean:
 	rm -rf build

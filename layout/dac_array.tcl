@@ -60,17 +60,22 @@ proc line_y {index} {
 }
 
 # UNIT
-# Gate contacts and vias cover a tenth of the gate, which keeps Magic's resistance extraction
-# short; the gate carries no DC current. Contacts on both sides keep the ring's pSD 0.4 um from
-# the gate (pSD.j1).
+# Gate contacts and vias, and the contacts on the ring, cover a tenth of their
+# length: Magic's resistance extraction takes ten times as long with full rows of contacts. The
+# gate and the ring carry no DC current. Gate contacts on both sides keep the ring's pSD 0.4 um
+# from the gate (pSD.j1).
 set unit [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 50 nf 1 m 1 guard 1 topc 1 botc 1 \
-    polycov 10 viagate 10]
+    polycov 10 viagate 10 tbcov 10 rlcov 10]
 cellname rename $unit dac_array_unit
 load dac_array
 
 proc place {name column row} {
     getcell dac_array_unit child 0 0 parent [um [column_x $column]] [um [row_y $row]] 90
     identify $name
+    ring_contacts [expr {[column_x $column] + $::pitch_x / 2}] [row_y $row]
+    if {$column < 0} {
+        ring_contacts [expr {[column_x $column] - $::pitch_x / 2}] [row_y $row]
+    }
 }
 
 # Every unit, dummies too, has the same source strap: Metal2 from the source up to its row's
@@ -97,6 +102,14 @@ proc gate_via {column row} {
     set x [column_x $column]
     set y [row_y $row]
     rect via2 [expr {$x + 1.12}] [expr {$y - 0.2}] [expr {$x + 1.32}] [expr {$y + 0.2}]
+}
+
+# single ring contacts along a long side, so that no tap is over 6 um from a contact (LU.d1)
+proc ring_contacts {x y} {
+    foreach offset {-18.0 -9.0 9.0 18.0} {
+        rect metal1 [expr {$x - 0.08}] [expr {$y + $offset - 0.3}] [expr {$x + 0.08}] [expr {$y + $offset + 0.3}]
+        rect hvpsubdiffcont [expr {$x - 0.08}] [expr {$y + $offset - 0.08}] [expr {$x + 0.08}] [expr {$y + $offset + 0.08}]
+    }
 }
 
 # dummy: drain strap down to the source strap, gate strap bridged to it
