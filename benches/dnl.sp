@@ -63,10 +63,12 @@ xsteer ped b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 d
 * Start Newton near the bias point: from 0 V the units sit deep in weak inversion
 * at -40 C and the operating point falls back on gmin stepping, which takes minutes.
 * Set the reference loop as well: without A2's nodes and the follower drain, every op
-* falls back on gmin stepping even at tt.
+* falls back on gmin stepping even at tt. A2's tail follows its 1.0 V input and sits at
+* 1.75 to 1.9 V at every corner. A guess of vdd - 1.5 V sends every ss_cold op to gmin
+* stepping, which costs half a minute an op on the extracted array.
 .nodeset v(vbp)={vdd-1.2} v(vbn)=1.1 v(vcasp)={vdd-1.7}
 .nodeset v(ref_src)=1.0 v(ref_gate)=1.75 v(xvi_ref.fd)={vdd-1.2}
-.nodeset v(xa2.o1)=0.77 v(xa2.o2)=0.77 v(xa2.tail)={vdd-1.5}
+.nodeset v(xa2.o1)=0.77 v(xa2.o2)=0.77 v(xa2.tail)=1.8
 .nodeset v(mref)=0.95 v(xsteer.vcasn)=1.55 v(xsteer.vx)=0.72 v(ped)=0.72
 .nodeset v(b0)=0.72 v(b1)=0.72 v(b2)=0.72 v(b3)=0.72 v(b4)=0.72 v(b5)=0.72 v(b6)=0.72 v(b7)=0.72
 .save i(vsum) i(vmaster) v(avdd) v(mref)
