@@ -60,8 +60,8 @@ proc line_y {index} {
 }
 
 # UNIT
-# Gate contacts and vias, and the contacts on the ring, cover a tenth of their
-# length: Magic's resistance extraction takes ten times as long with full rows of contacts. The
+# Gate contacts and vias, and the ring's own contacts, cover a tenth of their length, because
+# full rows of contacts make Magic's resistance extraction of the array ten times slower. The
 # gate and the ring carry no DC current. Gate contacts on both sides keep the ring's pSD 0.4 um
 # from the gate (pSD.j1).
 set unit [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 50 nf 1 m 1 guard 1 topc 1 botc 1 \
