@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists rtl clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 rtl: build/rtl/sar_ctrl.vvp
 

@@ -49,8 +49,11 @@ the whole converter sits 0.8 to 1.3 mV below that, where the offset bench's part
 without mismatch add up to a shift of only 0.1 mV the same way. That difference of about 1 mV is not explained yet. It is small
 against the offset limit and is recorded in the design review (DR5).
 
-The dnl and settling rows of the specification are on the extracted array; the array is not
-drawn yet, so these are schematic figures and the layout is listed in signoff/pending.
+The dnl and settling rows of the specification are on the extracted array. The array is drawn
+in Magic Tcl (layout/dac_array.tcl, `make layout`), and signoff/dac_array.toml judges its DRC,
+LVS and DNL alone, on its resistance extraction. The figures in the table above are still the
+schematic array's, and the converter's benches, settling among them, run on the schematic array
+until signoff/pegsar.toml takes the layout.
 
 Rows still open, with their reasons, are in signoff/pending, which CI prints.
 
@@ -79,21 +82,23 @@ LSB = 1.0 V / 256. R2 is drawn 0.5% below R1, so the nominal gain is -0.5%.
 | rtl/, tb/ | sar_ctrl.sv and its self-checking testbench |
 | benches/ | ngspice decks; benches/common holds the controller hook-up and the converter stimulus |
 | tools/ | levels16 and offset command benches, the DNL and linearity measurements, schematic writers |
+| layout/ | dac_array.tcl, the Magic script that draws the DAC unit array |
 | signoff/ | the configuration, the locked limits and the open items |
-| doc/ | design review, design failures, datasheet |
+| doc/ | design review, design failures, datasheet, a picture of the drawn array |
 | tests/ | tests of the measurement code and the controller; planted faults in tests/faults |
 
 The leaves bias, vi_opamp, vi_stage and vi_resistors are typed out by tools/gen_vi_schematics.py
-and dac_array by tools/gen_dac_array.py, each from its device list. The other leaves were
-written as schematics.
+and dac_array by tools/gen_dac_array.py, each from its device list. The layout script reads the
+array's site map from the same generator (`--sites`). The other leaves were written as
+schematics.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and Icarus Verilog, xschem, the IHP SG13G2 PDK under
-PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the sign-off command installed on the
-machine. signoff judges every row of the specification: its last line is the verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is listed in
-signoff/pending.
+The project needs ngspice 45 with d_cosim and Icarus Verilog, xschem, Magic and KLayout, the
+IHP SG13G2 PDK under PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the sign-off
+command installed on the machine. signoff judges every row of the specification: its last line
+is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
+failed is listed in signoff/pending.
 
 ## Commands
 
