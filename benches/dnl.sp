@@ -1,4 +1,4 @@
-pegsar current DAC, bit currents at sum for DNL
+pegsar current DAC, bit currents for DNL
 
 * SUPPLY AND BIAS
 vavdd avdd 0 {vdd}
@@ -19,23 +19,23 @@ vmaster ref_out mref 0
 * avdd/2 is ref_div's level, where sum stands whenever the comparator decides.
 vsum sum 0 {vdd/2}
 
-* BIT DRIVES AT AVDD LEVEL, ALL STEERED AWAY
-vd0 d0s 0 0
-vd1 d1s 0 0
-vd2 d2s 0 0
-vd3 d3s 0 0
-vd4 d4s 0 0
-vd5 d5s 0 0
-vd6 d6s 0 0
-vd7 d7s 0 0
-vdb0 db0s 0 {vdd}
-vdb1 db1s 0 {vdd}
-vdb2 db2s 0 {vdd}
-vdb3 db3s 0 {vdd}
-vdb4 db4s 0 {vdd}
-vdb5 db5s 0 {vdd}
-vdb6 db6s 0 {vdd}
-vdb7 db7s 0 {vdd}
+* BIT DRIVES AT AVDD LEVEL, EVERY BIT STEERED TO SUM
+vd0 d0s 0 {vdd}
+vd1 d1s 0 {vdd}
+vd2 d2s 0 {vdd}
+vd3 d3s 0 {vdd}
+vd4 d4s 0 {vdd}
+vd5 d5s 0 {vdd}
+vd6 d6s 0 {vdd}
+vd7 d7s 0 {vdd}
+vdb0 db0s 0 0
+vdb1 db1s 0 0
+vdb2 db2s 0 0
+vdb3 db3s 0 0
+vdb4 db4s 0 0
+vdb5 db5s 0 0
+vdb6 db6s 0 0
+vdb7 db7s 0 0
 rd0 d0s d0 1k
 rd1 d1s d1 1k
 rd2 d2s d2 1k
@@ -53,8 +53,20 @@ rdb5 db5s db5 1k
 rdb6 db6s db6 1k
 rdb7 db7s db7 1k
 
-* DAC
-xarray mref ped b0 b1 b2 b3 b4 b5 b6 b7 0 dac_array
+* DAC, WITH AN AMMETER IN EVERY OUTPUT OF THE ARRAY
+* Each bit's current is read where it leaves the array, all in one operating point. Every
+* bit's units draw the same current whichever way the bit is steered, because its cascode
+* holds the drains, so this is the current that the bit adds to sum.
+xarray mref ped_a a0 a1 a2 a3 a4 a5 a6 a7 0 dac_array
+vped_a ped ped_a 0
+vbit0 b0 a0 0
+vbit1 b1 a1 0
+vbit2 b2 a2 0
+vbit3 b3 a3 0
+vbit4 b4 a4 0
+vbit5 b5 a5 0
+vbit6 b6 a6 0
+vbit7 b7 a7 0
 xsteer ped b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7
 + sum avdd 0 vbp dac_steering
 
@@ -71,36 +83,27 @@ xsteer ped b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 d
 .nodeset v(xa2.o1)=0.77 v(xa2.o2)=0.77 v(xa2.tail)=1.8
 .nodeset v(mref)=0.95 v(xsteer.vcasn)=1.55 v(xsteer.vx)=0.72 v(ped)=0.72
 .nodeset v(b0)=0.72 v(b1)=0.72 v(b2)=0.72 v(b3)=0.72 v(b4)=0.72 v(b5)=0.72 v(b6)=0.72 v(b7)=0.72
-.save i(vsum) i(vmaster) v(avdd) v(mref)
+.save i(vsum) i(vmaster) i(vped_a) i(vbit0) i(vbit1) i(vbit2) i(vbit3) i(vbit4) i(vbit5) i(vbit6)
+.save i(vbit7) v(mref)
 
 .control
-* PEDESTAL ALONE, THEN EACH BIT ALONE
+* A failed op leaves no current to read, so its lines in bits.dat carry no number and the DNL
+* measurement fails.
 op
-let imaster = i(vmaster)
-let idac = -i(vsum)
-let vhigh_v = v(avdd)
-set master = $&imaster
-set iped = $&idac
-set vhigh = $&vhigh_v
-echo "ref $master" > bits.dat
-echo "ped $iped" >> bits.dat
+echo "ref $&i(vmaster)" > bits.dat
+echo "ped $&i(vped_a)" >> bits.dat
+echo "b0 $&i(vbit0)" >> bits.dat
+echo "b1 $&i(vbit1)" >> bits.dat
+echo "b2 $&i(vbit2)" >> bits.dat
+echo "b3 $&i(vbit3)" >> bits.dat
+echo "b4 $&i(vbit4)" >> bits.dat
+echo "b5 $&i(vbit5)" >> bits.dat
+echo "b6 $&i(vbit6)" >> bits.dat
+echo "b7 $&i(vbit7)" >> bits.dat
 echo "mref_v = $&v(mref)"
-let master_ua = 1e6 * imaster
+let master_ua = 1e6 * i(vmaster)
 echo "master_ua = $&master_ua"
-let pedestal_error_lsb = idac / (imaster / 256) - 64
+let pedestal_error_lsb = i(vped_a) / (i(vmaster) / 256) - 64
 echo "pedestal_error_lsb = $&pedestal_error_lsb"
-* Each op's plot is destroyed after use, so an op that fails leaves no earlier current to
-* read: its line in bits.dat is left without a number and the DNL measurement fails.
-destroy all
-foreach bit 0 1 2 3 4 5 6 7
-  alter vd$bit dc = $vhigh
-  alter vdb$bit dc = 0
-  op
-  let ibit = -i(vsum) - $iped
-  echo "b$bit $&ibit" >> bits.dat
-  destroy all
-  alter vd$bit dc = 0
-  alter vdb$bit dc = $vhigh
-end
 .endc
 .end
