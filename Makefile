@@ -69,7 +69,7 @@ transitions: all
 	signoff sim signoff/pegsar.toml transitions --corner tt
 
 converter85us: all
-	signoff sim signoff/pegsar.toml levels16_single --corner tt
+	signoff sim signoff/pegsar.toml levels16 --corner tt
 
 # every crossing runs even when one fails, and the make fails at the end; dnl runs without mismatch
 crossings: all

@@ -78,18 +78,9 @@ xdut sum ref_div clk dout avdd dvdd 0 vbn comparator
 xbuf buf_out dout dvdd 0 sg13g2_buf_1
 
 * ESTIMATED WIRE LOADS
+* (the array's master gate line, ped and bit lines take theirs from its extraction)
 cw_sum sum 0 80f
 cw_ref_div ref_div 0 80f
-cw_mref mref 0 150f
-cw_ped ped 0 40f
-cw_b7 b7 0 60f
-cw_b6 b6 0 50f
-cw_b5 b5 0 40f
-cw_b4 b4 0 40f
-cw_b3 b3 0 30f
-cw_b2 b2 0 30f
-cw_b1 b1 0 30f
-cw_b0 b0 0 30f
 cw_sig_src sig_src 0 20f
 cw_ref_src ref_src 0 20f
 

@@ -76,18 +76,9 @@ vclk clk_s 0 0
 rclk clk_s clk_hvb 100
 
 * WIRE LOADS AS IN THE TOP
+* (the array's master gate line, ped and bit lines take theirs from its extraction)
 cw_sum sum 0 80f
 cw_ref_div ref_div 0 80f
-cw_mref mref 0 150f
-cw_ped ped 0 40f
-cw_b7 b7 0 60f
-cw_b6 b6 0 50f
-cw_b5 b5 0 40f
-cw_b4 b4 0 40f
-cw_b3 b3 0 30f
-cw_b2 b2 0 30f
-cw_b1 b1 0 30f
-cw_b0 b0 0 30f
 cw_clk_hvb clk_hvb 0 40f
 cw_vhold vhold 0 10f
 cw_sig_src sig_src 0 20f

@@ -48,18 +48,9 @@ xsteer ped b0 b1 b2 b3 b4 b5 b6 b7 dlow dlow dlow dlow dlow dlow dlow d7
 + dhigh dhigh dhigh dhigh dhigh dhigh dhigh db7 sum avdd 0 vbp dac_steering
 
 * ESTIMATED WIRE LOADS, AS IN THE ANALOG TOP
+* (the array's master gate line, ped and bit lines take theirs from its extraction)
 cw_sum sum 0 80f
 cw_ref_div ref_div 0 80f
-cw_mref mref 0 150f
-cw_ped ped 0 40f
-cw_b7 b7 0 60f
-cw_b6 b6 0 50f
-cw_b5 b5 0 40f
-cw_b4 b4 0 40f
-cw_b3 b3 0 30f
-cw_b2 b2 0 30f
-cw_b1 b1 0 30f
-cw_b0 b0 0 30f
 cw_clk_hvb clk_hvb 0 40f
 cw_vhold vhold 0 10f
 cw_sig_src sig_src 0 20f

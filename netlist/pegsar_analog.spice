@@ -53,21 +53,11 @@ xload sum ref_div avdd vss sum_load
 xcmp sum ref_div clk_hvb cmp_raw avdd dvdd vss vbn comparator
 xbuf_cmp cmp cmp_raw dvdd vss sg13g2_buf_1
 
-* ESTIMATED WIRE LOADS
-* route lengths guessed at about 0.2 fF/um: sum and ref_div 400 um, the master gate line 750 um,
-* ped and the bit lines 150 to 300 um (longest for the MSB), clk_hvb 200 um, short local nets 50 to 100 um
+* ESTIMATED WIRE LOADS of the routes between blocks, at about 0.2 fF/um: sum and ref_div 400 um,
+* clk_hvb 200 um, short local nets 50 to 100 um. The master gate line, ped and the bit lines
+* get their capacitance from dac_array's extraction, since the array is drawn.
 cw_sum sum vss 80f
 cw_ref_div ref_div vss 80f
-cw_mref mref vss 150f
-cw_ped ped vss 40f
-cw_b7 b7 vss 60f
-cw_b6 b6 vss 50f
-cw_b5 b5 vss 40f
-cw_b4 b4 vss 40f
-cw_b3 b3 vss 30f
-cw_b2 b2 vss 30f
-cw_b1 b1 vss 30f
-cw_b0 b0 vss 30f
 cw_clk_hvb clk_hvb vss 40f
 cw_sample_hv sample_hv vss 20f
 cw_sample_hvb sample_hvb vss 20f

@@ -2,7 +2,9 @@
 """levels16 bench: the whole converter at 16 DC levels, each its own conversion.
 
 Run by signoff as a command bench. Reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR,
-writes one deck a group of levels, runs the groups side by side, and prints the figures.
+writes one deck for all 16 levels after a single warm-up conversion (the 85 us whole-converter
+deck), and prints the figures. A number of groups as argument splits the levels into decks run
+side by side, each with its own warm-up, for a shorter wait at more CPU time.
 """
 
 import os
@@ -19,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # every bit kept and rejected with differing low bits; the ends moved inside the range
 CODES = [3] + [17 * k for k in range(1, 15)] + [252]
-GROUPS = 2
+GROUPS = 1
 FAILED = re.compile(r"(?im)^\s*error|aborted|timestep too small|failed!")
 CLOCK_NS = 500.0
 
@@ -79,7 +81,7 @@ def convert(inputs_v, groups=GROUPS):
 
 
 def main():
-    # one group is the 85 us single deck, kept for the record
+    # one group, the default, is the 85 us single deck
     groups = int(sys.argv[1]) if len(sys.argv) > 1 else GROUPS
     found = convert([measure.designed_centre_v(code) for code in CODES], groups)
     codes = dict(zip(CODES, found))
