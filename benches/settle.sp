@@ -11,10 +11,10 @@ vdvdd dvdd 0 pwl(0 0 1u {vddd})
 vref_src vref_s 0 pwl(0 0 1u 1.0)
 rref vref_s vref 200
 
-* input tracking at the MSB trial's balance, then from 12 us at code 0's designed centre,
+* input tracking at the MSB trial's balance, then from 15 us at code 0's designed centre,
 * 64.5 R1/R2 / 256 V with R1/R2 = 38.42/38.23 from the drawn bodies
 .param vin_bottom=0.2532053
-vin_src vin_s 0 pwl(0 {0.25+128.5*lsb} 12u {0.25+128.5*lsb} 12.01u {vin_bottom})
+vin_src vin_s 0 pwl(0 {0.25+128.5*lsb} 15u {0.25+128.5*lsb} 15.01u {vin_bottom})
 rin vin_s vin 1k
 vsample sample_s 0 pwl(0 0 1u {vddd})
 rsample sample_s sample 100
@@ -24,9 +24,11 @@ vclk clk_s 0 pulse({vddd*(1-clocked)} {vddd} 0 1n 1n 249n 500n)
 rclk clk_s clk 100
 
 * MSB trial, switched off and back on with real edges once the master gate line has charged,
-* and again at the bottom of the range, where it is rejected from sum's lowest level
-vmsb dac7_s 0 pwl(0 0 1u {vddd} 6u {vddd} 6.001u 0 9u 0 9.001u {vddd}
-+ 15u {vddd} 15.001u 0 18u 0 18.001u {vddd})
+* and again at the bottom of the range, where it is rejected from sum's lowest level. The first
+* step is at 9 us: on the extracted array at ss_cold the gate line charges with a time constant
+* of about 0.55 us and is still 1 mV low at 6 us, which read as MSB settling error.
+vmsb dac7_s 0 pwl(0 0 1u {vddd} 9u {vddd} 9.001u 0 12u 0 12.001u {vddd}
++ 18u {vddd} 18.001u 0 21u 0 21.001u {vddd})
 rmsb dac7_s dac7 100
 vlow dac_low 0 0
 xadc vin vref clk sample dac7 dac_low dac_low dac_low dac_low dac_low dac_low dac_low cmp avdd dvdd 0 pegsar_analog
@@ -35,12 +37,12 @@ xadc vin vref clk sample dac7 dac_low dac_low dac_low dac_low dac_low dac_low da
 .save @n.xadc.xsteer.xmc7.nsg13_hv_nmos[vds] @n.xadc.xsteer.xmc7.nsg13_hv_nmos[vdss]
 .save @n.xadc.xsteer.xmcp.nsg13_hv_nmos[vds] @n.xadc.xsteer.xmcp.nsg13_hv_nmos[vdss]
 .control
-tran 5n 21u uic
-meas tran sum_on find v(xadc.sum) at=5.999u
-meas tran sum_off find v(xadc.sum) at=8.999u
-meas tran sum_off_250 find v(xadc.sum) at=6.249u
-meas tran sum_on_250 find v(xadc.sum) at=9.249u
-meas tran sum_on_end find v(xadc.sum) at=12u
+tran 5n 24u uic
+meas tran sum_on find v(xadc.sum) at=8.999u
+meas tran sum_off find v(xadc.sum) at=11.999u
+meas tran sum_off_250 find v(xadc.sum) at=9.249u
+meas tran sum_on_250 find v(xadc.sum) at=12.249u
+meas tran sum_on_end find v(xadc.sum) at=15u
 let node_lsb = abs(sum_off - sum_on) / 128
 let falling = abs(sum_off_250 - sum_off) / node_lsb
 let rising = abs(sum_on_250 - sum_on_end) / node_lsb
@@ -50,20 +52,20 @@ echo "msb_error_lsb = $&falling"
 echo "msb_error_lsb = $&rising"
 * lowest sum once the master line has charged, and the MSB and pedestal cascodes' Vds - Vdsat
 * with the MSB trial on, just before it switches
-meas tran lowest_sum_v min v(xadc.sum) from=5u to=12u
+meas tran lowest_sum_v min v(xadc.sum) from=8u to=15u
 let msb_cascode = @n.xadc.xsteer.xmc7.nsg13_hv_nmos[vds] - @n.xadc.xsteer.xmc7.nsg13_hv_nmos[vdss]
 let ped_cascode = @n.xadc.xsteer.xmcp.nsg13_hv_nmos[vds] - @n.xadc.xsteer.xmcp.nsg13_hv_nmos[vdss]
-meas tran msb_cascode_margin_v find msb_cascode at=5.999u
-meas tran ped_cascode_margin_v find ped_cascode at=5.999u
+meas tran msb_cascode_margin_v find msb_cascode at=8.999u
+meas tran ped_cascode_margin_v find ped_cascode at=8.999u
 
 * BOTTOM OF THE RANGE
 * The MSB trial pulls sum to its lowest, next to the DAC's compliance, and is rejected from
 * there. New names throughout, so that no measure can read a value left by the first case.
-meas tran bottom_on find v(xadc.sum) at=14.999u
-meas tran bottom_off find v(xadc.sum) at=17.999u
-meas tran bottom_off_250 find v(xadc.sum) at=15.249u
-meas tran bottom_on_250 find v(xadc.sum) at=18.249u
-meas tran bottom_on_end find v(xadc.sum) at=21u
+meas tran bottom_on find v(xadc.sum) at=17.999u
+meas tran bottom_off find v(xadc.sum) at=20.999u
+meas tran bottom_off_250 find v(xadc.sum) at=18.249u
+meas tran bottom_on_250 find v(xadc.sum) at=21.249u
+meas tran bottom_on_end find v(xadc.sum) at=24u
 let bottom_lsb = abs(bottom_off - bottom_on) / 128
 let bottom_falling = abs(bottom_off_250 - bottom_off) / bottom_lsb
 let bottom_rising = abs(bottom_on_250 - bottom_on_end) / bottom_lsb
@@ -71,14 +73,14 @@ let bottom_lsb_mv = 1e3 * bottom_lsb
 echo "bottom_node_lsb_mv = $&bottom_lsb_mv"
 echo "msb_error_lsb = $&bottom_falling"
 echo "msb_error_lsb = $&bottom_rising"
-meas tran bottom_lowest_sum_v min v(xadc.sum) from=12u to=21u
-meas tran bottom_msb_cascode_margin_v find msb_cascode at=14.999u
-meas tran bottom_ped_cascode_margin_v find ped_cascode at=14.999u
+meas tran bottom_lowest_sum_v min v(xadc.sum) from=15u to=24u
+meas tran bottom_msb_cascode_margin_v find msb_cascode at=17.999u
+meas tran bottom_ped_cascode_margin_v find ped_cascode at=17.999u
 
 * the same steps with the comparator strobing: sum just before each strobe; vectors of the
 * first run go with its plot, so its values are carried over as variables
-meas tran ref_off_250 find v(xadc.ref_div) at=6.249u
-meas tran ref_on_250 find v(xadc.ref_div) at=9.249u
+meas tran ref_off_250 find v(xadc.ref_div) at=9.249u
+meas tran ref_on_250 find v(xadc.ref_div) at=12.249u
 set held_off = $&sum_off_250
 set held_on = $&sum_on_250
 set held_ref_off = $&ref_off_250
@@ -86,11 +88,11 @@ set held_ref_on = $&ref_on_250
 set node_lsb = $&node_lsb
 alterparam clocked=1
 reset
-tran 5n 12u uic
-meas tran strobe_off find v(xadc.sum) at=6.249u
-meas tran strobe_on find v(xadc.sum) at=9.249u
+tran 5n 15u uic
+meas tran strobe_off find v(xadc.sum) at=9.249u
+meas tran strobe_on find v(xadc.sum) at=12.249u
 * the shifted clock at the comparator is low in the evaluation half-cycle only if it strobes
-meas tran clock_eval_v find v(xadc.clk_hv) at=6.4u
+meas tran clock_eval_v find v(xadc.clk_hv) at=9.4u
 let clocked_off = abs(strobe_off - $held_off) / $node_lsb
 let clocked_on = abs(strobe_on - $held_on) / $node_lsb
 echo "clock_eval_v = $&clock_eval_v"
@@ -99,8 +101,8 @@ echo "clocked_difference_lsb = $&clocked_on"
 
 * comparator input, sum - ref_div, at the strobe against the held run: the DC part of the
 * inputs' kick charge at 2 MHz would show here, on ref_div as well as on sum
-meas tran strobe_ref_off find v(xadc.ref_div) at=6.249u
-meas tran strobe_ref_on find v(xadc.ref_div) at=9.249u
+meas tran strobe_ref_off find v(xadc.ref_div) at=9.249u
+meas tran strobe_ref_on find v(xadc.ref_div) at=12.249u
 let input_shift_off = 1e3 * ((strobe_off - strobe_ref_off) - ($held_off - $held_ref_off))
 let input_shift_on = 1e3 * ((strobe_on - strobe_ref_on) - ($held_on - $held_ref_on))
 echo "clocked_input_shift_mv = $&input_shift_off"

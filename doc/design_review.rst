@@ -132,8 +132,11 @@ are schematic figures unless said otherwise.
        return wiring: 40 ohm more in the MSB's returns moves the 127 to 128 step by 0.86 LSB.
      - would hide a layout fault
      - The array's source and ground wiring must be extracted with resistance, or resistors
-       computed from the drawn geometry added, for the dnl row. The array is not drawn yet.
-     - listed in signoff/pending with the layout.
+       computed from the drawn geometry added, for the dnl row. The array is drawn with one
+       source strap a unit onto its row's vss bus, so every bit returns through the same wire,
+       and signoff/dac_array.toml judges dnl on Magic's resistance extraction (parasitics "rc").
+     - dnl in signoff/dac_array.toml, 20 seeds at every corner, on the drawn array's resistance
+       extraction; see DR21.
    * - 12
      - Evenly spaced levels at codes 8, 24 ... 248 never keep bits 2 to 0, so a swap of two low
        DAC bits in the top would pass.
@@ -172,8 +175,13 @@ the numbering above. Figures are from the schematic unless said otherwise.
      - The whole-converter decks (levels16, convert, convert400, power, transitions, settle) run
        at reltol 1e-3, set once as the project variable reltol in signoff/pegsar.toml; the block
        decks keep reltol 1e-4 in their own option lines. The decks that convert step at 10 ns
-       at most and solve with KLU; settle steps at 5 ns at most. levels16 converts its 16
-       levels in two processes, so a corner has two warm-ups instead of four. The offset
+       at most and solve with KLU; settle steps at 5 ns at most. ngspice cuts trtol from its
+       default of 7 to 1 in every deck that holds an XSPICE device, as the controller's bridges
+       and d_cosim are, so the decks that convert set xtrtol=7 (signoff/pegsar.toml, [spice]
+       init) and keep the default; a warm-up and one conversion at tt (schematic) then takes
+       3779 time points instead of 7158 and 104 CPU s instead of 127. levels16 converts its 16
+       levels in one deck, the 85 us whole-converter deck of the plan, so a corner has one
+       warm-up instead of four. The offset
        bench's comparator part runs the real-network search alone, since only its trip point
        enters the offset, and that search spans 10 mV either side of the balance in 10 steps
        (20 uV) instead of 20 mV in 12, so a sample takes 10 trials instead of 22. The preamplifier fault is caught by the

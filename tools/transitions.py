@@ -18,7 +18,8 @@ OFFSETS_LSB = [0.25 * step for step in range(12)]
 
 def main():
     inputs = [measure.BOTTOM_V + (code + offset) / measure.CODES_PER_VOLT for code in CODES for offset in OFFSETS_LSB]
-    read = levels16.convert(inputs)
+    # three decks side by side, each with its own warm-up: a recorded run outside CI
+    read = levels16.convert(inputs, 3)
     for index, code in enumerate(CODES):
         codes = read[index * len(OFFSETS_LSB):(index + 1) * len(OFFSETS_LSB)]
         for step, (offset, value) in enumerate(zip(OFFSETS_LSB, codes)):
