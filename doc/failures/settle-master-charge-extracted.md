@@ -13,6 +13,7 @@ the same drift (1.5009 V at 6 us) was part of the 0.114 LSB.
 The steps now come at 9 us and 12 us, and the bottom case at 18 us and 21 us, eight time
 constants after the supply ramp; the clocked run moves with them. At ss_cold on the extracted
 array the four errors are then 0.002 to 0.020 LSB, the lowest sum 1.4987 V and the clocked
-difference 0.0013 LSB at most (signoff sim, the same command). The converter benches keep a
-whole warm-up conversion; the first level that levels16 reads is code 3, which a part in a
-thousand of the unit current does not move.
+difference 0.0013 LSB at most (signoff sim, the same command). The converter benches keep one
+warm-up conversion, so their first bit trials come after 6.5 us, when the line is within about
+0.5 mV of its final level; levels16 reads code 3 first, the level that such a shortfall of DAC
+current moves least.
