@@ -175,13 +175,13 @@ the numbering above. Figures are from the schematic unless said otherwise.
      - The whole-converter decks (levels16, convert, convert400, power, transitions, settle) run
        at reltol 1e-3, set once as the project variable reltol in signoff/pegsar.toml; the block
        decks keep reltol 1e-4 in their own option lines. The decks that convert step at 10 ns
-       at most and solve with KLU; settle steps at 5 ns at most. ngspice cuts trtol from its
-       default of 7 to 1 in every deck that holds an XSPICE device, as the controller's bridges
-       and d_cosim are, so the decks that convert set xtrtol=7 (signoff/pegsar.toml, [spice]
-       init) and keep the default; a warm-up and one conversion at tt (schematic) then takes
-       3779 time points instead of 7158 and 104 CPU s instead of 127. levels16 converts its 16
-       levels in one deck, the 85 us whole-converter deck of the plan, so a corner has one
-       warm-up instead of four. The offset
+       at most and solve with KLU; settle steps at 5 ns at most. levels16 converts its 16 levels in
+       one deck, the 85 us whole-converter deck of the plan, so a corner has one warm-up instead
+       of four. ngspice cuts trtol from its default of 7 to 1 in every deck that holds an XSPICE
+       device, as the controller's bridges and d_cosim are; keeping 7 (xtrtol) halved the time
+       points of a conversion, but levels16 at tt then stopped with "timestep too small", so the
+       decks keep ngspice's trtol of 1 (design failures, "Whole-converter deck stopped with
+       xtrtol=7"). The offset
        bench's comparator part runs the real-network search alone, since only its trip point
        enters the offset, and that search spans 10 mV either side of the balance in 10 steps
        (20 uV) instead of 20 mV in 12, so a sample takes 10 trials instead of 22. The preamplifier fault is caught by the
@@ -191,8 +191,8 @@ the numbering above. Figures are from the schematic unless said otherwise.
        designed centres): levels16 at reltol 1e-4 with 2 ns steps against the present settings
        (reltol 1e-3, 10 ns steps, KLU), the same 16 codes at every corner, each code right (tt
        3327 against 1487 CPU s, ss_cold 3885 against 1592, ff_hot 3793 against 1498); at tt,
-       reltol 1e-3 with 2 ns steps gave the same codes in 1742 CPU s. make transitions at the
-       present settings puts both transitions where the reltol 1e-4 run did (DR5). settle at ss_cold, reltol
+       reltol 1e-3 with 2 ns steps gave the same codes in 1742 CPU s. make transitions at reltol 1e-3
+       and 10 ns steps puts both transitions where the reltol 1e-4 run did (DR5). settle at ss_cold, reltol
        1e-4 against 1e-3 at 1 ns steps: every figure the same to five digits (0.11492 and
        0.00204 LSB); 1 ns against 5 ns steps: 0.11492 and 0.00409 LSB on the first case,
        0.00204 against 0.00178 LSB on the bottom case (555, 418 and 194 CPU s). convert at tt,
@@ -266,7 +266,14 @@ the numbering above. Figures are from the schematic unless said otherwise.
    * - DR21
      - dnl and settling are bound to the extracted array but were read as met on the schematic.
      - honesty, blocks two binding rows
-     - {LAYOUT}
+     - The array is drawn (layout/dac_array.tcl, make layout): the kit's generator for each unit,
+       the schematic's common-centroid site map with the 256-unit master interleaved, a ring of
+       244 dummies, guard rings that tie the substrate, and one source strap a unit onto its
+       row's vss bus. signoff/dac_array.toml judges its DRC, LVS and dnl alone on Magic's
+       resistance extraction. signoff/pegsar.toml gives dac_array its layout, so every bench
+       that holds the array runs on its capacitance extraction: the whole-converter benches,
+       settle, dnl, the offset bench's parts, cmp_trip, loop, steer and vi_sweep. The estimated
+       loads of the master line, ped and the bit lines left the top and the block benches.
      - {LAYOUT-RUN}
    * - DR22
      - Every leaf was a grid of devices with net labels and no wires, four of them typed by a
