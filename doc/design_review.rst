@@ -200,7 +200,15 @@ the numbering above. Figures are from the schematic unless said otherwise.
        506 and 433 CPU s). cmp_trip at tt with the narrower search: trip point -0.326 against
        -0.321 mV, kickback -0.311 against -0.31 mV. dnl sets reltol 1e-4 in its own deck, so none of this
        reaches it. The CPU minutes of every bench and of the whole run are printed by .ci/run:
-       {CI-CPU}
+       In the CI run on a clean clone of the commit "Whole-converter decks keep ngspice's
+       trtol of 1 with XSPICE devices" (8 logical CPUs, 4 of them busy with make offset200
+       beside it), with the array extracted: 219.2 CPU minutes in all and 212.4 in ngspice,
+       levels16 83.4 (27.6, 28.2 and 27.6 at tt, ss_cold and ff_hot), offset 46.7 over 84 runs,
+       vi_sweep 21.7, settle 13.3, cmp_trip 11.7, convert400 9.8, convert 8.8, dnl 6.3 over 120
+       runs in both configurations, power 5.6, loop 2.2, shifter 1.8, cmp_resolve 0.5 and the
+       fault 0.5; the sign-off took 2471 s and 166 s of wall time. The CI run before it, with
+       xtrtol=7, took 165.1 CPU minutes, with levels16 at tt stopped. The 180 are missed after
+       three attempts, and the ci_time row of signoff/pending keeps the figure.
    * - DR15
      - With R2 = 0.995 R1 the ideal code centres put codes 34 and 238 within 0.01 LSB of a
        designed transition, so a few uV moves their codes.
@@ -210,7 +218,9 @@ the numbering above. Figures are from the schematic unless said otherwise.
        convert400 warms up for two conversions, 5.5 us, as long as convert's one at 2 MHz,
        because one 4 MHz conversion was about one master-line time constant short.
      - levels16 at tt (signoff sim): the 16 codes read exactly 3, 17, 34 ... 238, 252, so the fit
-       error is 0 and the gain reads the designed -0.49%. {CI-DR15}
+       error is 0 and the gain reads the designed -0.49%. In the CI run, on the extracted array, levels16 reads all 16 codes right at tt,
+       ss_cold and ff_hot (fit error 0, gain -0.4945% at each), and convert and convert400 read
+       34, 85, 170 and 221 at tt.
    * - DR16
      - Every part deck of the offset bench restarted ngspice's one mismatch stream at the
        sample's seed, so the parts shared draws by position and were not independent.
@@ -220,7 +230,9 @@ the numbering above. Figures are from the schematic unless said otherwise.
        are therefore independent draws of their own blocks, and the composed offset is the sum
        of independent parts, not the offset of one converter at one seed.
      - offset, 20 seeds at tt; tools/offset_parts.py prints each part's mean and sigma and their
-       RSS beside the composed sigma in the CI log: {CI-OFFSET} make offset200: {OFFSET200}
+       RSS beside the composed sigma in the CI log: in the CI run the parts' sigmas are 0.957 (V-to-I), 1.035 (comparator),
+       0.392 (divider), 0.044 (pedestal) and 0.141 mV (pedestal units), RSS 1.470 mV against a
+       composed sigma of 1.481 mV; mean -0.409 mV, mean - 3 sigma -4.85 mV. make offset200: {OFFSET200}
    * - DR17
      - settle toggled sum only between 1.5 and 2.0 V; the recovery from the bottom of the range,
        where the MSB trial pulls sum to about 1.0 V next to the DAC's compliance, was never run.
@@ -228,10 +240,10 @@ the numbering above. Figures are from the schematic unless said otherwise.
      - settle adds a case with vin at code 0's designed centre, where the MSB trial is rejected
        from sum's lowest level, and prints the lowest sum and the Vds - Vdsat of the MSB and
        pedestal cascodes with the MSB trial on.
-     - settle at ss_cold (signoff sim, 5 ns steps): first case 0.115 and 0.004 LSB, lowest sum
-       1.499 V, cascode margins 0.614 V (MSB) and 0.651 V (pedestal); bottom case 0.0018 LSB as
-       the MSB is rejected and 0.0051 LSB as it returns, lowest sum 0.9997 V, cascode margins
-       0.133 V and 0.154 V. All four errors are judged by the settling row.
+     - settle at ss_cold in the CI run, on the extracted array: first case 0.0023 and 0.0112
+       LSB, lowest sum 1.4987 V, cascode margins 0.611 V (MSB) and 0.649 V (pedestal); bottom
+       case 0.0066 LSB as the MSB is rejected and 0.0195 LSB as it returns, lowest sum 0.9997 V,
+       cascode margins 0.133 V and 0.154 V. All four errors are judged by the settling row.
    * - DR18
      - The figures that cover DR2, DR6, DR7, DR8 and DR9 were printed but bound by no row.
      - erodes margin
@@ -242,7 +254,11 @@ the numbering above. Figures are from the schematic unless said otherwise.
        1%), and the comparator's own comparator_decides and comparator_resolve (0.5 LSB in 100
        ns). The follower's worst case, slow MOS with low rppd, is no sign-off corner and stays
        in make crossings.
-     - signoff run: {CI-DR18}
+     - signoff run: the CI run, every row met at tt, ss_cold and ff_hot: follower margin 0.60,
+       0.29 and 0.91 V; V-to-I error 0.0032, 0.0073 and 0.0129 LSB; shifter delay 3.20 ns at
+       most and still switching at 0.89 V of dvdd or less, at avdd 3.0 and 3.6 V; kickback
+       -0.311, -0.306 and -0.338 mV; decides right and resolves in 2.86, 2.88 and 2.90 ns;
+       clocked difference 0.0013 LSB at most; start-up share 0.25, 0.20 and 0.27%.
    * - DR19
      - The crossings had not been run.
      - corners not closed
@@ -274,7 +290,14 @@ the numbering above. Figures are from the schematic unless said otherwise.
        that holds the array runs on its capacitance extraction: the whole-converter benches,
        settle, dnl, the offset bench's parts, cmp_trip, loop, steer and vi_sweep. The estimated
        loads of the master line, ped and the bit lines left the top and the block benches.
-     - {LAYOUT-RUN}
+     - signoff/dac_array.toml in the CI run: SIGNOFF PASS, no DRC error in the kit's deck,
+       LVS matched, 432.5 x 403.9 um (174,695 um2), dnl worst of 20 seeds 0.092, 0.102 and
+       0.084 LSB at tt, ss_cold and ff_hot on the resistance extraction, and the planted fault
+       (one unit's drain on a neighbouring bit's bus) caught by LVS. In signoff/pegsar.toml, on
+       the capacitance extraction, the same dnl to 0.001 LSB, settling 0.0195 LSB at ss_cold
+       and every converter row met (README.md). settle first read 0.306 LSB there, from the
+       master line's start-up, and was mended (design failures, "Settle figure on the
+       extracted array still held the master line's start-up").
    * - DR22
      - Every leaf was a grid of devices with net labels and no wires, four of them typed by a
        Python writer.

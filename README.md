@@ -23,39 +23,50 @@ The analog part runs from avdd (3.0 to 3.6 V, sg13_hv devices) and the controlle
 
 ## Results
 
-Figures are from the schematic (xschem leaves with the hand-written top) unless marked. Each
-names the bench that made it; all come from the `signoff run` of the CI run on a clean clone on
-2026-12-25, and one bench alone runs as `signoff sim signoff/pegsar.toml BENCH --corner C`.
-| Row | Figure | Limit | Result | Run (schematic) |
+All figures below come from the `signoff run` of one CI run (.ci/run) on a clean clone of the
+commit "Whole-converter decks keep ngspice's trtol of 1 with XSPICE devices" on 2026-12-25, with
+8 logical CPUs. One bench alone runs as `signoff sim signoff/pegsar.toml BENCH --corner C`.
+
+What is extracted: dac_array is drawn (layout/dac_array.tcl), and signoff/pegsar.toml simulates
+every bench that holds it on its capacitance extraction: levels16, convert, convert400, power,
+settle, dnl, the offset bench's parts, cmp_trip, loop and vi_sweep. Every other block is its
+schematic (the xschem leaves and the hand-written top), so signoff labels these rows "met on the
+schematic". signoff/dac_array.toml judges the array alone: DRC, LVS and dnl on its resistance
+extraction.
+
+| Row | Figure | Limit | Result | Run |
 |---|---|---|---|---|
-| converts_typical | convert.max_error_lsb | 4 LSB | 1 LSB: codes 34, 84, 169, 220 for 34, 85, 170, 221; met | convert, tt |
-| rate_400k (stretch) | convert400.max_error_lsb | 4 LSB | 1 LSB: codes 34, 85, 169, 220; met | convert400, tt |
-| linearity | levels16.fit_error_lsb | 1.0 LSB | 0.50, 0.52, 0.50 LSB; met | levels16, tt / ss_cold / ff_hot |
-| gain | levels16.gain_error_pct | -2 to +2 % | -0.42, -0.48, -0.42 % (-0.5 % designed); met | levels16, tt / ss_cold / ff_hot |
-| converts | levels16.max_error_lsb | 10 LSB | 1 LSB at each corner; met | levels16, tt / ss_cold / ff_hot |
-| offset | offset.offset_mv | -12 to +12 mV | mean -0.07 mV, sigma 1.50 mV, mean - 3 sigma -4.56 mV, 20 seeds; met, but see below | offset, tt |
-| dnl | dnl.dnl_lsb | 0.6 LSB | 0.154, 0.172, 0.137 LSB, worst of 20 seeds; met on the schematic array | dnl, tt / ss_cold / ff_hot |
-| dnl_stretch | dnl.dnl_lsb | 0.4 LSB | as dnl; met on the schematic array | dnl, tt / ss_cold / ff_hot |
-| settling | settle.msb_error_lsb | 0.25 LSB | 0.115 LSB falling, 0.004 LSB rising; met on the schematic array | settle, ss_cold |
-| power | power.power_mw | 2.4 mW | 1.54 mW (avdd 459 uA, dvdd 0.11 uA, 0.02 mW logic estimate); met | power, tt |
-| loop_signal, loop_reference | loop.pm_*_deg | 55 deg | 80.2 deg or more; met | loop, tt / ss_cold / ff_hot |
+| converts_typical | convert.max_error_lsb | 4 LSB | 0 LSB: codes 34, 85, 170, 221 for levels at their designed centres; met | convert, tt, extracted array |
+| rate_400k (stretch) | convert400.max_error_lsb | 4 LSB | 0 LSB: the same four codes at 4 MHz; met | convert400, tt, extracted array |
+| linearity | levels16.fit_error_lsb | 1.0 LSB | 0 LSB at tt, ss_cold and ff_hot (all 16 codes right); met | levels16, tt / ss_cold / ff_hot, extracted array |
+| gain | levels16.gain_error_pct | -2 to +2 % | -0.49 % at each corner (the designed R2/R1); met | levels16, tt / ss_cold / ff_hot, extracted array |
+| converts | levels16.max_error_lsb | 10 LSB | 0 LSB at each corner; met | levels16, tt / ss_cold / ff_hot, extracted array |
+| offset | offset.offset_mv | -12 to +12 mV | mean -0.41 mV, sigma 1.48 mV, mean - 3 sigma -4.85 mV, mean + 3 sigma +4.03 mV, 20 seeds; met | offset, tt, extracted array in its pedestal part |
+| dnl | dnl.dnl_lsb | 0.6 LSB | 0.092, 0.102, 0.084 LSB, worst of 20 seeds; met | dnl, tt / ss_cold / ff_hot, extracted array with resistance (signoff/dac_array.toml); the same to 0.001 LSB on the capacitance extraction (signoff/pegsar.toml) |
+| dnl_stretch | dnl.dnl_lsb | 0.4 LSB | as dnl; met | as dnl |
+| settling | settle.msb_error_lsb | 0.25 LSB | 0.0195 LSB worst of four steps; met | settle, ss_cold, extracted array |
+| power | power.power_mw | 2.4 mW | 1.535 mW; met | power, tt, extracted array |
+| loop_signal, loop_reference | loop.pm_*_deg | 55 deg | 80.2 deg or more; met | loop, tt / ss_cold / ff_hot, extracted array |
 | startup | startup.bias_ua | 5 uA | 12.3, 8.95, 17.2 uA; met | startup, tt / ss_cold / ff_hot |
 | sndr, model_agreement, logic rows | | | not built yet: listed in signoff/pending | |
 
-The whole converter at tt, without mismatch, puts its transition into code 1 at +0.125 LSB and
-into 128 at +0.625 LSB from the truncating transfer (make transitions, quarter-LSB steps). The
-designed -0.5% gain pivots about zero current and alone puts them at +0.33 and +0.96 LSB, so
-the whole converter sits 0.8 to 1.3 mV below that, where the offset bench's parts at tt
-without mismatch add up to a shift of only 0.1 mV the same way. That difference of about 1 mV is not explained yet. It is small
-against the offset limit and is recorded in the design review (DR5).
+The project's own rows in signoff/pegsar.toml (design review DR18), in the same run: follower
+margin 0.29 V or more, V-to-I error 0.013 LSB or less, level shifter 3.2 ns or less and
+switching down to 0.89 V of dvdd, kickback -0.34 to -0.31 mV, comparator right at 2 mV and
+resolving in 2.90 ns or less, clocked difference 0.0013 LSB or less, start-up share 0.27% or
+less; all met.
 
-The dnl and settling rows of the specification are on the extracted array. The array is drawn
-in Magic Tcl (layout/dac_array.tcl, `make layout`), and signoff/dac_array.toml judges its DRC,
-LVS and DNL alone, on its resistance extraction. The figures in the table above are still the
-schematic array's, and the converter's benches, settling among them, run on the schematic array
-until signoff/pegsar.toml takes the layout.
+The whole converter at tt, on the schematic array, puts its transition into code 1 at +0.125
+LSB and into 128 at +0.625 LSB from the truncating transfer (make transitions, quarter-LSB
+steps). The designed -0.5% gain pivots about zero current and alone puts them at +0.33 and
++0.96 LSB, so the whole converter sits about 0.8 to 1.3 mV below that, where the offset
+bench's parts at tt without mismatch add up to a shift of only 0.1 mV the same way. That
+difference is not explained yet; it is small against the offset limit and is listed in
+signoff/pending (design review DR5).
 
-Rows still open, with their reasons, are in signoff/pending, which CI prints.
+CI costs 219.2 CPU minutes, over the 180 that a 2-core machine allows inside CI's limit; the
+ci_time row of signoff/pending says why. Rows still open, with their reasons, are in
+signoff/pending, which CI prints.
 
 ## Ports
 

@@ -4,7 +4,7 @@ The three sign-off corners pair slow MOS with cold, low supplies and high-resist
 (ss_cold), and fast MOS with hot, high supplies and low-resistance passives (ff_hot). The
 specified ranges allow other pairings, and some blocks meet their hardest case at one of them:
 the level shifters at slow and cold with avdd high and dvdd low, and the signal follower at slow
-and cold with low rppd. We ran each block's shortest bench once at six such crossings, outside
+and cold with low rppd. make crossings runs each block's shortest bench once at six such crossings, outside
 CI. CI runs every configuration in signoff/, so the crossings are kept in benches/crossings.toml,
 which includes signoff/pegsar.toml and adds the corners below.
 
@@ -23,7 +23,9 @@ No HBT is placed in pegsar, so the hbt setting only follows the passives.
 
 ## Runs
 
-The tables below come from `make crossings` on 2026-12-25, on the schematic (the xschem leaves
+The tables below come from `make crossings` on 2026-12-25, before signoff/pegsar.toml took the
+drawn array; make crossings now simulates the benches that hold dac_array on its extraction and
+has not been run since. The tables are on the schematic (the xschem leaves
 as netlisted by make, with the benches' own wire loads). For each crossing it runs
 
 ```
@@ -184,7 +186,7 @@ steer_settle_lsb is held to dac_steering's own target of 0.25 LSB 250 ns after t
 
   th_tau_ns is the settling of vhold through the bench's 1 kOhm source and the switch into the
   hold cap, which is 1.1 pF at cap wcs, and A1's input. The target is stated for Ron x 1 pF, but
-  the bench does not separate the switch from the rest, so we count the figure as printed. No
+  the bench does not separate the switch from the rest, so the figure is counted as printed. No
   other crossing comes within 1.7 ns of the target. The input tracks for 1 us at 2 MHz, about 190
   such time constants, so conversion is not at risk, but the miss stays listed in signoff/pending
   until the bench separates the switch or the switch is widened.

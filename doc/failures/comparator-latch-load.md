@@ -9,7 +9,10 @@ series NMOS conducting, and so which output sees the larger gate and Miller capa
 on the decision that the latch holds. In the StrongARM a few femtofarads of imbalance on the
 output nodes act as an offset of tens of millivolts, and the preamplifier divides it by 4 only.
 
-We put an inverter on each StrongARM output and built the latch from NOR gates. Both inverters
+An inverter now sits on each StrongARM output, and the latch is built from NOR gates. Both inverters
 see a high input in every precharge, so the StrongARM outputs carry the same load whatever the
 held state. The trip point at tt then fell to within the 10 uV resolution of the search, and
 cmp_resolve shows both a rising and a falling decision at 2 mV.
+
+The figures in this note come from the block's bench at the time of the change (signoff sim of the
+bench named), a run that was not kept; the present figures are those of the CI log.

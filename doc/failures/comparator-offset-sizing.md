@@ -10,6 +10,9 @@ pair and the precharge and clock devices. At L of 1u and below, the kit's 3 nm l
 adds a current-factor error that the StrongARM meets at a large overdrive, so it counts as
 several millivolts at the StrongARM input.
 
-We raised the preamplifier loads to 50 kOhm (gain 6.8 at tt) and drew the StrongARM input pair
+The preamplifier loads were raised to 50 kOhm (gain 6.8 at tt), the StrongARM input pair drawn
 at 16u/2u and the latch pairs at 8u/2u. The same 10 seeds then gave 1.33 mV. The decision time
 at 2 mV grew from 0.8 ns to 3 ns, far inside the 100 ns window.
+
+The figures in this note come from the block's bench at the time of the change (signoff sim of the
+bench named), a run that was not kept; the present figures are those of the CI log.

@@ -5,6 +5,6 @@ at tt. The master gate line of the DAC carries the gates of all 575 units (about
 gate), and the replica's 50 uA charges it to its 0.92 V bias only after about 3.5 us. The
 summing node was still drifting when the step came.
 
-We moved the steps to 6 us and 9 us and take the final values just before the next step. The
+The steps moved to 6 us and 9 us, and the final values are taken just before the next step. The
 error is then 0.06 LSB at tt and 0.11 LSB at ss_cold. The converter benches keep a whole warm-up
 conversion after reset for the same reason.

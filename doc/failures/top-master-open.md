@@ -5,6 +5,6 @@ summing node at 2.40 V whatever the MSB did. The replica V-to-I output was wired
 dac_steering, which has no master cascode behind it, while the array's master sat alone on mref.
 The master gate line floated near 0 V, so the DAC sank no current and every trial was kept.
 
-We tied the replica output, the master and the steering port together on mref in
+The replica output, the master and the steering port are now tied together on mref in
 netlist/pegsar_analog.spice. settle then showed the node moving by 128 LSB (3.91 mV a LSB) and
 convert read within 2 LSB at tt.
