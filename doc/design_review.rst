@@ -232,7 +232,11 @@ the numbering above. Figures are from the schematic unless said otherwise.
      - offset, 20 seeds at tt; tools/offset_parts.py prints each part's mean and sigma and their
        RSS beside the composed sigma in the CI log: in the CI run the parts' sigmas are 0.957 (V-to-I), 1.035 (comparator),
        0.392 (divider), 0.044 (pedestal) and 0.141 mV (pedestal units), RSS 1.470 mV against a
-       composed sigma of 1.481 mV; mean -0.409 mV, mean - 3 sigma -4.85 mV. make offset200: {OFFSET200}
+       composed sigma of 1.481 mV; mean -0.409 mV, mean - 3 sigma -4.85 mV. make offset200 on the
+       extracted array ran 199 of 200 samples: sample 151's comparator part found no operating
+       point in some trials, so the run gives no figure and stays listed in signoff/pending. Over
+       the 199 that ran, tools/offset_parts.py's summary gives a mean of +0.011 mV and a sigma
+       of 1.833 mV (mean - 3 sigma -5.49 mV), the parts' RSS 1.888 mV.
    * - DR17
      - settle toggled sum only between 1.5 and 2.0 V; the recovery from the bottom of the range,
        where the MSB trial pulls sum to about 1.0 V next to the DAC's compliance, was never run.

@@ -56,6 +56,11 @@ switching down to 0.89 V of dvdd, kickback -0.34 to -0.31 mV, comparator right a
 resolving in 2.90 ns or less, clocked difference 0.0013 LSB or less, start-up share 0.27% or
 less; all met.
 
+make offset200, the offset bench over 200 seeds on the extracted array, ran 199 of them: at
+one seed the comparator part found no operating point, so the run gives no figure and is listed
+in signoff/pending. Over the 199 samples that ran, the mean is +0.011 mV and the sigma 1.833 mV
+(mean - 3 sigma -5.49 mV).
+
 The whole converter at tt, on the schematic array, puts its transition into code 1 at +0.125
 LSB and into 128 at +0.625 LSB from the truncating transfer (make transitions, quarter-LSB
 steps). The designed -0.5% gain pivots about zero current and alone puts them at +0.33 and
