@@ -1,3 +1,4 @@
+# Draws doc/dac_array_layout.png from build/gds/dac_array.gds with the kit's layer colours (make picture).
 import pya
 
 view = pya.LayoutView()

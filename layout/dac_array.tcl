@@ -64,6 +64,8 @@ proc line_y {index} {
 # full rows of contacts make Magic's resistance extraction of the array ten times slower. The
 # gate and the ring carry no DC current. Gate contacts on both sides keep the ring's pSD 0.4 um
 # from the gate (pSD.j1).
+# The unit is the schematic's, W 2 um and L 50 um: a large gate area for about 0.45% current
+# mismatch, and about 0.25 V of overdrive at its 0.2 uA.
 set unit [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 50 nf 1 m 1 guard 1 topc 1 botc 1 \
     polycov 10 viagate 10 tbcov 10 rlcov 10]
 cellname rename $unit dac_array_unit
@@ -143,7 +145,9 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 
 # ROW BUSES
-# Metal3: ten drain tracks and the gate line on each core row, a vss bus on every row
+# Metal3: ten drain tracks and the gate line on each core row, a vss bus on every row. A track
+# carries 25 uA at most (the MSB), so 0.6 um is enough; its resistance sits under the bit's
+# cascode. The 4 um vss bus returns a whole row, so its drop stays far below the overdrive.
 set vss_left -12.0
 set vss_right [expr {2 * $middle - $vss_left}]
 for {set row -1} {$row <= $rows} {incr row} {
@@ -178,7 +182,8 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 
 # VSS GRID
-# Metal4 straps across the rows and Metal5 bars above and below the array
+# Metal4 straps across the rows and Metal5 bars above and below the array, wide because every
+# unit returns through them. The seven inner straps are evenly spaced about the centre.
 set bottom [expr {[row_y -1] - 36.0}]
 set top_bar [expr {[row_y $rows] + 28.0}]
 set straps [list $vss_left [expr {$vss_right - 6.0}]]
