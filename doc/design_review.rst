@@ -192,8 +192,8 @@ the numbering above. Figures are from the schematic unless said otherwise.
        (reltol 1e-3, 10 ns steps, KLU), the same 16 codes at every corner, each code right (tt
        3327 against 1487 CPU s, ss_cold 3885 against 1592, ff_hot 3793 against 1498); at tt,
        reltol 1e-3 with 2 ns steps gave the same codes in 1742 CPU s. make transitions at reltol 1e-3
-       and 10 ns steps puts both transitions where the reltol 1e-4 run did (DR5). settle at ss_cold, reltol
-       1e-4 against 1e-3 at 1 ns steps: every figure the same to five digits (0.11492 and
+       and 10 ns steps puts both transitions where the reltol 1e-4 run did (DR5). settle at ss_cold on the
+       schematic array, with the steps still at 6 us, reltol 1e-4 against 1e-3 at 1 ns steps: every figure the same to five digits (0.11492 and
        0.00204 LSB); 1 ns against 5 ns steps: 0.11492 and 0.00409 LSB on the first case,
        0.00204 against 0.00178 LSB on the bottom case (555, 418 and 194 CPU s). convert at tt,
        2 ns against 10 ns steps and 10 ns with KLU: codes 34, 85, 170 and 221 each time (606,
@@ -268,7 +268,8 @@ the numbering above. Figures are from the schematic unless said otherwise.
      - corners not closed
      - make crossings runs each block's shortest bench at six crossings from
        benches/crossings.toml, which includes the sign-off configuration and adds the corners.
-     - Block benches at the crossings: 52 of 54 runs met their targets at the first run.
+     - Block benches at the crossings, on the schematic before the array was extracted: 52 of
+       54 runs met their targets at the first run.
        cmp_resolve found no operating point at slow, -40 C, avdd 3.6 V; the bench was mended
        (design failures, "Comparator resolve bench found no operating point at slow, -40 C,
        avdd 3.6 V") and decides in 2.31 ns there. The T/H time constant at slow, 85 C reads
@@ -280,7 +281,8 @@ the numbering above. Figures are from the schematic unless said otherwise.
        mismatch, and a phase margin claimed at every crossing.
      - honesty
      - Each figure now names the run that printed it or was removed: DR8 below, the
-       operating-point note and the phase-margin note.
+       operating-point note and the phase-margin note. Four design-failure notes whose runs
+       were not kept now say so.
      - reading README.md, this table and the design-failure notes against the runs named in
        them.
    * - DR21

@@ -23,7 +23,7 @@ The analog part runs from avdd (3.0 to 3.6 V, sg13_hv devices) and the controlle
 
 ## Results
 
-All figures below come from the `signoff run` of one CI run (.ci/run) on a clean clone of the
+The table's figures come from the `signoff run` of one CI run (.ci/run) on a clean clone of the
 commit "Whole-converter decks keep ngspice's trtol of 1 with XSPICE devices" on 2026-12-25, with
 8 logical CPUs. One bench alone runs as `signoff sim signoff/pegsar.toml BENCH --corner C`.
 
@@ -31,8 +31,10 @@ What is extracted: dac_array is drawn (layout/dac_array.tcl), and signoff/pegsar
 every bench that holds it on its capacitance extraction: levels16, convert, convert400, power,
 settle, dnl, the offset bench's parts, cmp_trip, loop and vi_sweep. Every other block is its
 schematic (the xschem leaves and the hand-written top), so signoff labels these rows "met on the
-schematic". signoff/dac_array.toml judges the array alone: DRC, LVS and dnl on its resistance
-extraction.
+schematic". The rows that the specification holds on schematic (linearity, gain, power) thus run
+with the array's extracted wiring added. signoff/dac_array.toml judges the array alone: DRC,
+LVS and dnl on its resistance extraction. doc/dac_array_layout.png is drawn from the GDS by
+`make picture` (doc/dac_array_layout.py).
 
 | Row | Figure | Limit | Result | Run |
 |---|---|---|---|---|
@@ -63,7 +65,7 @@ in signoff/pending. Over the 199 samples that ran, the mean is +0.011 mV and the
 
 The whole converter at tt, on the schematic array, puts its transition into code 1 at +0.125
 LSB and into 128 at +0.625 LSB from the truncating transfer (make transitions, quarter-LSB
-steps). The designed -0.5% gain pivots about zero current and alone puts them at +0.33 and
+steps; the run recorded before the array was extracted). The designed -0.5% gain pivots about zero current and alone puts them at +0.33 and
 +0.96 LSB, so the whole converter sits about 0.8 to 1.3 mV below that, where the offset
 bench's parts at tt without mismatch add up to a shift of only 0.1 mV the same way. That
 difference is not explained yet; it is small against the offset limit and is listed in

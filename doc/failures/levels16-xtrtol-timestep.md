@@ -5,7 +5,7 @@ holds an XSPICE device; the controller's bridges and d_cosim are such devices. T
 variable xtrtol keeps another value. With `set xtrtol=7` in signoff/pegsar.toml's [spice] init,
 a warm-up and one conversion at tt on the schematic took 3779 time points instead of 7158 and
 104 CPU s instead of 127, with the same decisions and the summing node within 0.15 mV of the
-trtol 1 run before each strobe (two copies of the convert deck, run by hand). make transitions
+trtol 1 run before each strobe (two copies of the convert deck, run in ngspice outside signoff). make transitions
 gave the same 24 codes as at trtol 1 (signoff sim signoff/pegsar.toml transitions --corner tt
 --schematic), and levels16 at ss_cold and ff_hot on the extracted array read every code right.
 
