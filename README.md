@@ -65,11 +65,11 @@ in signoff/pending. Over the 199 samples that ran, the mean is +0.011 mV and the
 
 The whole converter at tt, on the schematic array, puts its transition into code 1 at +0.125
 LSB and into 128 at +0.625 LSB from the truncating transfer (make transitions, quarter-LSB
-steps; the run recorded before the array was extracted). The designed -0.5% gain pivots about zero current and alone puts them at +0.33 and
-+0.96 LSB, so the whole converter sits about 0.8 to 1.3 mV below that, where the offset
-bench's parts at tt without mismatch add up to a shift of only 0.1 mV the same way. That
-difference is not explained yet; it is small against the offset limit and is listed in
-signoff/pending (design review DR5).
+steps, recorded before the array was extracted). The designed -0.5% gain alone would put them
+at +0.32 and +0.95 LSB. Taken together, the two give the converter's own gain at tt, about
+-0.39%, and a common shift of about -0.51 mV, known to about 0.45 mV. The offset bench's parts
+at tt without mismatch add up to +0.1 mV, so about 0.6 mV is not explained yet; it is small
+against the offset limit and is listed in signoff/pending (design review DR5).
 
 CI costs 219.2 CPU minutes, over the 180 that a 2-core machine allows inside CI's limit; the
 ci_time row of signoff/pending says why. Rows still open, with their reasons, are in
