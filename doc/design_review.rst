@@ -207,8 +207,10 @@ the numbering above. Figures are from the schematic unless said otherwise.
        vi_sweep 21.7, settle 13.3, cmp_trip 11.7, convert400 9.8, convert 8.8, dnl 6.3 over 120
        runs in both configurations, power 5.6, loop 2.2, shifter 1.8, cmp_resolve 0.5 and the
        fault 0.5; the sign-off took 2471 s and 166 s of wall time. The CI run before it, with
-       xtrtol=7, took 165.1 CPU minutes, with levels16 at tt stopped. The 180 are missed after
-       three attempts, and the ci_time row of signoff/pending keeps the figure.
+       xtrtol=7, took 165.1 CPU minutes, with levels16 at tt stopped. The CI run after it, with
+       nothing else on the machine and the same figures, took 232.1 CPU minutes (levels16 89.2,
+       offset 46.7, vi_sweep 23.0). The 180 are missed after three attempts, and the ci_time
+       row of signoff/pending keeps the figures.
    * - DR15
      - With R2 = 0.995 R1 the ideal code centres put codes 34 and 238 within 0.01 LSB of a
        designed transition, so a few uV moves their codes.

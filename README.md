@@ -23,9 +23,10 @@ The analog part runs from avdd (3.0 to 3.6 V, sg13_hv devices) and the controlle
 
 ## Results
 
-The table's figures come from the `signoff run` of one CI run (.ci/run) on a clean clone of the
-commit "Whole-converter decks keep ngspice's trtol of 1 with XSPICE devices" on 2026-12-25, with
-8 logical CPUs. One bench alone runs as `signoff sim signoff/pegsar.toml BENCH --corner C`.
+The table's figures come from the `signoff run` of the CI run (.ci/run) on a clean clone of the
+commit "Design failure note for the trip search at one seed in 200" on 2026-12-25, with 8
+logical CPUs; the CI run of the commit "Whole-converter decks keep ngspice's trtol of 1 with
+XSPICE devices" printed the same figures. One bench alone runs as `signoff sim signoff/pegsar.toml BENCH --corner C`.
 
 What is extracted: dac_array is drawn (layout/dac_array.tcl), and signoff/pegsar.toml simulates
 every bench that holds it on its capacitance extraction: levels16, convert, convert400, power,
@@ -71,8 +72,9 @@ at +0.32 and +0.95 LSB. Taken together, the two give the converter's own gain at
 at tt without mismatch add up to +0.1 mV, so about 0.6 mV is not explained yet; it is small
 against the offset limit and is listed in signoff/pending (design review DR5).
 
-CI costs 219.2 CPU minutes, over the 180 that a 2-core machine allows inside CI's limit; the
-ci_time row of signoff/pending says why. Rows still open, with their reasons, are in
+The CI run costs 232.1 CPU minutes (219.2 in the run before it, with the same benches), over
+the 180 that a 2-core machine allows inside CI's limit; the ci_time row of signoff/pending says
+why. Rows still open, with their reasons, are in
 signoff/pending, which CI prints.
 
 ## Ports
