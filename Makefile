@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists rtl clean
 
-all: netlists rtl layout
+all: netlists rtl layout extracted
 
 rtl: build/rtl/sar_ctrl.vvp
 
@@ -36,6 +36,15 @@ build/gds/dac_array.gds: layout/dac_array.tcl tools/gen_dac_array.py
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl >build/gds/dac_array.log 2>&1 </dev/null
 	@grep -q 'Generating output for cell dac_array$$' build/gds/dac_array.log || { echo "magic wrote no dac_array, see build/gds/dac_array.log"; exit 1; }
+
+# Magic's extraction for the converter's benches, with the shorted dummies taken out
+# (tools/active_array.py says why); signoff matches it against the schematic again.
+.PHONY: extracted
+extracted: build/extracted/dac_array_active.spice
+
+build/extracted/dac_array_active.spice: build/gds/dac_array.gds build/netlist/dac_array.spice tools/active_array.py
+	signoff extract layout/extract.toml dac_array >build/gds/extract.log 2>&1 || { cat build/gds/extract.log; exit 1; }
+	python3 tools/active_array.py build/extracted/dac_array.spice $@
 
 # committed picture of the array, remade by hand after a layout change
 doc/dac_array_layout.png: build/gds/dac_array.gds doc/dac_array_layout.py

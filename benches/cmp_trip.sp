@@ -128,28 +128,37 @@ let real_trip = 0
 let ideal_trip = 0
 let missing = 0
 let outside = 0
-let steps = 0
+let steps = 10
 let mode = 0
 let k = 0
+let t_read = 0
+let t_from = 0
+let t_to = 0
+let t_stop = 0
+let t_end = 0
 
 * SEARCH, REAL NETWORKS THEN IDEAL SOURCES
-* Each trial starts from a reset circuit, so its operating point is found from the node sets
-* and not from the last trial's end, and strobes once; the offset is taken over the 100 ns
-* before the strobe. The ideal search is centred on the real trip point, and a bracket end that no
-* trial reached fails the run. The real search spans 10 mV either side of the designed balance,
-* over five sigma of the trip's spread at the input, and bisects to 20 uV. The offset bench
-* composes the real-network trip alone and sets searches to 1.
+* Each search is one transient from one operating point, found from the node sets, with a strobe
+* in every 500 ns clock cycle. Trial k strobes at 120 ns into cycle k; the transient stops 5 ns
+* after its decision is read, the next input is set, and the run resumes, so the input settles
+* for 340 ns of precharge before the next trial's window. The offset is the mean of sum - ref_div
+* over the 100 ns before the strobe. The ideal search is centred on the real trip point, and a
+* bracket end that no trial reached fails the run. The real search spans 10 mV either side of the
+* designed balance, over five sigma of the trip's spread at the input, and bisects to 20 uV. The
+* offset bench composes the real-network trip alone and sets searches to 1.
 let searches = 2
 while mode lt searches
   if mode = 0
     let low = 0.7538 - 10m
     let high = 0.7538 + 10m
-    let steps = 10
   else
     let half_supply = supply/2
     let low = real_trip - 5m
     let high = real_trip + 5m
-    let steps = 10
+    alter vin dc = 0.7538
+    alter rforce_p = 1m
+    alter rforce_n = 1m
+    alter vforce_n dc = $&half_supply
   end
   let low_tried = 0
   let high_tried = 0
@@ -157,30 +166,36 @@ while mode lt searches
   let k = 0
   while k lt steps
     let value = (low + high)/2
-    reset
     if mode = 0
       alter vin dc = $&value
     else
-      alter rforce_p = 1m
-      alter rforce_n = 1m
       let force = half_supply + value
-      alter vforce_n dc = $&half_supply
       alter vforce_p dc = $&force
+    end
+    let t_read = k*500n + 175n
+    let t_from = k*500n + 20n
+    let t_to = k*500n + 120n
+    let t_stop = k*500n + 180n
+    delete all
+    stop when time > $&t_stop
+    if k = 0
+      let t_end = steps*500n
+      tran 5n $&t_end
+    else
+      resume
     end
 
     let decision = -1
     let offset = 1
     let supply = 0
-    tran 5n 180n
-    meas tran level_dvdd find v(dvdd) at=175n
-    meas tran level_dout find v(dout) at=175n
-    meas tran level_avdd find v(avdd) at=175n
+    meas tran level_dvdd find v(dvdd) at=$&t_read
+    meas tran level_dout find v(dout) at=$&t_read
+    meas tran level_avdd find v(avdd) at=$&t_read
     let difference = v(sum) - v(ref_div)
-    meas tran level_offset avg difference from=20n to=120n
+    meas tran level_offset avg difference from=$&t_from to=$&t_to
     let decision = level_dout gt level_dvdd/2
     let offset = level_offset
     let supply = level_avdd
-    destroy all
 
     if decision lt 0 or offset ge 1 or supply le 0
       let missing = 1
@@ -197,6 +212,8 @@ while mode lt searches
     end
     let k = k + 1
   end
+  delete all
+  destroy all
 
   if low_tried = 0 or high_tried = 0
     let outside = 1

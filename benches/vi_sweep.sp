@@ -92,8 +92,14 @@ echo "gate_at_1v3_v = $&gate"
 destroy all
 
 * CONVERTER RANGE IN 10 MV STEPS, DAC AT THE BALANCING CODE
+* One transient from one operating point holds each level for 1 us and reads every figure at the
+* end of its hold, where a fresh op at each level needed gmin stepping on the extracted array. The
+* V-to-I loop and the summing node settle in tens of ns after a step.
 let points = 101
-* -1 marks a point whose op failed; such a point fails the run.
+let hold = 1u
+let t_end = points * hold
+let t_stop = 0
+* -1 marks a point that was not read; such a point fails the run.
 let x = vector(points) * 0 - 1
 let y = vector(points) * 0 - 1
 let margins = vector(points)
@@ -111,15 +117,27 @@ while step lt points
     alter vdb$bit dc = $&low
   end
   alter vin dc = $&level
-  op
-  let x[step] = v(vhold)
-  let y[step] = i(vsense)
-  let margins[step] = v(xvi_sig.fd) - v(sig_src) - @n.xvi_sig.xmf.nsg13_hv_nmos[vdss]
+  let t_stop = (step + 1) * hold - 2n
+  delete all
+  stop when time > $&t_stop
+  if step = 0
+    tran 1n $&t_end 0 50n
+  else
+    resume
+  end
+  let last = length(v(vhold)) - 1
+  let x[step] = v(vhold)[last]
+  let y[step] = i(vsense)[last]
+  * a device's own figures read while the run is stopped are those of its last point
+  let follower_vdss = @n.xvi_sig.xmf.nsg13_hv_nmos[vdss]
+  let margins[step] = v(xvi_sig.fd)[last] - v(sig_src)[last] - follower_vdss
   * diode-side PMOS cascode, whose Vds shrinks at low input
-  let diode_margins[step] = abs(@n.xvi_sig.xmac.nsg13_hv_pmos[vds]) - abs(@n.xvi_sig.xmac.nsg13_hv_pmos[vdss])
+  let diode_vds = @n.xvi_sig.xmac.nsg13_hv_pmos[vds]
+  let diode_vdss = @n.xvi_sig.xmac.nsg13_hv_pmos[vdss]
+  let diode_margins[step] = abs(diode_vds) - abs(diode_vdss)
   let step = step + 1
-  destroy all
 end
+delete all
 
 * LEAST-SQUARES LINE
 if vecmin(x) lt 0 or vecmin(y) lt 0

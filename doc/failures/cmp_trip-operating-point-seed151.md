@@ -10,6 +10,12 @@ the 1 TOhm shunts that mended seeds 6 and 13 (design failures, "Comparator trip 
 operating point at two seeds") were in place.
 
 Copies of that deck with itl1 raised to 500, and with srcsteps=50 as well, failed the same way
-(run in ngspice outside signoff). The cause is not found and the bench is not mended, so the
-200-seed run gives no figure and stays listed in signoff/pending. The 20 seeds of the CI run
-all converge.
+(run in ngspice outside signoff). Why the operating point is not found at those inputs is not
+known. The 20 seeds of the CI run all converge.
+
+Fix: each search is now one transient from one operating point at the starting input, 0.7538 V,
+where the node sets have always converged, and the run resumes after each decision with the next
+input instead of finding a new operating point (benches/cmp_trip.sp). A copy of sample 151's
+comparator deck, with its mismatch header and cells and the new search, run in ngspice outside
+signoff, found its operating point and decided all ten trials: trip_real_mv -0.269. make
+offset200 has to be run again for the 200-seed figure.

@@ -17,3 +17,6 @@ mismatch headers: trip_real_mv -1.90 and +1.81, kickback_error_mv -0.28 and -0.2
 without mismatch (signoff sim cmp_trip) trip_real_mv is -0.321 against -0.320 before; the ideal
 search's figure moves between -0.015 and +0.015 mV from one version of the deck to another,
 about one step of its 10 uV bisection either way.
+
+Later, each search became one transient from one operating point (design failures, "Comparator
+trip search lost its operating point at one seed in 200").
