@@ -65,7 +65,7 @@ typical: all
 	signoff sim signoff/pegsar.toml convert --corner tt
 
 # RECORDED RUNS OUTSIDE CI
-.PHONY: offset200 transitions converter85us crossings
+.PHONY: offset200 transitions converter85us crossings gain_sweep flow
 
 CROSSINGS := ss_hot ff_hot_low ff_cold_low ss_cold_high ss_cold_low_r ff_hot_high_r
 BLOCK_BENCHES := startup th vi_sweep loop cmp_resolve cmp_trip shifter dnl steer
@@ -79,6 +79,14 @@ transitions: all
 
 converter85us: all
 	signoff sim signoff/pegsar.toml levels16 --corner tt
+
+# the sine on the model with the V-to-I slope moved from -2 to +2 % (design review DR1)
+gain_sweep: all
+	signoff sim signoff/pegsar.toml gain_sweep --corner tt
+
+# sar_ctrl through the kit's stock OpenROAD flow, from scratch, into build/flow
+flow:
+	python3 tools/flow.py
 
 # every crossing runs even when one fails, and the make fails at the end; dnl runs without mismatch
 crossings: all

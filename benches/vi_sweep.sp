@@ -60,6 +60,23 @@ rdb4 db4s db4 1k
 rdb5 db5s db5 1k
 rdb6 db6s db6 1k
 rdb7 db7s db7 1k
+* The drives step between levels of the sweep, so each gets a real edge of about 1 ns.
+cd0 d0 0 1p
+cd1 d1 0 1p
+cd2 d2 0 1p
+cd3 d3 0 1p
+cd4 d4 0 1p
+cd5 d5 0 1p
+cd6 d6 0 1p
+cd7 d7 0 1p
+cdb0 db0 0 1p
+cdb1 db1 0 1p
+cdb2 db2 0 1p
+cdb3 db3 0 1p
+cdb4 db4 0 1p
+cdb5 db5 0 1p
+cdb6 db6 0 1p
+cdb7 db7 0 1p
 
 * SUMMING NODE AND COMPARATOR
 xload sum ref_div avdd 0 sum_load
@@ -92,6 +109,7 @@ echo "gate_at_1v3_v = $&gate"
 destroy all
 
 * CONVERTER RANGE IN 10 MV STEPS, DAC AT THE BALANCING CODE
+* The model's benches take 11 points, for the line alone.
 * One transient from one operating point holds each level for 1 us and reads every figure at the
 * end of its hold, where a fresh op at each level needed gmin stepping on the extracted array. The
 * V-to-I loop and the summing node settle in tens of ns after a step.
@@ -106,9 +124,9 @@ let margins = vector(points)
 let diode_margins = vector(points)
 let step = 0
 while step lt points
-  let level = 0.25 + step * 0.01
+  let level = 0.25 + step * (1.0 / (points - 1))
   * balancing code
-  let code = floor(step * 256 / 100)
+  let code = floor(step * 256 / (points - 1))
   let code = code - (code gt 255) * (code - 255)
   foreach bit 0 1 2 3 4 5 6 7
     let high = vhigh * (floor(code / 2^$bit) % 2)
@@ -148,6 +166,9 @@ else
   let slope = mean((x - xm) * (y - ym)) / mean((x - xm) * (x - xm))
   let residual = abs(y - ym - slope * (x - xm))
   let worst = vecmax(residual) / 195.3e-9
+  let intercept = ym - slope * xm
+  echo "vi_slope_a_per_v = $&slope"
+  echo "vi_intercept_a = $&intercept"
   let least = vecmin(margins)
   echo "follower_margin_v = $&least"
   let least_diode = vecmin(diode_margins)

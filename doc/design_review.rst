@@ -22,8 +22,14 @@ are schematic figures unless said otherwise.
      - blocks SNDR
      - R2 is drawn 0.5% below R1 (vi_resistors: 4 x 38.23 um against 4 x 38.42 um), so the
        nominal gain is -0.5%.
-     - levels16 gain_error_pct at every corner. The sine bench and the model's gain sweep come
-       with the model and are listed in signoff/pending.
+     - levels16 gain_error_pct at every corner, and sine (sndr on the model) at every corner.
+       make gain_sweep at tt moves the model's V-to-I slope from -2 to +2% in 0.5% steps about
+       the designed -0.5% gain, with the other parameters from the same tt block runs: 46.3, 47.3,
+       48.3, 48.9, 49.6, 49.5, 45.4, 41.3 and 38.2 dB, with 489, 431, 365, 285, 175, 221, 547,
+       741 and 893 of the 10000 samples beyond the code range (signoff sim gain_sweep, model).
+       SNDR thus holds 46 dB from about -2.5% to about +0.3% of total gain. At the designed gain
+       the 175 samples all lie at the bottom, at most 0.8 mV below code 0's lower edge, which
+       the model's tt parameters put at 0.2508 V.
    * - DR2
      - StrongARM kickback on unequal input networks gives a dynamic offset of several mV that
        favours keeping a bit.
@@ -209,8 +215,29 @@ the numbering above. Figures are from the schematic unless said otherwise.
        fault 0.5; the sign-off took 2471 s and 166 s of wall time. The CI run before it, with
        xtrtol=7, took 165.1 CPU minutes, with levels16 at tt stopped. The CI run after it, with
        nothing else on the machine and the same figures, took 232.1 CPU minutes (levels16 89.2,
-       offset 46.7, vi_sweep 23.0). The 180 are missed after three attempts, and the ci_time
-       row of signoff/pending keeps the figures.
+       offset 46.7, vi_sweep 23.0). The 180 were missed after three attempts.
+
+       A fourth attempt, on the drawn array. First, the benches of signoff/pegsar.toml take
+       Magic's capacitance extraction with its 244 shorted dummies taken out (make extracted,
+       tools/active_array.py), and signoff matches that netlist against the schematic as it
+       does Magic's own. A dummy's four terminals are all on vss, so it carries no current and
+       loads no net, but each one was evaluated at every iteration. A 7 us copy of convert at
+       tt, run in ngspice outside signoff, took 21053 iterations and 4488 accepted time points
+       either way and read the same code: 129.1 CPU s with the dummies and 94.1 without. Second,
+       vi_sweep holds each of its 101 levels for 1 us in one transient from one operating point,
+       instead of a fresh op at each level. At tt (signoff sim vi_sweep) it gave a follower margin
+       of 0.603612 V, a diode-cascode margin of 0.11309 V and a V-to-I error of 0.0031797 LSB,
+       against 0.603612, 0.113094 and 0.00317956 before, in 107 CPU s against 474. A single
+       DC sweep was tried first and failed (design failures, "V-to-I sweep as one DC sweep fell
+       back on gmin stepping at every point"). Third, each of cmp_trip's searches is one
+       transient from one operating point, which resumes after each decision with the next
+       input. The input then settles through 340 ns of precharge, and the offset is still read
+       as the mean of sum - ref_div before the strobe. At tt (signoff sim cmp_trip) it gave
+       trip_real -0.3253, trip_ideal -0.005 and kickback -0.3203 mV, against -0.3262, -0.015
+       and -0.3112 before, each within one step of its bisection (20 and 10 uV). The real search
+       alone, on the same netlist, took 67.8 CPU s against 83.5 (ngspice outside signoff). It
+       also mends the operating point that the 200-seed offset run lost (design failures,
+       "Comparator trip search lost its operating point at one seed in 200").
    * - DR15
      - With R2 = 0.995 R1 the ideal code centres put codes 34 and 238 within 0.01 LSB of a
        designed transition, so a few uV moves their codes.

@@ -45,7 +45,7 @@ module sar_ctrl_tb;
             end
             bits = 0;
         end
-        if ($isunknown({sample, dac, sdo, sdo_frame, data, eoc})) begin
+        if ((^{sample, dac, sdo, sdo_frame, data, eoc}) === 1'bx) begin
             unknown = unknown + 1;
             $display("X at %t: %b %b %b %b %b %b", $time, sample, dac, sdo, sdo_frame, data, eoc);
         end
@@ -62,7 +62,7 @@ module sar_ctrl_tb;
     initial begin
         #10 rst_n = 1'b0;
         #100 rst_n = 1'b1;
-        if ($isunknown({sample, dac, sdo, sdo_frame, data, eoc}) || sample !== 1'b1 || eoc !== 1'b0) begin
+        if ((^{sample, dac, sdo, sdo_frame, data, eoc}) === 1'bx || sample !== 1'b1 || eoc !== 1'b0) begin
             $display("FAIL outputs after reset");
             failures = failures + 1;
         end

@@ -3,8 +3,10 @@
 
 Run by signoff as a command bench. Reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR,
 writes one deck for all 16 levels after a single warm-up conversion (the 85 us whole-converter
-deck), and prints the figures. A number of groups as argument splits the levels into decks run
-side by side, each with its own warm-up, for a shorter wait at more CPU time.
+deck), and prints the figures. The real-number model then converts the same levels with its
+parameters from block runs at the same corner (tools/model_params.py). A number of groups as
+argument splits the levels into decks run side by side, each with its own warm-up, for a shorter
+wait at more CPU time.
 """
 
 import os
@@ -16,6 +18,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import model_params  # noqa: E402
+import sine  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -94,6 +98,15 @@ def main():
     print(f"fit_error_lsb = {measure.fit_error_lsb(levels, read):.4f}")
     print(f"gain_error_pct = {measure.gain_error_pct(levels, read):.4f}")
     print(f"max_error_lsb = {measure.max_error_lsb(expected, read):.4f}")
+
+    # MODEL AT THE SAME CORNER
+    header, netlist, work, temp_c = model_params.environment()
+    folder = Path(work) / "model"
+    parameters = model_params.block_parameters(header, netlist, folder, temp_c)
+    model_codes, _ = sine.convert(sine.compile_model(folder), levels, parameters, folder / "levels")
+    for code, value in zip(expected, model_codes):
+        print(f"model_level_{code} = {value:d}")
+    print(f"model_error_lsb = {max(abs(int(model) - int(value)) for model, value in zip(model_codes, read)):d}")
 
 
 if __name__ == "__main__":
