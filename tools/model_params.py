@@ -75,6 +75,12 @@ def block_parameters(header, netlist, work, temp_c):
     if "let steps = 10\n" not in trip:
         raise ValueError("cmp_trip.sp has no 'let steps = 10' line to shorten the search")
     trip = trip.replace("let searches = 2\n", "let searches = 1\n").replace("let steps = 10\n", "let steps = 6\n")
+    # The search is centred where this corner's V-to-I and DAC balance at code 128, not at the
+    # designed 0.7538 V, so that a gain error of a few percent still leaves the trip inside it.
+    if trip.count("0.7538") != 5:
+        raise ValueError("cmp_trip.sp no longer holds its starting input 0.7538 V five times")
+    balance = (unit * (parameters["pedestal"] + parameters["w7"]) - parameters["vi_intercept"]) / parameters["vi_slope"]
+    trip = trip.replace("0.7538", f"{balance:.6f}")
     _, text = run("cmp_trip", trip, header, netlist, work)
     parameters["trip"] = 1e-3 * measure.read_figures(text, ["trip_real_mv"])["trip_real_mv"]
     _, text = run("cmp_noise", bench("cmp_noise.sp"), header, netlist, work)
