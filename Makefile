@@ -65,7 +65,7 @@ typical: all
 	signoff sim signoff/pegsar.toml convert --corner tt
 
 # RECORDED RUNS OUTSIDE CI
-.PHONY: offset200 transitions converter85us crossings gain_sweep flow
+.PHONY: offset200 transitions converter85us crossings gain_sweep flow plots
 
 CROSSINGS := ss_hot ff_hot_low ff_cold_low ss_cold_high ss_cold_low_r ff_hot_high_r
 BLOCK_BENCHES := startup th vi_sweep loop cmp_resolve cmp_trip shifter dnl steer
@@ -83,6 +83,11 @@ converter85us: all
 # the sine on the model with the V-to-I slope moved from -2 to +2 % (design review DR1)
 gain_sweep: all
 	signoff sim signoff/pegsar.toml gain_sweep --corner tt
+
+# the datasheet's curves from a finished sign-off run, remade by hand and committed
+RUN ?= build/signoff
+plots:
+	python3 doc/datasheet_plots.py $(RUN)
 
 # sar_ctrl through the kit's stock OpenROAD flow, from scratch, into build/flow
 flow:

@@ -60,9 +60,14 @@ are schematic figures unless said otherwise.
    * - DR4
      - One conversion a level leaves up to 0.5 LSB of quantisation in the 16-level fit.
      - erodes linearity
-     - Quantisation is carried in the budget. Placing levels at the model's predicted code centres
-       needs the model.
-     - levels16 fit_error_lsb. Placed levels are listed in signoff/pending with the model.
+     - Quantisation is carried in the budget. levels16 places its levels at the code centres that
+       the same corner's model predicts, from its own block runs, after checking the placement on
+       the model with an ideal DAC.
+     - levels16 fit_error_lsb and model_ideal_fit_error_lsb (a row of the project's own, at most
+       0.1 LSB). At tt (signoff sim levels16 --corner tt, transistors with the array's
+       capacitance extraction): ideal-DAC fit 0 LSB, levels up to 1.30 mV from the designed
+       centres, all 16 codes right, fit 0.0002 LSB, gain -0.4262%, model error 0. With every
+       code right the fitted gain is that of the placement, here the model's.
    * - DR5
      - Levels at 0.25 V + k LSB sit on transitions of the truncating transfer.
      - erodes converts_typical
@@ -155,8 +160,9 @@ are schematic figures unless said otherwise.
      - wrong code in use
      - en is looked at in state 0 only. A started conversion finishes, and while en is low the
        controller waits in state 0 with sample high and eoc low.
-     - tb/sar_ctrl_tb.sv: en low in state 0, en falling inside a conversion, and the first code
-       after en rises is a new sample.
+     - tb/sar_ctrl_tb.sv, and the logic bench around the model (tb/pegsar_tb.sv, logic_bench in
+       CI): en low in state 0, en falling inside a conversion, and the first code after en rises
+       is a new sample.
 
 Review of the first landed converter
 ------------------------------------
@@ -237,7 +243,19 @@ the numbering above. Figures are from the schematic unless said otherwise.
        and -0.3112 before, each within one step of its bisection (20 and 10 uV). The real search
        alone, on the same netlist, took 67.8 CPU s against 83.5 (ngspice outside signoff). It
        also mends the operating point that the 200-seed offset run lost (design failures,
-       "Comparator trip search lost its operating point at one seed in 200").
+       "Comparator trip search lost its operating point at one seed in 200"). The CI run on a
+       clean clone of the commit "Converter benches take the array's extraction without its
+       shorted dummies" (8 logical CPUs, shared with make offset200 on three of them and with
+       single-bench runs) took 149.5 CPU minutes in all: levels16 61.2 (19.8, 20.9 and 20.5 at
+       tt, ss_cold and ff_hot), offset 33.9, settle 9.7, convert400 7.3, cmp_trip 7.0, convert
+       6.5, dnl 5.4 in both configurations, power 3.9, vi_sweep 3.5, shifter 1.9, loop 1.4 (its
+       cpu table also listed 14.3 minutes of fault copies from a run outside CI on the same
+       machine, which the whole run's own total leaves out). It was not green: vi_sweep at
+       ss_cold stopped at 32 us (design failures, "V-to-I sweep stopped at slow, -40 C when its
+       drives stepped at once"), which the drives' 1 pF mends. Every other figure equals the run
+       before it, but for dnl and offset: the array's devices now take other positions in
+       ngspice's mismatch stream, so each seed draws anew (see DR16), and the kickback moves
+       within one step of its bisection.
    * - DR15
      - With R2 = 0.995 R1 the ideal code centres put codes 34 and 238 within 0.01 LSB of a
        designed transition, so a few uV moves their codes.

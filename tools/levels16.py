@@ -3,8 +3,10 @@
 
 Run by signoff as a command bench. Reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR,
 writes one deck for all 16 levels after a single warm-up conversion (the 85 us whole-converter
-deck), and prints the figures. The real-number model then converts the same levels with its
-parameters from block runs at the same corner (tools/model_params.py). A number of groups as
+deck), and prints the figures. The levels sit at the code centres that the real-number model
+predicts with its parameters from block runs at the same corner (tools/model_params.py), and the
+model converts the same levels for the comparison. The placement is checked first on the model
+with an ideal DAC. A number of groups as
 argument splits the levels into decks run side by side, each with its own warm-up, for a shorter
 wait at more CPU time.
 """
@@ -84,27 +86,46 @@ def convert(inputs_v, groups=GROUPS):
     return [codes[level] for level in inputs_v]
 
 
+def predicted_centre_v(parameters, code):
+    """Input at the middle of a code as the model's equations put it, trip point included."""
+    weights = [parameters[f"w{bit}"] for bit in range(8)]
+
+    def dac_units(value):
+        return sum(weights[bit] for bit in range(8) if value >> bit & 1) if value < 256 else sum(weights) + weights[0]
+
+    units = parameters["pedestal"] + (dac_units(code) + dac_units(code + 1)) / 2
+    current = units * parameters["unit"] + parameters["trip"] / parameters["r_sum"]
+    return (current - parameters["vi_intercept"]) / parameters["vi_slope"]
+
+
 def main():
     # one group, the default, is the 85 us single deck
     groups = int(sys.argv[1]) if len(sys.argv) > 1 else GROUPS
-    found = convert([measure.designed_centre_v(code) for code in CODES], groups)
-    codes = dict(zip(CODES, found))
-
-    expected = sorted(codes)
-    read = [codes[code] for code in expected]
-    levels = [measure.designed_centre_v(code) for code in expected]
-    for code, value in zip(expected, read):
-        print(f"level_{code} = {value:g}")
-    print(f"fit_error_lsb = {measure.fit_error_lsb(levels, read):.4f}")
-    print(f"gain_error_pct = {measure.gain_error_pct(levels, read):.4f}")
-    print(f"max_error_lsb = {measure.max_error_lsb(expected, read):.4f}")
-
-    # MODEL AT THE SAME CORNER
     header, netlist, work, temp_c = model_params.environment()
     folder = Path(work) / "model"
     parameters = model_params.block_parameters(header, netlist, folder, temp_c)
-    model_codes, _ = sine.convert(sine.compile_model(folder), levels, parameters, folder / "levels")
-    for code, value in zip(expected, model_codes):
+    binary = sine.compile_model(folder)
+
+    # PLACEMENT CHECKED ON THE MODEL WITH AN IDEAL DAC
+    ideal = dict(parameters, pedestal=64.0, **{f"w{bit}": 2.0**bit for bit in range(8)})
+    ideal_levels = [predicted_centre_v(ideal, code) for code in CODES]
+    ideal_codes, _ = sine.convert(binary, ideal_levels, ideal, folder / "ideal")
+    print(f"model_ideal_fit_error_lsb = {measure.fit_error_lsb(ideal_levels, ideal_codes):.4f}")
+
+    # TRANSISTORS AT THE CODE CENTRES THAT THE MODEL PREDICTS
+    levels = [predicted_centre_v(parameters, code) for code in CODES]
+    shift_mv = max(abs(level - measure.designed_centre_v(code)) for level, code in zip(levels, CODES))
+    print(f"placement_shift_mv = {1e3 * shift_mv:.4f}")
+    read = convert(levels, groups)
+    for code, value in zip(CODES, read):
+        print(f"level_{code} = {value:g}")
+    print(f"fit_error_lsb = {measure.fit_error_lsb(levels, read):.4f}")
+    print(f"gain_error_pct = {measure.gain_error_pct(levels, read):.4f}")
+    print(f"max_error_lsb = {measure.max_error_lsb(CODES, read):.4f}")
+
+    # MODEL AT THE SAME LEVELS
+    model_codes, _ = sine.convert(binary, levels, parameters, folder / "levels")
+    for code, value in zip(CODES, model_codes):
         print(f"model_level_{code} = {value:d}")
     print(f"model_error_lsb = {max(abs(int(model) - int(value)) for model, value in zip(model_codes, read)):d}")
 

@@ -99,9 +99,10 @@ LSB = 1.0 V / 256. R2 is drawn 0.5% below R1, so the nominal gain is -0.5%.
 |---|---|
 | xschem/ | one leaf a block (the netlists are written to build/netlist/ by make) |
 | netlist/ | pegsar_analog.spice, the hand-written analog top |
-| rtl/, tb/ | sar_ctrl.sv and its self-checking testbench |
+| rtl/, tb/ | sar_ctrl.sv, the real-number model pegsar_model.sv, and their testbenches in Icarus |
+| flow/ | sar_ctrl's configuration and constraints for the kit's stock OpenROAD flow |
 | benches/ | ngspice decks; benches/common holds the controller hook-up and the converter stimulus |
-| tools/ | levels16, transitions and offset command benches, the DNL, linearity and offset-part measurements, the array's schematic writer, CI's CPU accounting |
+| tools/ | the command benches (levels16, transitions, offset, sine, logic, flow), the model's parameters from block runs, the DNL, linearity and offset-part measurements, the array's schematic writer and its extraction without dummies, CI's CPU accounting |
 | layout/ | dac_array.tcl, the Magic script that draws the DAC unit array |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/ | design review, design failures, datasheet, a picture of the drawn array |
@@ -121,15 +122,22 @@ failed is listed in signoff/pending.
 
 ## Commands
 
-Run the whole converter at typical and print its codes:
+Run the whole converter at typical and print its codes (make typical builds what is missing and
+then runs convert at tt on one core, about seven minutes in the last CI run's CPU table, and
+prints nothing until it ends):
 
     make typical
 
-Run the tests (what CI calls after the sign-off):
+Run the tests (what CI calls after the sign-off; a few seconds):
 
     make test
 
-CI runs `.ci/run`: it builds the netlists and the controller from source, runs
-`signoff run` on each configuration in signoff/, prints the CPU minutes of every ngspice run
-that the sign-off makes (tools/cpu_watch.py), prints signoff/pending, runs `make test`, and
-prints the CPU minutes of the whole run.
+CI runs `.ci/run`: it builds the netlists, the controller and the array's layout and extraction
+from source, runs `signoff run` on each configuration in signoff/, prints the CPU minutes of
+every ngspice run that the sign-off makes (tools/cpu_watch.py), prints signoff/pending, runs
+`make test`, and prints the CPU minutes of the whole run.
+
+Recorded runs outside CI: make offset200 (the offset bench over 200 seeds), make transitions,
+make converter85us, make crossings, make gain_sweep (the sine on the model with its gain moved
+from -2 to +2%), make flow (sar_ctrl alone through the stock flow) and make plots (the
+datasheet's curves from a finished sign-off run).
