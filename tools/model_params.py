@@ -19,19 +19,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dnl  # noqa: E402
 import measure  # noqa: E402
+from offset import with_cells  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FAILED = re.compile(r"(?im)^\s*error|aborted|timestep too small|failed!")
 BOLTZMANN = 1.380649e-23
 HOLD_F = 1e-12
 SUM_OHM = 20e3  # small-signal resistance of sum, the sum_load's two 40 kOhm bodies
-
-
-def with_cells(text, header, netlist):
-    """The deck with the models and the cells after its title line, and whole include paths."""
-    title, _, body = text.partition("\n")
-    body = re.sub(r"(?im)^(\.include\s+)(?![/$])(\S+)", lambda match: f"{match[1]}{ROOT / match[2]}", body)
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
 def run(name, text, header, netlist, work):

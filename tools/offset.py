@@ -38,14 +38,15 @@ def part_seed(sample_seed, name):
     return SEEDS_A_SAMPLE * sample_seed + PARTS.index(name) + 1
 
 
-def with_cells(text, header, netlist, seed):
-    """The deck with its own seed, the models and the cells after its title line, and whole include paths.
+def with_cells(text, header, netlist, seed=None):
+    """The deck with its own seed if given, the models and the cells after its title line, and whole include paths.
 
     ngspice keeps the first seed option that it reads, so the part's seed goes ahead of the header's.
     """
     title, _, body = text.partition("\n")
     body = re.sub(r"(?im)^(\.include\s+)(?![/$])(\S+)", lambda match: f"{match[1]}{ROOT / match[2]}", body)
-    return f"{title}\n.option seed={seed}\n.include {header}\n.include {netlist}\n{body}"
+    seed_line = "" if seed is None else f".option seed={seed}\n"
+    return f"{title}\n{seed_line}.include {header}\n.include {netlist}\n{body}"
 
 
 def run(name, text, header, netlist, work):
