@@ -255,7 +255,18 @@ the numbering above. Figures are from the schematic unless said otherwise.
        drives stepped at once"), which the drives' 1 pF mends. Every other figure equals the run
        before it, but for dnl and offset: the array's devices now take other positions in
        ngspice's mismatch stream, so each seed draws anew (see DR16), and the kickback moves
-       within one step of its bisection.
+       within one step of its bisection. The CI run on a clean clone of the commit "The model's
+       parameter runs take their decks' includes from the offset bench's writer", with the model,
+       the sine, logic and flow benches and three faults added and nothing else on the machine,
+       took 134.7 CPU minutes in all and 22 min 52 s of wall time; the sign-offs took 141 s
+       (dac_array) and 1214 s (pegsar). Its cpu table: levels16 53.1 (17.5, 18.1 and 17.5 at tt,
+       ss_cold and ff_hot, each with its model's block runs), offset 26.8, settle 8.1, convert400
+       5.7, cmp_trip 5.6, convert 5.2, dnl 4.2, vi_sweep 4.1, power 3.3, sine 3.2, the R1 fault
+       2.5, shifter 1.6, loop 1.1, cmp_resolve 0.4 and the preamplifier fault 0.4; the table
+       samples running processes, so it misses some runs of a second or less, and the whole
+       run's total is taken from the shell's own account. The 150 CPU minutes and the
+       specification's 30 minutes on 8 cores are met, and the ci_time row has left
+       signoff/pending.
    * - DR15
      - With R2 = 0.995 R1 the ideal code centres put codes 34 and 238 within 0.01 LSB of a
        designed transition, so a few uV moves their codes.
@@ -283,7 +294,16 @@ the numbering above. Figures are from the schematic unless said otherwise.
        extracted array ran 199 of 200 samples: sample 151's comparator part found no operating
        point in some trials, so the run gives no figure and stays listed in signoff/pending. Over
        the 199 that ran, tools/offset_parts.py's summary gives a mean of +0.011 mV and a sigma
-       of 1.833 mV (mean - 3 sigma -5.49 mV), the parts' RSS 1.888 mV.
+       of 1.833 mV (mean - 3 sigma -5.49 mV), the parts' RSS 1.888 mV. Since the shorted dummies
+       left the array's netlist, the array's devices take other places in ngspice's mismatch
+       stream, so every seed draws anew. In the CI run of the commit "The model's parameter runs
+       take their decks' includes from the offset bench's writer" the parts' sigmas are 0.957,
+       1.607, 0.392, 0.044 and 0.166 mV, RSS 1.919 mV against a composed 1.934 mV; mean -0.238
+       mV, mean - 3 sigma -6.04 mV, mean + 3 sigma +5.56 mV. Four samples of the run before,
+       re-run on their own netlists with the new trip search (ngspice outside signoff), kept
+       their comparator trip points within one 20 uV step (-2.827 against -2.809, -1.120 against
+       -1.121, 0.249 against 0.248 and 0.193 against 0.192 mV), so the larger comparator sigma
+       comes from the new draws.
    * - DR17
      - settle toggled sum only between 1.5 and 2.0 V; the recovery from the bottom of the range,
        where the MSB trial pulls sum to about 1.0 V next to the DAC's compliance, was never run.

@@ -23,59 +23,41 @@ The analog part runs from avdd (3.0 to 3.6 V, sg13_hv devices) and the controlle
 
 ## Results
 
-The table's figures come from the `signoff run` of the CI run (.ci/run) on a clean clone of the
-commit "Design failure note for the trip search at one seed in 200" on 2026-12-25, with 8
-logical CPUs; the CI run of the commit "Whole-converter decks keep ngspice's trtol of 1 with
-XSPICE devices" printed the same figures. One bench alone runs as `signoff sim signoff/pegsar.toml BENCH --corner C`.
+doc/datasheet.md holds every figure with its run and with what it comes from: the model, the
+schematic, or the extracted layout. The table below points into it. Its figures come from the CI
+run (.ci/run) on a clean clone of the commit "The model's parameter runs take their decks'
+includes from the offset bench's writer", with 8 logical CPUs; both configurations give
+SIGNOFF PASS. One bench alone runs as `signoff sim signoff/pegsar.toml BENCH --corner C`.
 
 What is extracted: dac_array is drawn (layout/dac_array.tcl), and signoff/pegsar.toml simulates
-every bench that holds it on its capacitance extraction: levels16, convert, convert400, power,
-settle, dnl, the offset bench's parts, cmp_trip, loop and vi_sweep. Every other block is its
-schematic (the xschem leaves and the hand-written top), so signoff labels these rows "met on the
-schematic". The rows that the specification holds on schematic (linearity, gain, power) thus run
-with the array's extracted wiring added. signoff/dac_array.toml judges the array alone: DRC,
-LVS and dnl on its resistance extraction. doc/dac_array_layout.png is drawn from the GDS by
-`make picture` (doc/dac_array_layout.py).
+every bench that holds it on Magic's capacitance extraction, with the 244 shorted dummies taken
+out (make extracted, tools/active_array.py; signoff matches that netlist against the schematic).
+Every other block is its schematic, so signoff labels these rows "met on the schematic".
+signoff/dac_array.toml judges the array alone: DRC, LVS and dnl on its resistance extraction.
+The model's rows (sndr, and the model side of model_agreement) run the real-number model
+(rtl/pegsar_model.sv) with parameters from block runs at the same corner.
 
-| Row | Figure | Limit | Result | Run |
-|---|---|---|---|---|
-| converts_typical | convert.max_error_lsb | 4 LSB | 0 LSB: codes 34, 85, 170, 221 for levels at their designed centres; met | convert, tt, extracted array |
-| rate_400k (stretch) | convert400.max_error_lsb | 4 LSB | 0 LSB: the same four codes at 4 MHz; met | convert400, tt, extracted array |
-| linearity | levels16.fit_error_lsb | 1.0 LSB | 0 LSB at tt, ss_cold and ff_hot (all 16 codes right); met | levels16, tt / ss_cold / ff_hot, extracted array |
-| gain | levels16.gain_error_pct | -2 to +2 % | -0.49 % at each corner (the designed R2/R1); met | levels16, tt / ss_cold / ff_hot, extracted array |
-| converts | levels16.max_error_lsb | 10 LSB | 0 LSB at each corner; met | levels16, tt / ss_cold / ff_hot, extracted array |
-| offset | offset.offset_mv | -12 to +12 mV | mean -0.41 mV, sigma 1.48 mV, mean - 3 sigma -4.85 mV, mean + 3 sigma +4.03 mV, 20 seeds; met | offset, tt, extracted array in its pedestal part |
-| dnl | dnl.dnl_lsb | 0.6 LSB | 0.092, 0.102, 0.084 LSB, worst of 20 seeds; met | dnl, tt / ss_cold / ff_hot, extracted array with resistance (signoff/dac_array.toml); the same to 0.001 LSB on the capacitance extraction (signoff/pegsar.toml) |
-| dnl_stretch | dnl.dnl_lsb | 0.4 LSB | as dnl; met | as dnl |
-| settling | settle.msb_error_lsb | 0.25 LSB | 0.0195 LSB worst of four steps; met | settle, ss_cold, extracted array |
-| power | power.power_mw | 2.4 mW | 1.535 mW; met | power, tt, extracted array |
-| loop_signal, loop_reference | loop.pm_*_deg | 55 deg | 80.2 deg or more; met | loop, tt / ss_cold / ff_hot, extracted array |
-| startup | startup.bias_ua | 5 uA | 12.3, 8.95, 17.2 uA; met | startup, tt / ss_cold / ff_hot |
-| sndr, model_agreement, logic rows | | | not built yet: listed in signoff/pending | |
+| Row | Result | Datasheet |
+|---|---|---|
+| converts_typical, rate_400k | codes 34, 85, 170 and 221 exact at 2 and 4 MHz; met | Electrical characteristics, code error |
+| linearity, gain, converts | all 16 codes right at tt, ss_cold and ff_hot; met | Electrical characteristics, 16 levels; Typical performance |
+| offset | mean - 3 sigma -6.04 mV, mean + 3 sigma +5.56 mV over 20 seeds; met | Electrical characteristics, offset |
+| dnl, dnl_stretch | 0.102 LSB worst (resistance extraction), 0.144 LSB (capacitance); met | Electrical characteristics, DNL; Typical performance |
+| settling | 0.0195 LSB at ss_cold; met | Electrical characteristics, MSB settling |
+| power | 1.535 mW at tt; met | Electrical characteristics, power |
+| sndr | 49.56 dB or more at every corner, on the model; met | Electrical characteristics, SNDR; Typical performance |
+| model_agreement | model and transistors give the same 16 codes at every corner; met | Electrical characteristics |
+| loop_signal, loop_reference, startup | 80.2 deg or more; 8.95 uA or more; met | Electrical characteristics |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs; met | Conversion and serial timing |
+| logic_setup, logic_hold, logic_route | 9.49 ns and 0.111 ns of slack, 0 violations; met | Electrical characteristics, controller |
 
-The project's own rows in signoff/pegsar.toml (design review DR18), in the same run: follower
-margin 0.29 V or more, V-to-I error 0.013 LSB or less, level shifter 3.2 ns or less and
-switching down to 0.89 V of dvdd, kickback -0.34 to -0.31 mV, comparator right at 2 mV and
-resolving in 2.90 ns or less, clocked difference 0.0013 LSB or less, start-up share 0.27% or
-less; all met.
+The project's own rows in signoff/pegsar.toml (design review DR4 and DR18) are met in the same
+run. Rows still open, with their reasons, are in signoff/pending, which CI prints, and in the
+datasheet's last section.
 
-make offset200, the offset bench over 200 seeds on the extracted array, ran 199 of them: at
-one seed the comparator part found no operating point, so the run gives no figure and is listed
-in signoff/pending. Over the 199 samples that ran, the mean is +0.011 mV and the sigma 1.833 mV
-(mean - 3 sigma -5.49 mV).
-
-The whole converter at tt, on the schematic array, puts its transition into code 1 at +0.125
-LSB and into 128 at +0.625 LSB from the truncating transfer (make transitions, quarter-LSB
-steps, recorded before the array was extracted). The designed -0.5% gain alone would put them
-at +0.32 and +0.95 LSB. Taken together, the two give the converter's own gain at tt, about
--0.39%, and a common shift of about -0.51 mV, known to about 0.45 mV. The offset bench's parts
-at tt without mismatch add up to +0.1 mV, so about 0.6 mV is not explained yet; it is small
-against the offset limit and is listed in signoff/pending (design review DR5).
-
-The CI run costs 232.1 CPU minutes (219.2 in the run before it, with the same benches), over
-the 180 that a 2-core machine allows inside CI's limit; the ci_time row of signoff/pending says
-why. Rows still open, with their reasons, are in
-signoff/pending, which CI prints.
+That CI run cost 134.7 CPU minutes in all, within the 150 that a 2-core machine can spend in CI's
+120 minutes, and its two sign-offs took 141 s and 1214 s of wall time on 8 logical CPUs with
+nothing else running. .ci/run prints each bench's share.
 
 ## Ports
 
@@ -115,7 +97,8 @@ reads the same site map from it (`--sites`).
 ## Tools
 
 The project needs ngspice 45 with d_cosim and Icarus Verilog, xschem, Magic and KLayout, the
-IHP SG13G2 PDK under PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the sign-off
+IHP SG13G2 PDK under PDK_ROOT, OpenROAD and Yosys with the stock flow (ORFS) under FLOW_HOME,
+Python 3 with numpy, pytest and matplotlib (the datasheet's curves), and `signoff`, the sign-off
 command installed on the machine. signoff judges every row of the specification: its last line
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
 failed is listed in signoff/pending.

@@ -1,0 +1,169 @@
+# pegsar: 8-bit current-mode SAR ADC for IHP SG13G2
+
+pegsar is an 8-bit successive-approximation ADC hard block. It converts 0.25 to 1.25 V at
+200 kS/s without trim, and we use it to digitise the RSSI detector and the baseband DC levels of
+a radio's gain-control loop. The block compares currents. The held input is forced across a
+20 kOhm rppd by an op-amp and an NMOS follower, and a replica of that V-to-I converter on the
+1.0 V reference sets the unit current of a binary NMOS current DAC. Full scale is therefore a
+resistor ratio, and the reference's own level sets no more than the unit current. The two
+currents meet at a resistor-loaded summing node, and a preamplifier and StrongARM comparator
+decide the sign. The on-block controller runs one conversion in ten clocks of 2 MHz and shifts the
+code out MSB first.
+
+- 8 bits, truncating transfer, 0.25 to 1.25 V input, 1.0 V reference (gate load only)
+- 200 kS/s at a 2 MHz clock; converts at 4 MHz as well (400 kS/s)
+- avdd 3.0 to 3.6 V for the analog part, dvdd 1.14 to 1.26 V for the controller, -40 to 85 C
+- about 1.5 mW at typical
+- serial MSB-first output with a frame, and the parallel code with an end-of-conversion pulse
+
+## Block diagram
+
+```
+ vin -Rs- track_hold - vhold - A1 - follower - R1 (20k) ; mirror --> sum <-- DAC (64 + code units)
+ vref -Rs-------------------- A2 - follower - R2 (0.995 R1) ; mirror --> DAC master (256 units)
+ sum, ref_div (40k/40k twins) -> preamp -> StrongARM -> SR latch -> level-down -> cmp
+ clk, sample, dac[7:0] from sar_ctrl -> kit buffers -> 1.2-to-3.3 V level shifters
+```
+
+The pedestal of 64 units stands for the 0.25 V bottom of the range. R2 is drawn 0.5% below R1, so
+the nominal gain is -0.5% and a full-scale sine stays inside the code range at every corner.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| avdd, vss | supply | 3.0 to 3.6 V, 0 V | analog supply and the one ground |
+| dvdd | supply | 1.14 to 1.26 V | controller, shifter inputs, level-down |
+| vin | analog in | 0.25 to 1.25 V | input, 1 pF sampling load |
+| vref | analog in | 1.0 V | reference, gate load only |
+| clk | in | dvdd | 2 MHz conversion clock |
+| rst_n | in | dvdd | asynchronous reset, active low |
+| en | in | dvdd | starts conversions; looked at in state 0 only |
+| sdo, sdo_frame | out | dvdd | code MSB first, and its frame |
+| data[7:0] | out | dvdd | last code |
+| eoc | out | dvdd | one-clock pulse when data updates |
+
+## Transfer
+
+Code k covers 0.25 V + k LSB to 0.25 V + (k + 1) LSB, with LSB = 1.0 V / 256 = 3.906 mV at the
+nominal gain of one. With the designed gain of -0.5%, the transition into code k lies at
+(64 + k) (R1/R2) / 256 V and the centre of code k at (64 + k + 1/2) (R1/R2) / 256 V. Inputs below
+the first transition read 0 and inputs above the last read 255.
+
+## Conversion and serial timing
+
+A conversion takes ten clocks. The controller leaves state 0 at a rising edge of clk while en is
+high, and sample falls at that edge, so the input is held there. The DAC takes each trial on a
+rising edge, the summing node settles while clk is high, and the comparator decides on the
+falling edge. The controller registers the decision at the next rising edge.
+
+```
+ clk        _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_
+ state       0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 0 | 1
+ sample     ‾‾‾|___________________________________|‾‾‾‾‾‾‾|___
+ sdo_frame  ___|___|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___|___
+ sdo               | b7| b6| b5| b4| b3| b2| b1| b0|
+ data       ==old=====================================|=new=====
+ eoc        ___________________________________|‾‾‾|_________
+```
+
+| Quantity | Value |
+|---|---|
+| clock | 2 MHz (500 ns), 4 MHz shown to convert |
+| conversion | 10 clocks, 5 us at 2 MHz |
+| tracking | states 9 and 0, two clocks (1 us at 2 MHz) |
+| input held | rising edge of clk out of state 0 |
+| sdo | bit 7 from the edge into state 2 to bit 0 from the edge into state 9, one clock each |
+| data and eoc | updated at the edge into state 9; eoc high for that clock |
+| en | looked at in state 0 only; a started conversion always finishes |
+
+The controller's outputs change on the rising edge of clk. A host takes sdo and data on the next
+rising edge. sar_ctrl closes timing in the kit's stock OpenROAD flow at the slow and fast Liberty
+corners with a 5% derate (see the characteristics below).
+
+## Electrical characteristics
+
+The figures come from the CI run on a clean clone of the commit "The model's parameter runs take
+their decks' includes from the offset bench's writer" (.ci/run, 8 logical CPUs), except where a
+row names another run. The three corners are tt (typical MOS, avdd 3.3 V, dvdd 1.2 V, 27 C),
+ss_cold (slow MOS, 3.0 V, 1.14 V, -40 C, worst-case resistors and capacitors) and ff_hot (fast
+MOS, 3.6 V, 1.26 V, 85 C, best-case passives). Min and max are over the corners, and typ is tt.
+"Extracted array" means the transistors of every block from their schematics with the DAC unit
+array from Magic's extraction of its layout; "model" means the real-number model with its
+parameters from block runs at the same corner.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Run | From |
+|---|---|---|---|---|---|---|---|
+| Resolution | | | 8 | | bit | | design |
+| Input range | | 0.25 | | 1.25 | V | | design |
+| Conversion rate | clk 2 MHz | | 200 | | kS/s | convert | extracted array |
+| Code error at codes 34, 85, 170, 221 | tt, 2 MHz | | 0 | | LSB | convert | extracted array |
+| Code error at the same codes | tt, clk 4 MHz | | 0 | | LSB | convert400 | extracted array |
+| Code error, 16 levels | at the code centres that the model predicts, within 1.31 mV of the designed ones | 0 | 0 | 0 | LSB | levels16 | extracted array |
+| Fit error, 16 levels | | 0.0001 | 0.0002 | 0.0002 | LSB | levels16 | extracted array |
+| Gain error | fitted to the 16 levels | -0.435 | -0.426 | -0.424 | % | levels16 | extracted array |
+| DNL | worst of 20 mismatch seeds | 0.084 | 0.092 | 0.102 | LSB | dnl (signoff/dac_array.toml) | extracted array with resistance |
+| DNL | worst of 20 mismatch seeds | 0.112 | 0.127 | 0.144 | LSB | dnl (signoff/pegsar.toml) | extracted array, capacitance |
+| Offset | tt, 20 mismatch seeds: mean - 3 sigma, mean, mean + 3 sigma | -6.04 | -0.24 | +5.56 | mV | offset | block parts, extracted array in the DAC parts |
+| Offset sigma | tt, 20 mismatch seeds | | 1.93 | | mV | offset | as above |
+| SNDR | 0.98 kHz, 0.25 to 1.25 V sine, 10000 samples | 49.56 | 49.65 | 49.65 | dB | sine | model |
+| Samples beyond the code range | same sine, all at the bottom | 159 | 159 | 193 | of 10000 | sine | model |
+| Model against transistors | 16 levels | 0 | 0 | 0 | LSB | levels16 | model and extracted array |
+| MSB settling error | ss_cold, worst of four steps | | | 0.0195 | LSB | settle | extracted array |
+| Comparator decision time | 2 mV overdrive | 2.86 | 2.86 | 2.90 | ns | cmp_resolve | schematic |
+| Comparator trip shift from its networks | | -0.320 | -0.320 | -0.304 | mV | cmp_trip | extracted array |
+| Comparator input noise | rms, .noise estimate with the latch in reset | 127 | 141 | 151 | uV | sine (its model parameters) | schematic |
+| Hold capacitor kT/C | rms, 1 pF | 57 | 64 | 70 | uV | sine (its model parameters) | design |
+| V-to-I error against its line | 0.25 to 1.25 V | 0.0032 | 0.0032 | 0.0129 | LSB | vi_sweep | extracted array |
+| V-to-I loop phase margin | both loops | 80.2 | 81.4 | 81.7 | deg | loop | extracted array |
+| Level shifter delay | avdd 3.0 and 3.6 V, 0.2 pF | 2.72 | 3.08 | 3.20 | ns | shifter | schematic |
+| Bias core current | after start-up | 8.95 | 12.3 | 17.2 | uA | startup | schematic |
+| Power | tt, 200 kS/s | | 1.535 | | mW | power | extracted array |
+| Controller setup slack | slow and fast Liberty, 5% derate | | 9.49 | | ns | flow | routed sar_ctrl |
+| Controller hold slack | same | | 0.111 | | ns | flow | routed sar_ctrl |
+| Controller route violations | | | 0 | | | flow | routed sar_ctrl |
+
+Power is specified at typical only, and the bench runs it there. The loop, startup and shifter
+rows list the worst of each corner's cases.
+
+With every one of the 16 codes right, the fitted gain is that of the levels' placement, which is
+the model's own prediction. The gain row therefore shows the converter within half an LSB of the
+model at each level, not a finer measure of its gain. Design review DR1 records how SNDR on the
+model falls with gain: it holds 46 dB from about -2.5% to about +0.3% of total gain.
+
+## Typical performance
+
+![Transfer and error of the 16 levels](datasheet_levels16.png)
+
+The 16 whole-converter levels at the designed code centres, at the three sign-off corners
+(levels16, transistors with the DAC array's extraction).
+
+![DNL and INL](datasheet_dnl_inl.png)
+
+DNL and INL computed from the bit currents of the extracted array, resistance included, at tt
+with mismatch seed 1 (dnl in signoff/dac_array.toml).
+
+![Spectrum of the sine on the model](datasheet_sine_spectrum.png)
+
+Spectrum of the 0.98 kHz full-scale sine, 10000 samples at 200 kS/s, on the real-number model
+with its tt parameters from block runs (sine).
+
+## Layout
+
+![The drawn DAC unit array](dac_array_layout.png)
+
+The DAC unit array is drawn (layout/dac_array.tcl): 575 units of W 2 um and L 50 um in a 5 x 115
+common-centroid core with the 256-unit master interleaved, 244 dummies around it, guard rings and
+substrate ties, and source and ground straps of equal length for every bit. It measures 432.5 um
+by 403.9 um, passes the kit's DRC with no error, and matches its schematic. The other blocks are
+not drawn yet, so the block's full size and floorplan are not known.
+
+## Open items
+
+These rows stand in signoff/pending, which CI prints:
+
+- offset200: make offset200 on the extracted array (the commit that gave signoff/pegsar.toml the drawn array) ran 199 of 200 samples: at sample 151 the comparator part (cmp_trip's real-network search, seed 2418) found no operating point in some trials, so the run gives no figure. Over the 199 samples that ran (tools/offset_parts.py's summary on their logs): mean +0.011 mV, sigma 1.833 mV, mean - 3 sigma -5.49 mV, mean + 3 sigma +5.51 mV, RSS of the parts 1.888 mV, every sample within -4.92 to +6.05 mV. Each trip search is now one transient from one operating point, and a copy of sample 151's comparator deck with that search, run in ngspice outside signoff, decided all ten trials (trip_real_mv -0.269). make offset200 was started again with that search and stopped after about 30 of its 200 samples so that the CI run had the machine, so the 200-seed figure is still missing
+- own_rule_check: the specification asks for a script of our own that measures two of the kit's rules (LU.b and the wide-line spacing); signoff's drc runs the kit's KLayout decks, which hold both rules, and the project writes no check that signoff makes, so the array is drawn so that both hold by construction and no such script is written
+- crossing_th_ss_hot: make crossings: th at slow MOS, 85 C, avdd 3.0 V, wcs passives reads a time constant of 5.25 ns at 1.25 V against the 5 ns target; the figure holds the bench's 1 kOhm source and the 1.1 pF wcs hold cap as well as the switch, which the bench does not separate, and the switch is not widened yet
+- vi_stage_diode_cascode: vi_sweep at ff_hot: the diode-side PMOS cascode of the signal vi_stage leaves saturation in the sweep, least Vds - Vdsat -0.181 V (signoff sim vi_sweep --corner ff_hot), while the V-to-I error stays 0.0129 LSB and the follower margin 0.912 V; vcasp or the cascode's size is not changed yet, so the mirror's Vds match at low input rests on the diode device alone there
+- converter_offset_gap: the whole converter at tt sits about 0.6 mV below the offset bench's parts at tt without mismatch (design review DR5); the quarter-LSB transition staircase leaves about 0.45 mV on that figure, and no finer staircase has been run to resolve or explain it
