@@ -106,8 +106,8 @@ failed is listed in signoff/pending.
 ## Commands
 
 Run the whole converter at typical and print its codes (make typical builds what is missing and
-then runs convert at tt on one core, about seven minutes in the last CI run's CPU table, and
-prints nothing until it ends):
+then runs convert at tt on one core, 5.2 CPU minutes in the last CI run's table, so about six
+minutes in all, and prints nothing until it ends):
 
     make typical
 

@@ -26,7 +26,9 @@ code out MSB first.
 ```
 
 The pedestal of 64 units stands for the 0.25 V bottom of the range. R2 is drawn 0.5% below R1, so
-the nominal gain is -0.5% and a full-scale sine stays inside the code range at every corner.
+the nominal gain is -0.5% and the top of a full-scale sine stays inside the code range. Its
+bottom, at 0.25 V, reaches up to a millivolt below code 0's lower edge on the model, which costs
+little SNDR (see the electrical characteristics).
 
 ## Ports
 
@@ -130,6 +132,14 @@ With every one of the 16 codes right, the fitted gain is that of the levels' pla
 the model's own prediction. The gain row therefore shows the converter within half an LSB of the
 model at each level, not a finer measure of its gain. Design review DR1 records how SNDR on the
 model falls with gain: it holds 46 dB from about -2.5% to about +0.3% of total gain.
+
+## Power
+
+At tt, converting a full-scale input at 200 kS/s, the block draws 459.1 uA from avdd (1.515 mW
+at 3.3 V) and 0.11 uA from dvdd into its buffers, shifters and level-down, averaged over two
+conversions (power bench, extracted array). The controller's own logic is not simulated with
+the transistors, so the bench adds 0.02 mW for it as an estimate; the total is 1.535 mW. The
+bench does not split the avdd current among the blocks.
 
 ## Typical performance
 
