@@ -292,7 +292,7 @@ the numbering above. Figures are from the schematic unless said otherwise.
        0.392 (divider), 0.044 (pedestal) and 0.141 mV (pedestal units), RSS 1.470 mV against a
        composed sigma of 1.481 mV; mean -0.409 mV, mean - 3 sigma -4.85 mV. make offset200 on the
        extracted array ran 199 of 200 samples: sample 151's comparator part found no operating
-       point in some trials, so the run gives no figure and stays listed in signoff/pending. Over
+       point in some trials, so that run gave no figure. Over
        the 199 that ran, tools/offset_parts.py's summary gives a mean of +0.011 mV and a sigma
        of 1.833 mV (mean - 3 sigma -5.49 mV), the parts' RSS 1.888 mV. Since the shorted dummies
        left the array's netlist, the array's devices take other places in ngspice's mismatch
@@ -303,7 +303,13 @@ the numbering above. Figures are from the schematic unless said otherwise.
        re-run on their own netlists with the new trip search (ngspice outside signoff), kept
        their comparator trip points within one 20 uV step (-2.827 against -2.809, -1.120 against
        -1.121, 0.249 against 0.248 and 0.193 against 0.192 mV), so the larger comparator sigma
-       comes from the new draws.
+       comes from the new draws. make offset200's run (signoff sim offset --samples 200, on 8
+       workers, on the commit "The model's parameter runs take their decks' includes from the
+       offset bench's writer") ran all 200 samples: mean -0.114 mV, sigma 2.000 mV, mean - 3
+       sigma -6.115 mV, mean + 3 sigma +5.886 mV, every sample within -5.30 to +6.67 mV; the
+       parts' sigmas are 1.243 (V-to-I), 1.406
+       (comparator), 0.401 (divider), 0.042 (pedestal) and 0.158 mV (pedestal units), RSS 1.926
+       mV against the composed 2.000 mV. It took 255 CPU minutes.
    * - DR17
      - settle toggled sum only between 1.5 and 2.0 V; the recovery from the bottom of the range,
        where the MSB trial pulls sum to about 1.0 V next to the DAC's compliance, was never run.

@@ -41,7 +41,7 @@ The model's rows (sndr, and the model side of model_agreement) run the real-numb
 |---|---|---|
 | converts_typical, rate_400k | codes 34, 85, 170 and 221 exact at 2 and 4 MHz; met | Electrical characteristics, code error |
 | linearity, gain, converts | all 16 codes right at tt, ss_cold and ff_hot; met | Electrical characteristics, 16 levels; Typical performance |
-| offset | mean - 3 sigma -6.04 mV, mean + 3 sigma +5.56 mV over 20 seeds; met | Electrical characteristics, offset |
+| offset | mean - 3 sigma -6.04 mV, mean + 3 sigma +5.56 mV over 20 seeds; -6.12 and +5.89 mV over 200 seeds (make offset200); met | Electrical characteristics, offset |
 | dnl, dnl_stretch | 0.102 LSB worst (resistance extraction), 0.144 LSB (capacitance); met | Electrical characteristics, DNL; Typical performance |
 | settling | 0.0195 LSB at ss_cold; met | Electrical characteristics, MSB settling |
 | power | 1.535 mW at tt; met | Electrical characteristics, power |
@@ -55,8 +55,8 @@ The project's own rows in signoff/pegsar.toml (design review DR4 and DR18) are m
 run. Rows still open, with their reasons, are in signoff/pending, which CI prints, and in the
 datasheet's last section.
 
-That CI run cost 134.7 CPU minutes in all, within the 150 that a 2-core machine can spend in CI's
-120 minutes, and its two sign-offs took 141 s and 1214 s of wall time on 8 logical CPUs with
+That CI run cost 134.7 CPU minutes in all, within the 150 that we allow ourselves so that a
+2-core machine finishes well inside CI's 120 minutes, and its two sign-offs took 141 s and 1214 s of wall time on 8 logical CPUs with
 nothing else running. .ci/run prints each bench's share.
 
 ## Ports

@@ -4,8 +4,8 @@ pegsar is an 8-bit successive-approximation ADC hard block. It converts 0.25 to 
 200 kS/s without trim, and we use it to digitise the RSSI detector and the baseband DC levels of
 a radio's gain-control loop. The block compares currents. The held input is forced across a
 20 kOhm rppd by an op-amp and an NMOS follower, and a replica of that V-to-I converter on the
-1.0 V reference sets the unit current of a binary NMOS current DAC. Full scale is therefore a
-resistor ratio, and the reference's own level sets no more than the unit current. The two
+1.0 V reference sets the unit current of a binary NMOS current DAC. Full scale is therefore the
+reference times a resistor ratio. The two
 currents meet at a resistor-loaded summing node, and a preamplifier and StrongARM comparator
 decide the sign. The on-block controller runs one conversion in ten clocks of 2 MHz and shifts the
 code out MSB first.
@@ -108,6 +108,8 @@ parameters from block runs at the same corner.
 | DNL | worst of 20 mismatch seeds | 0.112 | 0.127 | 0.144 | LSB | dnl (signoff/pegsar.toml) | extracted array, capacitance |
 | Offset | tt, 20 mismatch seeds: mean - 3 sigma, mean, mean + 3 sigma | -6.04 | -0.24 | +5.56 | mV | offset | block parts, extracted array in the DAC parts |
 | Offset sigma | tt, 20 mismatch seeds | | 1.93 | | mV | offset | as above |
+| Offset | tt, 200 mismatch seeds: mean - 3 sigma, mean, mean + 3 sigma | -6.12 | -0.11 | +5.89 | mV | make offset200 (200 seeds, on the same commit) | as above |
+| Offset sigma | tt, 200 mismatch seeds | | 2.00 | | mV | make offset200 | as above |
 | SNDR | 0.98 kHz, 0.25 to 1.25 V sine, 10000 samples | 49.56 | 49.65 | 49.65 | dB | sine | model |
 | Samples beyond the code range | same sine, all at the bottom | 159 | 159 | 193 | of 10000 | sine | model |
 | Model against transistors | 16 levels | 0 | 0 | 0 | LSB | levels16 | model and extracted array |
@@ -172,7 +174,6 @@ not drawn yet, so the block's full size and floorplan are not known.
 
 These rows stand in signoff/pending, which CI prints:
 
-- offset200: make offset200 on the extracted array (the commit that gave signoff/pegsar.toml the drawn array) ran 199 of 200 samples: at sample 151 the comparator part (cmp_trip's real-network search, seed 2418) found no operating point in some trials, so the run gives no figure. Over the 199 samples that ran (tools/offset_parts.py's summary on their logs): mean +0.011 mV, sigma 1.833 mV, mean - 3 sigma -5.49 mV, mean + 3 sigma +5.51 mV, RSS of the parts 1.888 mV, every sample within -4.92 to +6.05 mV. Each trip search is now one transient from one operating point, and a copy of sample 151's comparator deck with that search, run in ngspice outside signoff, decided all ten trials (trip_real_mv -0.269). make offset200 was started again with that search and stopped after about 30 of its 200 samples so that the CI run had the machine, so the 200-seed figure is still missing
 - own_rule_check: the specification asks for a script of our own that measures two of the kit's rules (LU.b and the wide-line spacing); signoff's drc runs the kit's KLayout decks, which hold both rules, and the project writes no check that signoff makes, so the array is drawn so that both hold by construction and no such script is written
 - crossing_th_ss_hot: make crossings: th at slow MOS, 85 C, avdd 3.0 V, wcs passives reads a time constant of 5.25 ns at 1.25 V against the 5 ns target; the figure holds the bench's 1 kOhm source and the 1.1 pF wcs hold cap as well as the switch, which the bench does not separate, and the switch is not widened yet
 - vi_stage_diode_cascode: vi_sweep at ff_hot: the diode-side PMOS cascode of the signal vi_stage leaves saturation in the sweep, least Vds - Vdsat -0.181 V (signoff sim vi_sweep --corner ff_hot), while the V-to-I error stays 0.0129 LSB and the follower margin 0.912 V; vcasp or the cascode's size is not changed yet, so the mirror's Vds match at low input rests on the diode device alone there
