@@ -136,6 +136,9 @@ let t_from = 0
 let t_to = 0
 let t_stop = 0
 let t_end = 0
+let rows = 0
+let rows_now = 0
+let t_last = 0
 
 * SEARCH, REAL NETWORKS THEN IDEAL SOURCES
 * Each search is one transient from one operating point, found from the node sets, with a strobe
@@ -162,6 +165,7 @@ while mode lt searches
   end
   let low_tried = 0
   let high_tried = 0
+  let rows = 0
 
   let k = 0
   while k lt steps
@@ -185,9 +189,22 @@ while mode lt searches
       resume
     end
 
+    * A trial reads only a run that went on past its stop; a restarted or stalled run fails it.
+    let rows_now = length(time)
+    let t_last = time[rows_now - 1]
+    if rows_now le rows or t_last lt t_stop
+      let missing = 1
+    end
+    let rows = rows_now
+
+    * Each measure starts from a value that fails the trial, so a failed one keeps no old figure.
     let decision = -1
     let offset = 1
     let supply = 0
+    let level_dvdd = 0
+    let level_dout = -1
+    let level_avdd = 0
+    let level_offset = 1
     meas tran level_dvdd find v(dvdd) at=$&t_read
     meas tran level_dout find v(dout) at=$&t_read
     meas tran level_avdd find v(avdd) at=$&t_read
@@ -197,7 +214,7 @@ while mode lt searches
     let offset = level_offset
     let supply = level_avdd
 
-    if decision lt 0 or offset ge 1 or supply le 0
+    if level_dout lt 0 or decision lt 0 or offset ge 1 or supply le 0
       let missing = 1
     end
     if decision = 1

@@ -117,6 +117,8 @@ let points = 101
 let hold = 1u
 let t_end = points * hold
 let t_stop = 0
+let t_last = 0
+let rows = 0
 * -1 marks a point that was not read; such a point fails the run.
 let x = vector(points) * 0 - 1
 let y = vector(points) * 0 - 1
@@ -143,9 +145,15 @@ while step lt points
   else
     resume
   end
-  let last = length(v(vhold)) - 1
-  let x[step] = v(vhold)[last]
-  let y[step] = i(vsense)[last]
+  * A level is read only from a run that went on past its stop; a restarted or stalled run
+  * leaves it at -1.
+  let last = length(time) - 1
+  let t_last = time[last]
+  if last ge rows and t_last ge t_stop
+    let x[step] = v(vhold)[last]
+    let y[step] = i(vsense)[last]
+  end
+  let rows = last + 1
   * a device's own figures read while the run is stopped are those of its last point
   let follower_vdss = @n.xvi_sig.xmf.nsg13_hv_nmos[vdss]
   let margins[step] = v(xvi_sig.fd)[last] - v(sig_src)[last] - follower_vdss
