@@ -233,7 +233,8 @@ the numbering above. Figures are from the schematic unless said otherwise.
        vi_sweep holds each of its 101 levels for 1 us in one transient from one operating point,
        instead of a fresh op at each level. At tt (signoff sim vi_sweep) it gave a follower margin
        of 0.603612 V, a diode-cascode margin of 0.11309 V and a V-to-I error of 0.0031797 LSB,
-       against 0.603612, 0.113094 and 0.00317956 before, in 107 CPU s against 474. A single
+       against 0.603612, 0.113094 and 0.00317956 before, in 107 CPU s against 474 (the CI log's
+       7.9 minutes at tt, with the dummies still in). A single
        DC sweep was tried first and failed (design failures, "V-to-I sweep as one DC sweep fell
        back on gmin stepping at every point"). Third, each of cmp_trip's searches is one
        transient from one operating point, which resumes after each decision with the next

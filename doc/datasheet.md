@@ -117,7 +117,7 @@ parameters from block runs at the same corner.
 | Comparator decision time | 2 mV overdrive | 2.86 | 2.86 | 2.90 | ns | cmp_resolve | schematic |
 | Comparator trip shift from its networks | | -0.320 | -0.320 | -0.304 | mV | cmp_trip | extracted array |
 | Comparator input noise | rms, .noise estimate with the latch in reset | 127 | 141 | 151 | uV | sine (its model parameters) | schematic |
-| Hold capacitor kT/C | rms, 1 pF | 57 | 64 | 70 | uV | sine (its model parameters) | design |
+| Hold capacitor kT/C | rms, 1 pF | 57 | 64 | 70 | uV | sine (its model parameters) | computed, sqrt(kT/C) at the corner's temperature |
 | V-to-I error against its line | 0.25 to 1.25 V | 0.0032 | 0.0032 | 0.0129 | LSB | vi_sweep | extracted array |
 | V-to-I loop phase margin | both loops | 80.2 | 81.4 | 81.7 | deg | loop | extracted array |
 | Level shifter delay | avdd 3.0 and 3.6 V, 0.2 pF | 2.72 | 3.08 | 3.20 | ns | shifter | schematic |
@@ -147,8 +147,9 @@ bench does not split the avdd current among the blocks.
 
 ![Transfer and error of the 16 levels](datasheet_levels16.png)
 
-The 16 whole-converter levels at the designed code centres, at the three sign-off corners
-(levels16, transistors with the DAC array's extraction).
+The 16 whole-converter levels at the three sign-off corners, each placed at the code centre that
+the corner's model predicts (within 1.31 mV of the designed one) and drawn at its code's designed
+centre (levels16, transistors with the DAC array's extraction).
 
 ![DNL and INL](datasheet_dnl_inl.png)
 
@@ -167,7 +168,8 @@ with its tt parameters from block runs (sine).
 The DAC unit array is drawn (layout/dac_array.tcl): 575 units of W 2 um and L 50 um in a 5 x 115
 common-centroid core with the 256-unit master interleaved, 244 dummies around it, guard rings and
 substrate ties, and source and ground straps of equal length for every bit. It measures 432.5 um
-by 403.9 um, passes the kit's DRC with no error, and matches its schematic. The other blocks are
+by 403.9 um, passes the kit's DRC with no error, and matches its schematic (signoff/dac_array.toml
+in the same CI run). The other blocks are
 not drawn yet, so the block's full size and floorplan are not known.
 
 ## Open items
@@ -175,6 +177,6 @@ not drawn yet, so the block's full size and floorplan are not known.
 These rows stand in signoff/pending, which CI prints:
 
 - own_rule_check: the specification asks for a script of our own that measures two of the kit's rules (LU.b and the wide-line spacing); signoff's drc runs the kit's KLayout decks, which hold both rules, and the project writes no check that signoff makes, so the array is drawn so that both hold by construction and no such script is written
-- crossing_th_ss_hot: make crossings: th at slow MOS, 85 C, avdd 3.0 V, wcs passives reads a time constant of 5.25 ns at 1.25 V against the 5 ns target; the figure holds the bench's 1 kOhm source and the 1.1 pF wcs hold cap as well as the switch, which the bench does not separate, and the switch is not widened yet
-- vi_stage_diode_cascode: vi_sweep at ff_hot: the diode-side PMOS cascode of the signal vi_stage leaves saturation in the sweep, least Vds - Vdsat -0.181 V (signoff sim vi_sweep --corner ff_hot), while the V-to-I error stays 0.0129 LSB and the follower margin 0.912 V; vcasp or the cascode's size is not changed yet, so the mirror's Vds match at low input rests on the diode device alone there
-- converter_offset_gap: the whole converter at tt sits about 0.6 mV below the offset bench's parts at tt without mismatch (design review DR5); the quarter-LSB transition staircase leaves about 0.45 mV on that figure, and no finer staircase has been run to resolve or explain it
+- crossing_th_ss_hot: make crossings, recorded on the schematic array before the extraction (doc/crossings.md): th at slow MOS, 85 C, avdd 3.0 V, wcs passives reads a time constant of 5.25 ns at 1.25 V against the 5 ns target; the figure holds the bench's 1 kOhm source and the 1.1 pF wcs hold cap as well as the switch, which the bench does not separate, and the switch is not widened yet
+- vi_stage_diode_cascode: vi_sweep at ff_hot: the diode-side PMOS cascode of the signal vi_stage leaves saturation in the sweep, least Vds - Vdsat -0.181 V (vi_sweep at ff_hot in the last CI run, extracted array), while the V-to-I error stays 0.0129 LSB and the follower margin 0.912 V; vcasp or the cascode's size is not changed yet, so the mirror's Vds match at low input rests on the diode device alone there
+- converter_offset_gap: make transitions on the schematic array, before the extraction, puts the whole converter at tt about 0.6 mV below the offset bench's parts at tt without mismatch (design review DR5); the quarter-LSB transition staircase leaves about 0.45 mV on that figure, and no finer staircase has been run to resolve or explain it
