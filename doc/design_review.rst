@@ -23,13 +23,14 @@ are schematic figures unless said otherwise.
      - R2 is drawn 0.5% below R1 (vi_resistors: 4 x 38.23 um against 4 x 38.42 um), so the
        nominal gain is -0.5%.
      - levels16 gain_error_pct at every corner, and sine (sndr on the model) at every corner.
-       make gain_sweep at tt moves the model's V-to-I slope from -2 to +2% in 0.5% steps about
-       the designed -0.5% gain, with the other parameters from the same tt block runs: 46.3, 47.3,
-       48.3, 48.9, 49.6, 49.5, 45.4, 41.3 and 38.2 dB, with 489, 431, 365, 285, 175, 221, 547,
-       741 and 893 of the 10000 samples beyond the code range (signoff sim gain_sweep, model).
-       SNDR thus holds 46 dB from about -2.5% to about +0.3% of total gain. At the designed gain
-       the 175 samples all lie at the bottom, at most 0.8 mV below code 0's lower edge, which
-       the model's tt parameters put at 0.2508 V.
+       make gain_sweep at tt, on the commit "Open items and datasheet name the runs behind the
+       crossing, cascode and offset-gap rows", moves the model's V-to-I slope from -2 to +2% in
+       0.5% steps about the designed -0.5% gain, with the other parameters from the same tt
+       block runs: 46.4, 47.4, 48.4, 49.0, 49.7, 49.4, 45.3, 41.2 and 38.1 dB, with 483, 425,
+       357, 275, 159, 233, 553, 745 and 897 of the 10000 samples beyond the code range
+       (signoff sim gain_sweep, model). SNDR thus holds 46 dB from -2.5% (the sweep's end) to
+       between 0% and +0.5% of total gain. At the designed gain no code reads 255 in the last CI run's sine
+       at any corner, so the samples beyond the range all lie at the bottom.
    * - DR2
      - StrongARM kickback on unequal input networks gives a dynamic offset of several mV that
        favours keeping a bit.
@@ -267,7 +268,13 @@ the numbering above. Figures are from the schematic unless said otherwise.
        samples running processes, so it misses some runs of a second or less, and the whole
        run's total is taken from the shell's own account. The 150 CPU minutes and the
        specification's 30 minutes on 8 cores are met, and the ci_time row has left
-       signoff/pending.
+       signoff/pending. The last CI run, on a clean clone of the commit "Open items and datasheet name the runs behind the crossing, cascode and offset-gap rows", which
+       adds the checks that no trial or level reads an earlier run and cmp_noise's clock resistor
+       and output load, printed the same figures
+       in 123.9 CPU minutes and 21 min 37 s; the sign-offs took 140 s and 1141 s, and its cpu
+       table reads levels16 48.7 (15.7, 16.8 and 16.1), offset 24.6, settle 7.2, convert400
+       5.4, cmp_trip 5.1, convert 4.7, vi_sweep 4.0, dnl 3.9, power 2.8, sine 2.5, the R1 fault
+       2.5, shifter 1.5, loop 0.9, the preamplifier fault 0.4 and cmp_resolve 0.3.
    * - DR15
      - With R2 = 0.995 R1 the ideal code centres put codes 34 and 238 within 0.01 LSB of a
        designed transition, so a few uV moves their codes.
@@ -298,7 +305,8 @@ the numbering above. Figures are from the schematic unless said otherwise.
        of 1.833 mV (mean - 3 sigma -5.49 mV), the parts' RSS 1.888 mV. Since the shorted dummies
        left the array's netlist, the array's devices take other places in ngspice's mismatch
        stream, so every seed draws anew. In the CI run of the commit "The model's parameter runs
-       take their decks' includes from the offset bench's writer" the parts' sigmas are 0.957,
+       take their decks' includes from the offset bench's writer", and again in the last CI
+       run, the parts' sigmas are 0.957,
        1.607, 0.392, 0.044 and 0.166 mV, RSS 1.919 mV against a composed 1.934 mV; mean -0.238
        mV, mean - 3 sigma -6.04 mV, mean + 3 sigma +5.56 mV. Four samples of the run before,
        re-run on their own netlists with the new trip search (ngspice outside signoff), kept

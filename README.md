@@ -25,8 +25,8 @@ The analog part runs from avdd (3.0 to 3.6 V, sg13_hv devices) and the controlle
 
 doc/datasheet.md holds every figure with its run and with what it comes from: the model, the
 schematic, or the extracted layout. The table below points into it. Its figures come from the CI
-run (.ci/run) on a clean clone of the commit "The model's parameter runs take their decks'
-includes from the offset bench's writer", with 8 logical CPUs; both configurations give
+run (.ci/run) on a clean clone of the commit "Open items and datasheet name the runs behind the crossing, cascode and offset-gap rows", with 8 logical CPUs; both
+configurations give
 SIGNOFF PASS. One bench alone runs as `signoff sim signoff/pegsar.toml BENCH --corner C`.
 
 What is extracted: dac_array is drawn (layout/dac_array.tcl), and signoff/pegsar.toml simulates
@@ -55,9 +55,9 @@ The project's own rows in signoff/pegsar.toml (design review DR4 and DR18) are m
 run. Rows still open, with their reasons, are in signoff/pending, which CI prints, and in the
 datasheet's last section.
 
-That CI run cost 134.7 CPU minutes in all, within the 150 that we allow ourselves so that a
-2-core machine finishes well inside CI's 120 minutes, and its two sign-offs took 141 s and 1214 s of wall time on 8 logical CPUs with
-nothing else running. .ci/run prints each bench's share.
+That CI run cost 123.9 CPU minutes in all, within the 150 that we allow ourselves so that a
+2-core machine finishes well inside CI's 120 minutes, and its two sign-offs took 140 s and
+1141 s of wall time on 8 logical CPUs with nothing else running. .ci/run prints each bench's share.
 
 ## Ports
 

@@ -26,9 +26,9 @@ code out MSB first.
 ```
 
 The pedestal of 64 units stands for the 0.25 V bottom of the range. R2 is drawn 0.5% below R1, so
-the nominal gain is -0.5% and the top of a full-scale sine stays inside the code range. Its
-bottom, at 0.25 V, reaches up to a millivolt below code 0's lower edge on the model, which costs
-little SNDR (see the electrical characteristics).
+the nominal gain is -0.5% and the top of a full-scale sine stays inside the code range: on the
+model no code reads 255. Its bottom, at 0.25 V, falls just below code 0's lower edge in 159 to
+193 of 10000 samples, which costs little SNDR (see the electrical characteristics).
 
 ## Ports
 
@@ -85,8 +85,8 @@ corners with a 5% derate (see the characteristics below).
 
 ## Electrical characteristics
 
-The figures come from the CI run on a clean clone of the commit "The model's parameter runs take
-their decks' includes from the offset bench's writer" (.ci/run, 8 logical CPUs), except where a
+The figures come from the CI run on a clean clone of the commit "Open items and datasheet name the runs behind the crossing, cascode and offset-gap rows"
+(.ci/run, 8 logical CPUs), except where a
 row names another run. The three corners are tt (typical MOS, avdd 3.3 V, dvdd 1.2 V, 27 C),
 ss_cold (slow MOS, 3.0 V, 1.14 V, -40 C, worst-case resistors and capacitors) and ff_hot (fast
 MOS, 3.6 V, 1.26 V, 85 C, best-case passives). Min and max are over the corners, and typ is tt.
@@ -133,7 +133,8 @@ rows list the worst of each corner's cases.
 With every one of the 16 codes right, the fitted gain is that of the levels' placement, which is
 the model's own prediction. The gain row therefore shows the converter within half an LSB of the
 model at each level, not a finer measure of its gain. Design review DR1 records how SNDR on the
-model falls with gain: it holds 46 dB from about -2.5% to about +0.3% of total gain.
+model falls with gain: it holds 46 dB from -2.5% (the sweep's end) to between 0% and +0.5% of
+total gain.
 
 ## Power
 
