@@ -24,20 +24,24 @@ build/netlist/%.spice: xschem/%.sch
 	  -o build/netlist $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
-# DRAWN ARRAY
+# DRAWN LEAVES
+# One Magic script a drawn leaf under layout/; each writes build/gds/CELL.gds.
 .PHONY: layout picture
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
 
-layout: build/gds/dac_array.gds
+layout: $(DRAWN:%=build/gds/%.gds)
 
 picture: doc/dac_array_layout.png
 
-build/gds/dac_array.gds: layout/dac_array.tcl tools/gen_dac_array.py
-	@mkdir -p build/gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl >build/gds/dac_array.log 2>&1 </dev/null
-	@grep -q 'Generating output for cell dac_array$$' build/gds/dac_array.log || { echo "magic wrote no dac_array, see build/gds/dac_array.log"; exit 1; }
+build/gds/dac_array.gds: tools/gen_dac_array.py
 
-# Magic's extraction for the converter's benches, with the shorted dummies taken out
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/gds/$*.log 2>&1 </dev/null
+	@grep -q 'Generating output for cell $*$$' build/gds/$*.log || { echo "magic wrote no $*, see build/gds/$*.log"; exit 1; }
+
+# Magic's extraction for the converter's benches, with the array's shorted dummies taken out
 # (tools/active_array.py says why); signoff matches it against the schematic again.
 .PHONY: extracted
 extracted: build/extracted/dac_array_active.spice
