@@ -90,7 +90,10 @@ rclk clk_s clk_hvb 100
 
 .option method=gear reltol=1e-4
 .save v(vhold) v(sig_src) v(sig_gate) v(xvi_sig.fd) i(vsense) @n.xvi_sig.xmf.nsg13_hv_nmos[vdss]
+.save @n.xvi_sig.xma.nsg13_hv_pmos[vds] @n.xvi_sig.xma.nsg13_hv_pmos[vdss]
 .save @n.xvi_sig.xmac.nsg13_hv_pmos[vds] @n.xvi_sig.xmac.nsg13_hv_pmos[vdss]
+.save @n.xvi_sig.xmb.nsg13_hv_pmos[vds] @n.xvi_sig.xmb.nsg13_hv_pmos[vdss]
+.save @n.xvi_sig.xmbc.nsg13_hv_pmos[vds] @n.xvi_sig.xmbc.nsg13_hv_pmos[vdss]
 
 .control
 let vhigh = @vavdd[dc]
@@ -124,6 +127,7 @@ let x = vector(points) * 0 - 1
 let y = vector(points) * 0 - 1
 let margins = vector(points)
 let diode_margins = vector(points)
+let mirror_margins = vector(points)
 let step = 0
 while step lt points
   let level = 0.25 + step * (1.0 / (points - 1))
@@ -161,6 +165,15 @@ while step lt points
   let diode_vds = @n.xvi_sig.xmac.nsg13_hv_pmos[vds]
   let diode_vdss = @n.xvi_sig.xmac.nsg13_hv_pmos[vdss]
   let diode_margins[step] = abs(diode_vds) - abs(diode_vdss)
+  * least of the four mirror devices
+  let least_here = diode_margins[step]
+  let device_margin = abs(@n.xvi_sig.xma.nsg13_hv_pmos[vds]) - abs(@n.xvi_sig.xma.nsg13_hv_pmos[vdss])
+  let least_here = least_here - (least_here gt device_margin) * (least_here - device_margin)
+  let device_margin = abs(@n.xvi_sig.xmb.nsg13_hv_pmos[vds]) - abs(@n.xvi_sig.xmb.nsg13_hv_pmos[vdss])
+  let least_here = least_here - (least_here gt device_margin) * (least_here - device_margin)
+  let device_margin = abs(@n.xvi_sig.xmbc.nsg13_hv_pmos[vds]) - abs(@n.xvi_sig.xmbc.nsg13_hv_pmos[vdss])
+  let least_here = least_here - (least_here gt device_margin) * (least_here - device_margin)
+  let mirror_margins[step] = least_here
   let step = step + 1
 end
 delete all
@@ -181,6 +194,8 @@ else
   echo "follower_margin_v = $&least"
   let least_diode = vecmin(diode_margins)
   echo "diode_cascode_margin_v = $&least_diode"
+  let least_mirror = vecmin(mirror_margins)
+  echo "mirror_margin_v = $&least_mirror"
   echo "vi_error_lsb = $&worst"
 end
 .endc

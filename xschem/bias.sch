@@ -13,7 +13,7 @@ T {vbp reference diode} 760 -300 0 0 0.2 0.2 {}
 T {vbn reference diode} 300 -60 0 0 0.2 0.2 {}
 T {K = 4, same 2u fingers} 770 -100 0 0 0.2 0.2 {}
 T {sets Ib, 8 uA at ss_cold} 720 60 0 0 0.2 0.2 {}
-T {vcasp, Vsg with margin} 1045 -290 0 0 0.2 0.2 {}
+T {vcasp, centres the cascode window} 1045 -290 0 0 0.2 0.2 {}
 T {Ib copy} 1045 -100 0 0 0.2 0.2 {}
 N 120 -280 120 -320 {}
 N 120 -250 170 -250 {}
@@ -101,7 +101,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 680 -250 0 0 {name=MP2 l=2u w=6u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -50 0 1 {name=MN1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 -50 0 0 {name=MN2 l=2u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 700 130 0 0 {name=RS w=1e-6 l=66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 -250 0 0 {name=MC1 l=2u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 -250 0 0 {name=MC1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 -50 0 0 {name=MC2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -150 0 0 {name=MS1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -250 0 0 {name=MS2 l=120u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -6,10 +6,10 @@ S {}
 E {}
 T {follower, Vov under 0.15 V} 375 -45 0 0 0.2 0.2 {}
 T {isolated p-well, body on src} 470 130 0 0 0.2 0.2 {}
-T {192 um2 for dVt} 130 -345 0 0 0.2 0.2 {}
-T {192 um2 for dVt} 625 -345 0 0 0.2 0.2 {}
-T {wide cascode, low Vov} 120 -245 0 0 0.2 0.2 {}
-T {wide cascode, low Vov} 625 -260 0 0 0.2 0.2 {}
+T {384 um2, low Vov for the cascode} 130 -345 0 0 0.2 0.2 {}
+T {384 um2, low Vov for the cascode} 625 -345 0 0 0.2 0.2 {}
+T {weak inversion, flat Vsg} 120 -245 0 0 0.2 0.2 {}
+T {weak inversion, flat Vsg} 625 -260 0 0 0.2 0.2 {}
 N 300 -350 300 -400 {}
 N 560 -350 560 -400 {}
 N 300 -320 250 -320 {}
@@ -50,10 +50,10 @@ N 560 -100 760 -100 {}
 N 100 -220 260 -220 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 280 -20 0 0 {name=MF l=1u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/isolbox.sym} 440 100 0 0 {name=DW model=isolbox l=20u w=12u spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 -320 0 1 {name=MA l=4u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 -220 0 0 {name=MAC l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 540 -320 0 0 {name=MB l=4u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 580 -220 0 1 {name=MBC l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 -320 0 1 {name=MA l=2u w=192u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 -220 0 0 {name=MAC l=1u w=480u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 540 -320 0 0 {name=MB l=2u w=192u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 580 -220 0 1 {name=MBC l=1u w=480u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 350 -220 0 1 {name=l1 lab=avdd}
 C {lab_pin.sym} 510 -220 0 0 {name=l2 lab=avdd}
 C {lab_pin.sym} 640 -220 0 1 {name=l3 lab=vcasp}
