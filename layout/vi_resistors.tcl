@@ -32,15 +32,14 @@ proc pad_y {position end} {
 }
 
 set cells [dict create]
-foreach kind {A B} {
+foreach kind {A B D} {
     dict set cells $kind [magic::gencell_makecell sg13g2::rppd w 2 l $length($kind) nx 1 m 1 guard 0 bar 0]
 }
 load vi_resistors
 
 for {set position 0} {$position < [llength $order]} {incr position} {
     set kind [lindex $order $position]
-    set cell [dict get $cells [expr {$kind eq "B" ? "B" : "A"}]]
-    getcell $cell child 0 0 parent [um [body_x $position]] 0um
+    getcell [dict get $cells $kind] child 0 0 parent [um [body_x $position]] 0um
     identify R$position
 }
 
