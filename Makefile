@@ -26,13 +26,13 @@ build/netlist/%.spice: xschem/%.sch
 
 # DRAWN LEAVES
 # One Magic script a drawn leaf under layout/; each writes build/gds/CELL.gds.
-.PHONY: layout picture
+.PHONY: layout pictures
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
-picture: doc/dac_array_layout.png
+pictures: $(DRAWN:%=doc/layout_%.png)
 
 build/gds/dac_array.gds: tools/gen_dac_array.py
 
@@ -50,10 +50,10 @@ build/extracted/dac_array_active.spice: build/gds/dac_array.gds build/netlist/da
 	signoff extract layout/extract.toml dac_array >build/gds/extract.log 2>&1 || { cat build/gds/extract.log; exit 1; }
 	python3 tools/active_array.py build/extracted/dac_array.spice $@
 
-# committed picture of the array, remade by hand after a layout change
-doc/dac_array_layout.png: build/gds/dac_array.gds doc/dac_array_layout.py
+# committed pictures of the drawn leaves, remade by hand after a layout change
+doc/layout_%.png: build/gds/%.gds doc/layout_picture.py
 	klayout -zz -rd gds=$< -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
-	  -rd png=$@ -r doc/dac_array_layout.py
+	  -rd png=$@ -r doc/layout_picture.py
 
 clean:
 	rm -rf build

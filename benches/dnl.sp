@@ -10,7 +10,9 @@ vref_src vref_s 0 1.0
 rref vref_s vref 200
 xa2 vref ref_src ref_gate avdd 0 vbp vi_opamp
 xvi_ref ref_gate ref_src ref_out avdd 0 vcasp vi_stage
-xres 0 ref_src 0 vi_resistors
+* R2's current, for the reference mirror and R2 in the gain parts
+vr2 ref_src r2_top 0
+xres 0 r2_top 0 vi_resistors
 
 * MASTER CURRENT SENSE
 vmaster ref_out mref 0
@@ -84,7 +86,7 @@ xsteer ped b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 d
 .nodeset v(mref)=0.95 v(xsteer.vcasn)=1.55 v(xsteer.vx)=0.72 v(ped)=0.72
 .nodeset v(b0)=0.72 v(b1)=0.72 v(b2)=0.72 v(b3)=0.72 v(b4)=0.72 v(b5)=0.72 v(b6)=0.72 v(b7)=0.72
 .save i(vsum) i(vmaster) i(vped_a) i(vbit0) i(vbit1) i(vbit2) i(vbit3) i(vbit4) i(vbit5) i(vbit6)
-.save i(vbit7) v(mref)
+.save i(vbit7) v(mref) i(vr2) v(ref_src) v(vref)
 
 .control
 * A failed op leaves no current to read, so its lines in bits.dat carry no number and the DNL
@@ -105,5 +107,11 @@ let master_ua = 1e6 * i(vmaster)
 echo "master_ua = $&master_ua"
 let pedestal_error_lsb = i(vped_a) / (i(vmaster) / 256) - 64
 echo "pedestal_error_lsb = $&pedestal_error_lsb"
+let r2_ohm = v(ref_src) / i(vr2)
+echo "r2_ohm = $&r2_ohm"
+let a2_offset_mv = 1e3 * (v(ref_src) - v(vref))
+echo "a2_offset_mv = $&a2_offset_mv"
+let ref_mirror_pct = 100 * (i(vmaster) / i(vr2) - 1)
+echo "ref_mirror_pct = $&ref_mirror_pct"
 .endc
 .end

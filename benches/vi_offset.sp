@@ -20,7 +20,9 @@ vsense iout sum 0
 * REFERENCE V-TO-I
 xa2 vref ref_src ref_gate avdd 0 vbp vi_opamp
 xvi_ref ref_gate ref_src mref avdd 0 vcasp vi_stage
-xres sig_src ref_src 0 vi_resistors
+* R1's current, for the mirror's slope and R1 in the gain parts
+vr1 sig_src r1_top 0
+xres r1_top ref_src 0 vi_resistors
 
 * CURRENT DAC
 xarray mref ped b0 b1 b2 b3 b4 b5 b6 b7 0 dac_array
@@ -72,7 +74,7 @@ vclk clk_s 0 0
 rclk clk_s clk_hvb 100
 
 .option method=gear reltol=1e-4
-.save v(vhold) i(vsense)
+.save v(vhold) v(sig_src) i(vsense) i(vr1)
 
 .control
 * ENDS OF THE RANGE, DAC AT CODES 0 AND 255
@@ -80,6 +82,8 @@ let vhigh = @vavdd[dc]
 * -1 marks a point whose op failed; such a point fails the run.
 let x = vector(2) * 0 - 1
 let y = vector(2) * 0 - 1
+let r1_current = vector(2) * 0 - 1
+let r1_ohm = -1
 let point = 0
 foreach level 0.25 1.25
   * balancing code
@@ -95,12 +99,14 @@ foreach level 0.25 1.25
   op
   let x[point] = v(vhold)
   let y[point] = i(vsense)
+  let r1_current[point] = i(vr1)
+  let r1_ohm = v(sig_src) / i(vr1)
   let point = point + 1
   destroy all
 end
 
 * LINE THROUGH THE END POINTS, ZERO-CURRENT INPUT IN MV
-if vecmin(x) lt 0 or vecmin(y) lt 0
+if vecmin(x) lt 0 or vecmin(y) lt 0 or vecmin(r1_current) lt 0
   echo "Error: an end point's op failed"
 else
   let intercept = 1e3 * (x[0] - y[0] * (x[1] - x[0]) / (y[1] - y[0]))
@@ -108,6 +114,9 @@ else
   echo "vi_intercept_mv = $&intercept"
   let slope_us = 1e6 * slope
   echo "vi_slope_us = $&slope_us"
+  let mirror_slope_pct = 100 * ((y[1] - y[0]) / (r1_current[1] - r1_current[0]) - 1)
+  echo "sig_mirror_slope_pct = $&mirror_slope_pct"
+  echo "r1_ohm = $&r1_ohm"
 end
 .endc
 .end

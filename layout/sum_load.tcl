@@ -171,18 +171,6 @@ select top cell
 puts "sum_load bounding box [box values]"
 gds write [file join $output sum_load.gds]
 
-# Magic writes the rppd bodies without EXTBlock (111/0), and without it they are no devices to
-# the kit's decks. Each body gets it over its own pSD, as the kit's KLayout PCell draws it.
-exec python3 -c {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-psd = layout.layer(14, 0)
-block = layout.layer(111, 0)
-for cell in layout.each_cell():
-    if cell.name.startswith("rppd"):
-        cell.shapes(block).insert(cell.shapes(psd))
-layout.write(sys.argv[1])
-} [file join $output sum_load.gds]
+# Magic writes the rppd bodies without EXTBlock, which the kit's decks need.
+exec python3 [file join $root tools extblock.py] [file join $output sum_load.gds]
 quit -noprompt

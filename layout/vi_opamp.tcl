@@ -302,19 +302,6 @@ select top cell
 puts "vi_opamp bounding box [box values]"
 gds write [file join $output vi_opamp.gds]
 
-# EXTBLOCK
-# Magic leaves EXTBlock (111/0) off the rppd, and the kit's decks see no resistor without it.
-# It is added to the written GDS, 0.18 um round RZ's poly.
-set extblock [list [expr {$x_rz - 0.68}] [expr {$y_rz - 24.61}] [expr {$x_rz + 0.68}] [expr {$y_rz + 24.61}]]
-exec python3 -c {
-import sys
-import klayout.db as db
-path = sys.argv[1]
-x1, y1, x2, y2 = (round(float(v) * 1000) for v in sys.argv[2:6])
-layout = db.Layout()
-layout.read(path)
-top = layout.cell("vi_opamp")
-top.shapes(layout.layer(111, 0)).insert(db.Box(x1, y1, x2, y2))
-layout.write(path)
-} [file join $output vi_opamp.gds] {*}$extblock
+# Magic writes the rppd body without EXTBlock, which the kit's decks need.
+exec python3 [file join $root tools extblock.py] [file join $output vi_opamp.gds]
 quit -noprompt

@@ -56,3 +56,44 @@ def test_part_seeds_differ_across_parts_and_samples():
 def test_unknown_part_fails():
     with pytest.raises(ValueError):
         offset.part_seed(1, "mirror")
+
+
+BITS = [195.3125e-9 * 2**bit for bit in range(8)]
+CURRENTS = {"ref": 50e-6, "ped": 12.5e-6} | {f"b{bit}": current for bit, current in enumerate(BITS)}
+
+
+def test_gain_is_the_slope_over_the_average_step():
+    # 50 uA full scale over 256 units: 1/20k A/V is exactly 256 codes a volt
+    assert offset.gain_error_pct(1 / 20e3, BITS) == pytest.approx(0.0, abs=1e-9)
+    assert offset.gain_error_pct(1.01 / 20e3, BITS) == pytest.approx(1.0)
+    # a step twice as large halves the gain
+    assert offset.gain_error_pct(1 / 20e3, [2 * bit for bit in BITS]) == pytest.approx(-50.0)
+
+
+def test_gain_parts_have_their_signs():
+    nominal = offset.gain_parts(20e3, 20e3 * 38.23 / 38.42, 0.0, 0.0, 0.0, CURRENTS)
+    assert all(value == pytest.approx(0.0, abs=1e-9) for value in nominal.values())
+    # R2 high raises the gain, a high reference or a strong reference mirror lowers it
+    moved = offset.gain_parts(20e3, 1.002 * 20e3 * 38.23 / 38.42, 0.3, 1.0, 0.2, CURRENTS)
+    assert moved["resistors_pct"] == pytest.approx(0.2)
+    assert moved["sig_mirror_pct"] == pytest.approx(0.3)
+    assert moved["a2_offset_pct"] == pytest.approx(-0.1)
+    assert moved["ref_mirror_pct"] == pytest.approx(-0.2)
+    big_bits = CURRENTS | {f"b{bit}": 1.01 * current for bit, current in enumerate(BITS)}
+    assert offset.gain_parts(20e3, 20e3 * 38.23 / 38.42, 0, 0, 0, big_bits)["array_pct"] == pytest.approx(-1.0)
+
+
+def test_model_takes_the_composed_offset_into_its_intercept():
+    parts = ZERO | {"vi_intercept_mv": 2.0, "divider_mv": 0.5, "pedestal_mv": 0.25, "comparator_mv": 1.0}
+    figures = {"vi_slope_us": 50.0, "cmp_noise_uv": 150.0}
+    parameters = offset.model_parameters(figures, parts, CURRENTS, 27.0)
+    # the line crosses zero current at 2.0 - 0.5 - 0.25 mV
+    assert -parameters["vi_intercept"] / parameters["vi_slope"] == pytest.approx(1.25e-3)
+    assert parameters["trip"] == pytest.approx(1e-3)
+    assert parameters["pedestal"] == pytest.approx(64.0)
+    assert parameters["w7"] == pytest.approx(128.0)
+
+
+def test_model_refuses_a_value_that_is_not_a_number():
+    with pytest.raises(ValueError):
+        offset.model_parameters({"vi_slope_us": float("nan"), "cmp_noise_uv": 150.0}, ZERO, CURRENTS, 27.0)

@@ -20,6 +20,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import merge_array  # noqa: E402
 import model_params  # noqa: E402
 import sine  # noqa: E402
 
@@ -73,8 +74,16 @@ def run_group(folder, text):
 
 
 def convert(inputs_v, groups=GROUPS):
-    """Codes of the whole converter for every input, in groups run side by side."""
+    """Codes of the whole converter for every input, in groups run side by side.
+
+    The decks take the array with each bit's units merged (tools/merge_array.py), which refuses a
+    header with mismatch.
+    """
     header, netlist, work = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    merged, said = merge_array.merged_for_run(Path(header).read_text(), Path(netlist).read_text())
+    print(said)
+    netlist = Path(work) / "netlist_merged.spice"
+    netlist.write_text(merged)
     parts = [inputs_v[start::groups] for start in range(groups)]
     with ThreadPoolExecutor(groups) as pool:
         logs = list(pool.map(lambda pair: run_group(Path(work) / f"group{pair[0]}", deck(pair[1], header, netlist)),

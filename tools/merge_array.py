@@ -14,6 +14,7 @@ import re
 from collections import OrderedDict
 
 CELL = "dac_array"
+UNITS = {"mref": 256, "ped": 64, **{f"b{bit}": 2**bit for bit in range(8)}}
 MISMATCH = re.compile(r"(?im)^\s*\.lib\s+\S+\s+\S*mismatch\b")
 
 
@@ -68,6 +69,12 @@ def merge_units(netlist):
 
 
 def merged_for_run(header, netlist):
-    """Merged netlist text for a run whose header is given; refuses a mismatch run."""
+    """Merged netlist text for a run whose header is given, and a line that says what was merged.
+
+    Refuses a mismatch run, and an array whose groups are not the schematic's.
+    """
     refuse_mismatch(header)
-    return merge_units(netlist)
+    text, counts = merge_units(netlist)
+    if counts != UNITS:
+        raise ValueError(f"the array's groups are {counts}, not the schematic's {UNITS}")
+    return text, "merged array: " + ", ".join(f"{net} {count}" for net, count in counts.items()) + " units"

@@ -21,7 +21,6 @@ import merge_array  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 FAILED = re.compile(r"(?im)^\s*error|aborted|timestep too small|failed!")
 INCLUDE = re.compile(r"(?im)^\s*\.include\s+(\S+)\s*$")
-UNITS = {"mref": 256, "ped": 64, **{f"b{bit}": 2**bit for bit in range(8)}}
 
 
 def inlined(text, depth=0):
@@ -45,9 +44,7 @@ def deck(text, header_path, netlist_path):
 
 def main(deck_path):
     header, netlist, work = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    merged, counts = merge_array.merged_for_run(Path(header).read_text(), Path(netlist).read_text())
-    if counts != UNITS:
-        raise SystemExit(f"the array's groups are {counts}, not the schematic's {UNITS}")
+    merged, said = merge_array.merged_for_run(Path(header).read_text(), Path(netlist).read_text())
     work = Path(work)
     (work / "netlist_merged.spice").write_text(merged)
     (work / "merged.sp").write_text(deck((ROOT / deck_path).read_text(), header, work / "netlist_merged.spice"))
@@ -56,7 +53,7 @@ def main(deck_path):
     (work / "merged.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
         raise SystemExit(f"ngspice failed on {deck_path}; see {work}/merged.log")
-    print(f"merged array: {', '.join(f'{net} {count}' for net, count in counts.items())} units")
+    print(said)
     sys.stdout.write(done.stdout)
 
 

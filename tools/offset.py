@@ -1,11 +1,17 @@
 #!/usr/bin/env python3
-"""offset bench: input-referred offset at one mismatch seed, composed from block benches.
+"""offset bench: input-referred offset and gain at one mismatch seed, composed from block benches.
 
 Run by signoff as a command bench once for each seed. Every part runs through $SIGNOFF_HEADER
 and $SIGNOFF_NETLIST with a seed of its own, derived from the sample's seed and the part, so the
 parts are independent draws of their own blocks. The parts add with the signs below.
+
+The gain comes from the same runs: the signal V-to-I's slope (A1, R1, the signal mirror) over the
+DAC's average step (A2, R2, the reference mirror, the master and the array). Its parts are printed
+as well. The real-number model then converts the 0.98 kHz sine with this sample's own offset,
+gain, bit weights and trip point, at full scale and at -1 dBFS.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -13,12 +19,19 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dnl  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FAILED = re.compile(r"(?im)^\s*error|aborted|timestep too small|failed!")
 LSB_MV = 1000.0 / 256
-PARTS = ("vi", "comparator", "divider", "th", "pedestal_units")
+PARTS = ("vi", "comparator", "divider", "th", "pedestal_units", "noise")
+R1_OVER_R2 = 38.42 / 38.23  # drawn bodies
+CODES = 256
+BOLTZMANN = 1.380649e-23
+HOLD_F = 1e-12
+SUM_OHM = 20e3
+MINUS_1_DBFS = 10 ** (-1 / 20)
 SEEDS_A_SAMPLE = 16
 
 DIVIDER_DECK = """divider: summing node against its twin with no current
@@ -78,13 +91,68 @@ def combine(parts):
             - parts["pedestal_mv"] + parts["pedestal_units_mv"])
 
 
+def gain_error_pct(slope_a_per_v, bit_currents):
+    """Slope of the transfer against the ideal 256 codes a volt, in percent.
+
+    One code is the DAC's average step, the sum of the eight bit currents over 255.
+    """
+    step = sum(bit_currents) / (CODES - 1)
+    return 100.0 * (slope_a_per_v / (CODES * step) - 1.0)
+
+
+def gain_parts(r1_ohm, r2_ohm, sig_mirror_slope_pct, a2_offset_mv, ref_mirror_pct, currents):
+    """Each part's share of the gain error, in percent, with the sign that it enters with."""
+    step = sum(currents[f"b{bit}"] for bit in range(8)) / (CODES - 1)
+    return {
+        "resistors_pct": 100.0 * (r2_ohm / r1_ohm * R1_OVER_R2 - 1.0),
+        "sig_mirror_pct": sig_mirror_slope_pct,
+        "a2_offset_pct": -0.1 * a2_offset_mv,
+        "ref_mirror_pct": -ref_mirror_pct,
+        "array_pct": -100.0 * (step / (currents["ref"] / CODES) - 1.0),
+    }
+
+
+def model_parameters(figures, parts, currents, temp_c):
+    """The model's parameters at this sample, so that it carries the composed offset and gain.
+
+    The divider and the T/H pedestal have no place of their own in the model, so they go into
+    the V-to-I's intercept with the signs that they have in the offset.
+    """
+    unit = currents["ref"] / CODES
+    slope = 1e-6 * figures["vi_slope_us"]
+    zero_current_v = 1e-3 * (parts["vi_intercept_mv"] - parts["divider_mv"] - parts["pedestal_mv"])
+    parameters = {"vi_slope": slope, "vi_intercept": -slope * zero_current_v, "unit": unit,
+                  "pedestal": currents["ped"] / unit}
+    parameters |= {f"w{bit}": currents[f"b{bit}"] / unit for bit in range(8)}
+    parameters |= {"r_sum": SUM_OHM, "trip": 1e-3 * parts["comparator_mv"], "noise": 1e-6 * figures["cmp_noise_uv"],
+                   "ktc": math.sqrt(BOLTZMANN * (temp_c + 273.15) / HOLD_F)}
+    for name, value in parameters.items():
+        if not math.isfinite(value):
+            raise ValueError(f"model parameter {name} is {value}")
+    return parameters
+
+
+def model_sine(parameters, work):
+    """SNDR of the model's sine at full scale and at -1 dBFS."""
+    import sine
+
+    binary = sine.compile_model(work)
+    result = {}
+    for name, scale in (("sndr_fs_db", 1.0), ("sndr_1dbfs_db", MINUS_1_DBFS)):
+        levels = sine.CENTRE_V + scale * (sine.sine_levels() - sine.CENTRE_V)
+        codes, clipped = sine.convert(binary, levels, parameters, Path(work) / name)
+        result[name] = sine.sndr_db(codes)
+        result[name.replace("sndr", "clipped").replace("_db", "")] = clipped
+    return result
+
+
 def main():
     header, netlist, work = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     bench = lambda name: (ROOT / "benches" / name).read_text()
 
     parts = {}
-    text = run("vi", bench("vi_offset.sp"), header, netlist, work)
-    parts["vi_intercept_mv"] = measure.read_figures(text, ["vi_intercept_mv"])["vi_intercept_mv"]
+    vi_text = run("vi", bench("vi_offset.sp"), header, netlist, work)
+    parts["vi_intercept_mv"] = measure.read_figures(vi_text, ["vi_intercept_mv"])["vi_intercept_mv"]
     trip = bench("cmp_trip.sp")
     if "let searches = 2\n" not in trip:
         raise ValueError("cmp_trip.sp has no 'let searches = 2' line to narrow to the real-network search")
@@ -94,11 +162,28 @@ def main():
     parts["divider_mv"] = measure.read_figures(text, ["divider_mv"])["divider_mv"]
     parts["pedestal_mv"] = pedestal_intercept_mv(run("th", bench("th.sp"), header, netlist, work))
     text = run("pedestal_units", bench("dnl.sp"), header, netlist, work)
-    parts["pedestal_units_mv"] = LSB_MV * measure.read_figures(text, ["pedestal_error_lsb"])["pedestal_error_lsb"]
+    array = measure.read_figures(text, ["pedestal_error_lsb", "r2_ohm", "a2_offset_mv", "ref_mirror_pct"])
+    parts["pedestal_units_mv"] = LSB_MV * array["pedestal_error_lsb"]
+    currents = dnl.read_currents(Path(work) / "pedestal_units" / "bits.dat")
 
     for name, value in parts.items():
         print(f"part_{name} = {value:.4f}")
     print(f"offset_mv = {combine(parts):.4f}")
+
+    # GAIN
+    vi = measure.read_figures(vi_text, ["vi_slope_us", "sig_mirror_slope_pct", "r1_ohm"])
+    shares = gain_parts(vi["r1_ohm"], array["r2_ohm"], vi["sig_mirror_slope_pct"], array["a2_offset_mv"],
+                        array["ref_mirror_pct"], currents)
+    for name, value in shares.items():
+        print(f"gain_part_{name} = {value:.4f}")
+    bits = [currents[f"b{bit}"] for bit in range(8)]
+    print(f"gain_error_pct = {gain_error_pct(1e-6 * vi['vi_slope_us'], bits):.4f}")
+
+    # SINE ON THE MODEL WITH THIS SAMPLE'S OFFSET AND GAIN
+    noise = measure.read_figures(run("noise", bench("cmp_noise.sp"), header, netlist, work), ["cmp_noise_uv"])
+    parameters = model_parameters(vi | noise, parts, currents, float(os.environ["SIGNOFF_TEMP"]))
+    for name, value in model_sine(parameters, work).items():
+        print(f"{name} = {value:.3f}" if "sndr" in name else f"{name} = {value:d}")
 
 
 if __name__ == "__main__":
