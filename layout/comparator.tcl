@@ -1,0 +1,316 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+set output [file join $root build gds]
+file mkdir $output
+
+# FLOORPLAN
+# Every net runs on one Metal4 column of a vertical bus in the middle. The devices sit in bands
+# on either side of it, one device a band and side, so each device leaves on its own short
+# horizontal wires: Metal3 to the left of the bus, Metal5 to the right. The bus is the one
+# symmetry axis: the preamplifier's cross-quad and every StrongARM pair sit mirror-wise across
+# it. The resistor row stands to the left of the devices, its links above and below it.
+set nets {inp inn pa_n pa_p tail vbn clk lat_n lat_p xn xp sa_tail set rst pq q qb pqb
+    lv_q lv_qb dout dvdd avdd vss}
+set column_pitch 0.9
+set bus_width [expr {[llength $nets] * $column_pitch}]
+set band_gap 2.0
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc column_x {net} {
+    set index [lsearch $::nets $net]
+    if {$index < 0} {
+        error "no bus column for $net"
+    }
+    return [expr {($index + 0.5) * $::column_pitch}]
+}
+
+proc cut {layer x y {half_x 0.13} {half_y 0.1}} {
+    rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+}
+
+# one exit to the bus: Metal3 from the left, Metal5 from the right through a stack beside the bus
+proc exit_wire {side x y net} {
+    set column [column_x $net]
+    if {$side eq "left"} {
+        rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$column + 0.18}] [expr {$y + 0.15}]
+        cut via3 $column $y 0.1 0.1
+    } else {
+        set stack [expr {$::bus_width + 1.0}]
+        rect metal3 [expr {$stack - 0.45}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        rect metal4 [expr {$stack - 0.45}] [expr {$y - 0.15}] [expr {$stack + 0.45}] [expr {$y + 0.15}]
+        cut via3 [expr {$stack + 0.2}] $y
+        cut via4 [expr {$stack - 0.2}] $y
+        rect metal5 [expr {$column - 0.18}] [expr {$y - 0.15}] [expr {$stack + 0.45}] [expr {$y + 0.15}]
+        cut via4 $column $y 0.1 0.1
+    }
+}
+
+# DEVICES
+# Every transistor has its guard ring (substrate or well tie). Drains and sources leave on two
+# Metal3 bars across the body; a single-finger device whose source is its bulk ties the source
+# to the ring on Metal1 instead, which also serves the 0.5 um thin-oxide devices, too short for
+# two bars. The generator's w is a finger's width.
+set cursor(left) 0.0
+set cursor(right) 0.0
+
+proc device {name side type w l nf drain gate source bulk {gap 0}} {
+    set finger [expr {$w / $nf}]
+    set thin [string match *_lv_* $type]
+    set cell [magic::gencell_makecell sg13g2::$type w $finger l $l nf $nf m 1 guard 1 \
+        viadrn [expr {$thin ? 0 : 100}] viasrc [expr {$thin ? 0 : 100}]]
+    load $cell
+    select top cell
+    lassign [box values] left bottom right top
+    load comparator
+
+    set pitch [expr {$l + 0.38}]
+    set half [expr {$finger / 2.0}]
+    set extent_top [expr {max($top, $half + 0.5)}]
+    set cy [expr {$::cursor($side) - $::band_gap - $gap - $extent_top}]
+    set ::cursor($side) [expr {$cy + $bottom}]
+    if {$side eq "left"} {
+        set cx [expr {-1.0 - $right}]
+    } else {
+        set cx [expr {$::bus_width + 2.0 - $left}]
+    }
+    getcell $cell child 0 0 parent [um $cx] [um $cy]
+    identify $name
+
+    set first [expr {$cx - $nf / 2.0 * $pitch}]
+    set last [expr {$cx + $nf / 2.0 * $pitch}]
+    set near [expr {$side eq "left" ? $last : $first}]
+    set source_to_ring [expr {$nf == 1 && $source eq $bulk}]
+
+    # gates joined above and below the diffusion
+    set gate_y [expr {$cy + $half + 0.35}]
+    rect metal2 [expr {$first - 0.1}] [expr {$gate_y - 0.15}] [expr {$last + 0.1}] [expr {$gate_y + 0.15}]
+    set lower_gate_y [expr {$cy - $half - 0.35}]
+    rect metal2 [expr {$first - 0.1}] [expr {$lower_gate_y - 0.15}] [expr {$last + 0.1}] [expr {$lower_gate_y + 0.15}]
+    cut via2 $near $gate_y
+    exit_wire $side $near $gate_y $gate
+
+    # drain and source bars
+    if {$source_to_ring} {
+        set drain_y $cy
+    } else {
+        set drain_y [expr {$cy + 0.27}]
+        set source_y [expr {$cy - 0.27}]
+    }
+    for {set j 0} {$j <= $nf} {incr j} {
+        set x [expr {$first + $j * $pitch}]
+        if {$thin} {
+        } elseif {$j % 2 == 0} {
+            cut via2 $x $drain_y 0.1 0.1
+        } elseif {!$source_to_ring} {
+            cut via2 $x $source_y 0.1 0.1
+        }
+    }
+    set bar_start [expr {$first - 0.15}]
+
+    # The generator's Metal2 on a thin-oxide drain comes too close to the gate strap, so the
+    # drain is taken up beside the device instead.
+    if {$thin} {
+        cut via1 $first $drain_y 0.1 0.1
+        rect metal2 [expr {$first - 0.7}] [expr {$drain_y - 0.1}] [expr {$first + 0.15}] [expr {$drain_y + 0.1}]
+        cut via2 [expr {$first - 0.4}] $drain_y 0.1 0.1
+        set bar_start [expr {$first - 0.55}]
+    }
+    rect metal3 $bar_start [expr {$drain_y - 0.15}] [expr {$last + 0.15}] [expr {$drain_y + 0.15}]
+    exit_wire $side $near $drain_y $drain
+    if {$source_to_ring} {
+        rect metal1 $last [expr {$cy - 0.15}] [expr {$last + 0.59}] [expr {$cy + 0.15}]
+    } else {
+        rect metal3 [expr {$first + $pitch - 0.15}] [expr {$source_y - 0.15}] [expr {$last - $pitch + 0.15}] [expr {$source_y + 0.15}]
+        set source_x [expr {$side eq "left" ? $last - $pitch : $first + $pitch}]
+        exit_wire $side $source_x $source_y $source
+    }
+
+    # ring tie from the ring's side on the bus side
+    set ring_y [expr {$cy - $half - 0.45}]
+    set direction [expr {$side eq "left" ? 1 : -1}]
+    set ring_in [expr {$side eq "left" ? $last + 0.43 : $first - 0.43}]
+    set via1_x [expr {$ring_in + $direction * 0.2}]
+    set via2_x [expr {$ring_in + $direction * 0.6}]
+    rect metal1 [expr {$via1_x - 0.2}] [expr {$ring_y - 0.2}] [expr {$via1_x + 0.2}] [expr {$ring_y + 0.2}]
+    rect metal2 [expr {min($via1_x, $via2_x) - 0.2}] [expr {$ring_y - 0.2}] [expr {max($via1_x, $via2_x) + 0.2}] [expr {$ring_y + 0.2}]
+    cut via1 $via1_x $ring_y
+    cut via2 $via2_x $ring_y
+    exit_wire $side $via2_x $ring_y $bulk
+}
+
+load comparator
+
+# PREAMPLIFIER
+# M1 and M2 in two halves each, placed diagonally across the bus
+device M1A left sg13_hv_nmos 20 3 2 pa_n inp tail vss
+device M2A right sg13_hv_nmos 20 3 2 pa_p inn tail vss
+device M2B left sg13_hv_nmos 20 3 2 pa_p inn tail vss
+device M1B right sg13_hv_nmos 20 3 2 pa_n inp tail vss
+device MT left sg13_hv_nmos 4 2 2 tail vbn vss vss
+
+# STRONGARM
+set cursor(right) $cursor(left)
+device M7 left sg13_hv_pmos 8 2 2 lat_n lat_p avdd avdd
+device M8 right sg13_hv_pmos 8 2 2 lat_p lat_n avdd avdd
+device M9 left sg13_hv_pmos 1 0.45 1 lat_n clk avdd avdd
+device M10 right sg13_hv_pmos 1 0.45 1 lat_p clk avdd avdd
+device M11 left sg13_hv_pmos 1 0.45 1 xn clk avdd avdd
+device M12 right sg13_hv_pmos 1 0.45 1 xp clk avdd avdd
+device M5 left sg13_hv_nmos 8 2 2 lat_n lat_p xn vss
+device M6 right sg13_hv_nmos 8 2 2 lat_p lat_n xp vss
+device M3 left sg13_hv_nmos 16 2 4 xn pa_p sa_tail vss
+device M4 right sg13_hv_nmos 16 2 4 xp pa_n sa_tail vss
+device M0 left sg13_hv_nmos 4 0.45 2 sa_tail clk vss vss
+
+# SR LATCH
+device M29 right sg13_hv_pmos 1 0.45 1 rst lat_p avdd avdd
+device M27 left sg13_hv_pmos 1 0.45 1 set lat_n avdd avdd
+device M30 right sg13_hv_nmos 1 0.45 1 rst lat_p vss vss
+device M28 left sg13_hv_nmos 1 0.45 1 set lat_n vss vss
+device M13 right sg13_hv_pmos 2 0.45 1 pq rst avdd avdd
+device M17 left sg13_hv_pmos 2 0.45 1 pqb set avdd avdd
+device M14 right sg13_hv_pmos 2 0.45 1 q qb pq avdd
+device M18 left sg13_hv_pmos 2 0.45 1 qb q pqb avdd
+device M15 right sg13_hv_nmos 1 0.45 1 q rst vss vss
+device M19 left sg13_hv_nmos 1 0.45 1 qb set vss vss
+device M16 right sg13_hv_nmos 1 0.45 1 q qb vss vss
+device M20 left sg13_hv_nmos 1 0.45 1 qb q vss vss
+
+# LEVEL-DOWN
+# The thin-oxide devices keep 5 um from every thick-oxide one, so that the thick-oxide marker
+# grown about the HV devices stays off them.
+device M21 right sg13_hv_nmos 1 0.45 1 lv_q qb vss vss
+device M22 left sg13_hv_nmos 1 0.45 1 lv_qb q vss vss
+device M23 right sg13_lv_pmos 0.5 0.13 1 lv_q lv_qb dvdd dvdd 5.0
+device M24 left sg13_lv_pmos 0.5 0.13 1 lv_qb lv_q dvdd dvdd 5.0
+device M25 right sg13_lv_pmos 1 0.13 1 dout lv_qb dvdd dvdd
+device M26 left sg13_lv_nmos 0.5 0.13 1 dout lv_qb vss vss
+
+set bus_bottom [expr {min($cursor(left), $cursor(right)) - 1.0}]
+
+# LOAD RESISTORS
+# R1 and R2 in four 96.5 um segments each, interleaved ABBA BAAB with a dummy body at either
+# end, so that a gradient across the row reaches both loads alike.
+set segment 96.5
+set body_pitch 4.0
+set order {RD1 R1A R2A R2B R1B R2C R1C R1D R2D RD2}
+set row_right -16.0
+set row_left [expr {$row_right - ([llength $order] - 1) * $body_pitch}]
+set row_y [expr {-$segment / 2.0 - 3.0}]
+set body [magic::gencell_makecell sg13g2::rppd w 2 l $segment m 1 nx 1 bar 0 guard 0]
+load comparator
+set index 0
+foreach name $order {
+    set x [expr {$row_left + $index * $body_pitch}]
+    set position($name) $x
+    getcell $body child 0 0 parent [um $x] [um $row_y]
+    identify $name
+    incr index
+}
+
+# Each end of a body rises or falls on Metal2 to its own Metal3 track.
+set top_end [expr {$row_y + $segment / 2.0 + 0.49}]
+set bottom_end [expr {$row_y - $segment / 2.0 - 0.49}]
+proc track_y {end level} {
+    if {$end eq "top"} {
+        return [expr {$::top_end + 1.2 + 0.9 * $level}]
+    }
+    return [expr {$::bottom_end - 1.2 - 0.9 * $level}]
+}
+proc terminal {name end level} {
+    set x $::position($name)
+    set y [track_y $end $level]
+    if {$end eq "top"} {
+        rect metal2 [expr {$x - 0.3}] [expr {$::top_end - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+    } else {
+        rect metal2 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$::bottom_end + 0.2}]
+    }
+    cut via2 $x $y
+}
+proc track {end level from to} {
+    set y [track_y $end $level]
+    rect metal3 [expr {$from - 0.3}] [expr {$y - 0.15}] [expr {$to + 0.3}] [expr {$y + 0.15}]
+}
+proc link {end level a b} {
+    terminal $a $end $level
+    terminal $b $end $level
+    track $end $level $::position($a) $::position($b)
+}
+
+# series links: R1 runs A B C D down and up the row, R2 likewise
+link top 0 R2B R2C
+link top 1 R1B R1C
+link bottom 0 R1A R1B
+link bottom 1 R2A R2B
+link bottom 0 R2C R2D
+link bottom 1 R1C R1D
+
+# chain ends and dummies to the bus
+proc row_exit {name end level net} {
+    terminal $name $end $level
+    set y [track_y $end $level]
+    rect metal3 [expr {$::position($name) - 0.3}] [expr {$y - 0.15}] [expr {[column_x $net] + 0.18}] [expr {$y + 0.15}]
+    cut via3 [column_x $net] $y 0.1 0.1
+}
+row_exit R1A top 2 avdd
+row_exit R2A top 3 avdd
+row_exit R1D top 4 pa_n
+row_exit R2D top 5 pa_p
+row_exit RD1 top 6 vss
+row_exit RD2 top 7 vss
+
+# the dummies' lower ends join the vss track through a Metal4 riser left of the row
+link bottom 2 RD1 RD2
+set riser [expr {$row_left - 2.0}]
+track bottom 2 $riser $position(RD1)
+track top 6 $riser $position(RD1)
+rect metal4 [expr {$riser - 0.2}] [expr {[track_y bottom 2] - 0.15}] [expr {$riser + 0.2}] [expr {[track_y top 6] + 0.15}]
+cut via3 $riser [track_y bottom 2]
+cut via3 $riser [track_y top 6]
+
+# BUS
+set bus_top [expr {[track_y top 7] + 1.0}]
+foreach net $nets {
+    set x [column_x $net]
+    rect metal4 [expr {$x - 0.18}] $bus_bottom [expr {$x + 0.18}] $bus_top
+}
+
+# PORTS
+proc port_label {name} {
+    set x [column_x $name]
+    set y [expr {$::bus_top - 0.5}]
+    box values [um [expr {$x - 0.15}]] [um [expr {$y - 0.15}]] [um [expr {$x + 0.15}]] [um [expr {$y + 0.15}]]
+    label $name c metal4
+    select area label
+    port make
+}
+foreach name {inp inn clk dout avdd dvdd vss vbn} {
+    port_label $name
+}
+
+select top cell
+puts "comparator bounding box [box values]"
+gds write [file join $output comparator.gds]
+
+# Magic writes no EXTBlock (111/0) over the rppd bodies, and the kit's decks see no resistor
+# without it. Each body cell gets one over its own pSD, as the kit's PCell draws it.
+exec python3 -c {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+psd = layout.layer(14, 0)
+block = layout.layer(111, 0)
+for cell in layout.each_cell():
+    if cell.name.startswith("rppd"):
+        cell.shapes(block).insert(cell.shapes(psd))
+layout.write(sys.argv[1])
+} [file join $output comparator.gds]
+quit -noprompt
