@@ -8,8 +8,22 @@ file mkdir $output
 # horizontal wires: Metal3 to the left of the bus, Metal5 to the right. The bus is the one
 # symmetry axis: the preamplifier's cross-quad and every StrongARM pair sit mirror-wise across
 # it. The resistor row stands to the left of the devices, its links above and below it.
-set nets {inp inn pa_n pa_p tail vbn clk lat_n lat_p xn xp sa_tail set rst pq q qb pqb
-    lv_q lv_qb dout dvdd avdd vss}
+# The columns are mirrored about the bus centre as the devices are: each net of a left device's
+# own side lies left of the centre, its twin as far right, so the twin exits have the same length.
+# A vss shield stands on either side of every paired column, and a column runs only as far as its
+# connections. The first cut had its clock beside lat_n over the whole bus and its pairs side by
+# side; 14 fF of coupling set the trip point beyond 10 mV.
+set left_side {lv_qb qb pqb set lat_n xn pa_n inp}
+set right_side {inn pa_p xp lat_p rst pq q lv_q}
+set nets {}
+foreach net $left_side {
+    lappend nets shield $net
+}
+lappend nets shield vss avdd tail clk sa_tail vbn dout dvdd
+foreach net $right_side {
+    lappend nets shield $net
+}
+lappend nets shield
 set column_pitch 0.9
 set bus_width [expr {[llength $nets] * $column_pitch}]
 set band_gap 2.0
@@ -31,15 +45,32 @@ proc column_x {net} {
     return [expr {($index + 0.5) * $::column_pitch}]
 }
 
+# the reach of each column, from its connections
+proc reach {net y} {
+    if {[info exists ::span($net)]} {
+        lassign $::span($net) low high
+        set ::span($net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    } else {
+        set ::span($net) [list $y $y]
+    }
+}
+
 proc cut {layer x y {half_x 0.13} {half_y 0.1}} {
     rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
 }
 
-# one exit to the bus: Metal3 from the left, Metal5 from the right through a stack beside the bus
+# One exit to the bus. The left side leaves on Metal3. The right side leaves on Metal3 too where
+# its gates leave from below, so that no exit meets its mirror image; in the cross-quad, whose
+# diagonal halves reach across the centre on every terminal, it leaves on Metal5 through a stack
+# beside the bus, and each of pa_n, pa_p, inp and inn has one exit of either kind.
 proc exit_wire {side x y net} {
     set column [column_x $net]
+    reach $net $y
     if {$side eq "left"} {
         rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$column + 0.18}] [expr {$y + 0.15}]
+        cut via3 $column $y 0.1 0.1
+    } elseif {$::right_layer eq "metal3"} {
+        rect metal3 [expr {$column - 0.18}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
         cut via3 $column $y 0.1 0.1
     } else {
         set stack [expr {$::bus_width + 1.0}]
@@ -72,9 +103,10 @@ proc device {name side type w l nf drain gate source bulk {gap 0}} {
 
     set pitch [expr {$l + 0.38}]
     set half [expr {$finger / 2.0}]
-    set extent_top [expr {max($top, $half + 0.5)}]
+    set extent_top [expr {max($top, $half + 1.15)}]
+    set extent_bottom [expr {min($bottom, -$half - 1.15)}]
     set cy [expr {$::cursor($side) - $::band_gap - $gap - $extent_top}]
-    set ::cursor($side) [expr {$cy + $bottom}]
+    set ::cursor($side) [expr {$cy + $extent_bottom}]
     if {$side eq "left"} {
         set cx [expr {-1.0 - $right}]
     } else {
@@ -93,8 +125,14 @@ proc device {name side type w l nf drain gate source bulk {gap 0}} {
     rect metal2 [expr {$first - 0.1}] [expr {$gate_y - 0.15}] [expr {$last + 0.1}] [expr {$gate_y + 0.15}]
     set lower_gate_y [expr {$cy - $half - 0.35}]
     rect metal2 [expr {$first - 0.1}] [expr {$lower_gate_y - 0.15}] [expr {$last + 0.1}] [expr {$lower_gate_y + 0.15}]
-    cut via2 $near $gate_y
-    exit_wire $side $near $gate_y $gate
+    set from_below [expr {$side eq "right" && $::right_layer eq "metal3"}]
+    if {$from_below} {
+        cut via2 $near $lower_gate_y
+        exit_wire $side $near $lower_gate_y $gate
+    } else {
+        cut via2 $near $gate_y
+        exit_wire $side $near $gate_y $gate
+    }
 
     # drain and source bars
     if {$source_to_ring} {
@@ -132,13 +170,16 @@ proc device {name side type w l nf drain gate source bulk {gap 0}} {
         exit_wire $side $source_x $source_y $source
     }
 
-    # ring tie from the ring's side on the bus side
-    set ring_y [expr {$cy - $half - 0.45}]
+    # Ring tie from the ring's side on the bus side, beyond the ring on the gate's side: its exit
+    # then runs beside the gate's on either side of the axis alike.
+    set outward [expr {$from_below ? -1 : 1}]
+    set ring_y [expr {$cy + $outward * ($half + 0.95)}]
     set direction [expr {$side eq "left" ? 1 : -1}]
     set ring_in [expr {$side eq "left" ? $last + 0.43 : $first - 0.43}]
     set via1_x [expr {$ring_in + $direction * 0.2}]
     set via2_x [expr {$ring_in + $direction * 0.6}]
-    rect metal1 [expr {$via1_x - 0.2}] [expr {$ring_y - 0.2}] [expr {$via1_x + 0.2}] [expr {$ring_y + 0.2}]
+    set ring_edge [expr {$cy + $outward * ($half + 0.5)}]
+    rect metal1 [expr {$via1_x - 0.2}] [expr {min($ring_y - 0.2, $ring_edge)}] [expr {$via1_x + 0.2}] [expr {max($ring_y + 0.2, $ring_edge)}]
     rect metal2 [expr {min($via1_x, $via2_x) - 0.2}] [expr {$ring_y - 0.2}] [expr {max($via1_x, $via2_x) + 0.2}] [expr {$ring_y + 0.2}]
     cut via1 $via1_x $ring_y
     cut via2 $via2_x $ring_y
@@ -148,6 +189,7 @@ proc device {name side type w l nf drain gate source bulk {gap 0}} {
 load comparator
 
 # PREAMPLIFIER
+set right_layer metal5
 # M1 and M2 in two halves each, placed diagonally across the bus
 device M1A left sg13_hv_nmos 20 3 2 pa_n inp tail vss
 device M2A right sg13_hv_nmos 20 3 2 pa_p inn tail vss
@@ -156,7 +198,14 @@ device M1B right sg13_hv_nmos 20 3 2 pa_n inp tail vss
 device MT left sg13_hv_nmos 4 2 2 tail vbn vss vss
 
 # STRONGARM
-set cursor(right) $cursor(left)
+# Mirror pairs share their bands; a lone device takes a band of its own on both sides.
+proc align {} {
+    set level [expr {min($::cursor(left), $::cursor(right))}]
+    set ::cursor(left) $level
+    set ::cursor(right) $level
+}
+set right_layer metal3
+align
 device M7 left sg13_hv_pmos 8 2 2 lat_n lat_p avdd avdd
 device M8 right sg13_hv_pmos 8 2 2 lat_p lat_n avdd avdd
 device M9 left sg13_hv_pmos 1 0.45 1 lat_n clk avdd avdd
@@ -170,6 +219,7 @@ device M4 right sg13_hv_nmos 16 2 4 xp pa_n sa_tail vss
 device M0 left sg13_hv_nmos 4 0.45 2 sa_tail clk vss vss
 
 # SR LATCH
+align
 device M29 right sg13_hv_pmos 1 0.45 1 rst lat_p avdd avdd
 device M27 left sg13_hv_pmos 1 0.45 1 set lat_n avdd avdd
 device M30 right sg13_hv_nmos 1 0.45 1 rst lat_p vss vss
@@ -191,6 +241,7 @@ device M22 left sg13_hv_nmos 1 0.45 1 lv_qb q vss vss
 device M23 right sg13_lv_pmos 0.5 0.13 1 lv_q lv_qb dvdd dvdd 5.0
 device M24 left sg13_lv_pmos 0.5 0.13 1 lv_qb lv_q dvdd dvdd 5.0
 device M25 right sg13_lv_pmos 1 0.13 1 dout lv_qb dvdd dvdd
+align
 device M26 left sg13_lv_nmos 0.5 0.13 1 dout lv_qb vss vss
 
 set bus_bottom [expr {min($cursor(left), $cursor(right)) - 1.0}]
@@ -252,35 +303,55 @@ link bottom 1 R2A R2B
 link bottom 0 R2C R2D
 link bottom 1 R1C R1D
 
-# chain ends and dummies to the bus
-proc row_exit {name end level net} {
+# Chain ends and dummies to the bus. pa_n and pa_p each lie between avdd and vss. pa_n's track
+# runs on to the pa_p column as pa_p's does: stopped at its own column, it left the trip point
+# 2.0 mV off at tt against 0.7 mV.
+proc row_exit {name end level net {reach_to ""}} {
     terminal $name $end $level
     set y [track_y $end $level]
-    rect metal3 [expr {$::position($name) - 0.3}] [expr {$y - 0.15}] [expr {[column_x $net] + 0.18}] [expr {$y + 0.15}]
+    set stop [column_x [expr {$reach_to eq "" ? $net : $reach_to}]]
+    rect metal3 [expr {$::position($name) - 0.3}] [expr {$y - 0.15}] [expr {$stop + 0.18}] [expr {$y + 0.15}]
     cut via3 [column_x $net] $y 0.1 0.1
+    reach $net $y
 }
 row_exit R1A top 2 avdd
-row_exit R2A top 3 avdd
-row_exit R1D top 4 pa_n
+row_exit R1D top 3 pa_n pa_p
+row_exit RD1 top 4 vss
 row_exit R2D top 5 pa_p
-row_exit RD1 top 6 vss
+row_exit R2A top 6 avdd
 row_exit RD2 top 7 vss
 
 # the dummies' lower ends join the vss track through a Metal4 riser left of the row
 link bottom 2 RD1 RD2
 set riser [expr {$row_left - 2.0}]
 track bottom 2 $riser $position(RD1)
-track top 6 $riser $position(RD1)
-rect metal4 [expr {$riser - 0.2}] [expr {[track_y bottom 2] - 0.15}] [expr {$riser + 0.2}] [expr {[track_y top 6] + 0.15}]
+track top 4 $riser $position(RD1)
+rect metal4 [expr {$riser - 0.2}] [expr {[track_y bottom 2] - 0.15}] [expr {$riser + 0.2}] [expr {[track_y top 4] + 0.15}]
 cut via3 $riser [track_y bottom 2]
-cut via3 $riser [track_y top 6]
+cut via3 $riser [track_y top 4]
 
 # BUS
 set bus_top [expr {[track_y top 7] + 1.0}]
+set ports {inp inn clk dout avdd dvdd vss vbn}
+set strap_y [expr {$bus_top - 1.2}]
+set index 0
 foreach net $nets {
-    set x [column_x $net]
-    rect metal4 [expr {$x - 0.18}] $bus_bottom [expr {$x + 0.18}] $bus_top
+    set x [expr {($index + 0.5) * $column_pitch}]
+    if {$net eq "shield" || $net eq "vss"} {
+        rect metal4 [expr {$x - 0.18}] $bus_bottom [expr {$x + 0.18}] $bus_top
+        cut via4 $x $strap_y 0.1 0.1
+    } else {
+        lassign $span($net) low high
+        if {$net in $ports} {
+            set high $bus_top
+        }
+        rect metal4 [expr {$x - 0.18}] [expr {$low - 0.15}] [expr {$x + 0.18}] [expr {$high + 0.15}]
+    }
+    incr index
 }
+
+# shields to vss across the top of the bus
+rect metal5 0 [expr {$strap_y - 0.2}] $bus_width [expr {$strap_y + 0.2}]
 
 # PORTS
 proc port_label {name} {
@@ -291,7 +362,7 @@ proc port_label {name} {
     select area label
     port make
 }
-foreach name {inp inn clk dout avdd dvdd vss vbn} {
+foreach name $ports {
     port_label $name
 }
 
