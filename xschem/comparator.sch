@@ -4,8 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {R1 and R2 in four series segments each, interleaved with R2 in the layout} 100 100 0 0 0.2 0.2 {}
-T {M1 and M2 in two halves each for the cross-quad} 100 370 0 0 0.2 0.2 {}
+T {R1 and R2 in four series segments each (A to D), 386u in all, interleaved in the layout} 100 100 0 0 0.2 0.2 {}
+T {first segments of R1 and R2} 100 -700 0 0 0.2 0.2 {}
+T {first halves of M1 and M2} 120 -480 0 0 0.2 0.2 {}
+T {M1 and M2 in two halves each (w 20u, ng 2), 40u in all, for the cross-quad} 100 370 0 0 0.2 0.2 {}
 T {end dummies of the resistor row, tied to vss} 1000 100 0 0 0.2 0.2 {}
 T {preamplifier} 100 -960 0 0 0.3 0.3 {}
 T {50k loads, gain 6.8 at tt} 285 -650 0 1 0.2 0.2 {}
