@@ -370,18 +370,6 @@ select top cell
 puts "comparator bounding box [box values]"
 gds write [file join $output comparator.gds]
 
-# Magic writes no EXTBlock (111/0) over the rppd bodies, and the kit's decks see no resistor
-# without it. Each body cell gets one over its own pSD, as the kit's PCell draws it.
-exec python3 -c {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-psd = layout.layer(14, 0)
-block = layout.layer(111, 0)
-for cell in layout.each_cell():
-    if cell.name.startswith("rppd"):
-        cell.shapes(block).insert(cell.shapes(psd))
-layout.write(sys.argv[1])
-} [file join $output comparator.gds]
+# Magic writes the rppd bodies without EXTBlock, which the kit's decks need.
+exec python3 [file join $root tools extblock.py] [file join $output comparator.gds]
 quit -noprompt
