@@ -29,17 +29,24 @@ vsum sum 0 {vdd/2}
 .control
 dc vin 0.25 1.25 0.25
 
-* LEAST-SQUARES LINES AND THEIR ZERO-CURRENT INPUTS
+* ZERO-CURRENT INPUTS OF BOTH LINES
+* The row takes the line through the ends of the range, as the converter's offset bench does,
+* so that the figure is the mirror's share of that offset. The least-squares line over all five
+* levels is printed beside it, and reads higher because the error is not linear in the current.
 let x = v(vhold)
 let input = i(vsense_in)
 let output = i(vsense_out)
+let last = length(x) - 1
+let zero_in = x[0] - input[0] * (x[last] - x[0]) / (input[last] - input[0])
+let zero_out = x[0] - output[0] * (x[last] - x[0]) / (output[last] - output[0])
+let shift = 1e3 * (zero_out - zero_in)
+echo "mirror_intercept_mv = $&shift"
+
 let xm = mean(x)
 let slope_in = mean((x - xm) * (input - mean(input))) / mean((x - xm) * (x - xm))
 let slope_out = mean((x - xm) * (output - mean(output))) / mean((x - xm) * (x - xm))
-let zero_in = xm - mean(input) / slope_in
-let zero_out = xm - mean(output) / slope_out
-let shift = 1e3 * (zero_out - zero_in)
-echo "mirror_intercept_mv = $&shift"
+let fitted = 1e3 * ((xm - mean(output) / slope_out) - (xm - mean(input) / slope_in))
+echo "mirror_intercept_fit_mv = $&fitted"
 let gain = slope_out / slope_in
 echo "mirror_gain = $&gain"
 .endc
