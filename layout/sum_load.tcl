@@ -133,7 +133,7 @@ foreach x [list [expr {$ring_x1 + 0.3}] [expr {$ring_x2 - 0.3}]] {
 # CAPACITORS
 # C1 and C2 sit beside the row's ref_div end, with room for each to grow to about 14 um square.
 # Bottom plates drop on Metal4 straps; top plates leave on TopMetal1 to their own straps.
-set cap [magic::gencell_makecell sg13g2::cap_cmim w 10 l 10 m 1 nx 1 ny 1]
+set cap [magic::gencell_makecell sg13g2::cap_cmim w 10.6 l 10.6 m 1 nx 1 ny 1]
 load sum_load
 set cap_x [expr {$ring_x2 + 11.0}]
 set cap_y {C1 2.0 C2 -22.0}

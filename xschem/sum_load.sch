@@ -10,7 +10,7 @@ T {Ra, Rb, Rc, Rd each eight series segments: the layout interleaves} 60 -420 0 
 T {them with the twin, and every segment draws its own mismatch.} 60 -400 0 0 0.2 0.2 {}
 T {W 5u for divider sigma under 0.5 mV; l 96.14u keeps 40k with the} 60 -380 0 0 0.2 0.2 {}
 T {seven extra pairs of end contacts (771u as one body).} 60 -360 0 0 0.2 0.2 {}
-T {0.3 pF in all, an estimate of the mirror and DAC} 1500 90 0 0 0.2 0.2 {}
+T {0.34 pF in all, sum less ref_div in the top (node_caps)} 1500 90 0 0 0.2 0.2 {}
 T {drains on sum, half to each rail} 1500 110 0 0 0.2 0.2 {}
 N 200 -310 160 -310 {}
 N 200 -250 160 -250 {}
@@ -180,8 +180,8 @@ C {lab_pin.sym} 1360 230 0 0 {name=l62 sig_type=std_logic lab=rd7}
 C {sg13g2_pr/rppd.sym} 1400 280 0 0 {name=Rd8 w=5e-6 l=96.14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 250 0 0 {name=l63 sig_type=std_logic lab=rd7}
 C {lab_pin.sym} 1360 310 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1600 -100 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1600 20 0 0 {name=C2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 -100 0 0 {name=C1 model=cap_cmim w=10.6e-6 l=10.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 20 0 0 {name=C2 model=cap_cmim w=10.6e-6 l=10.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 -130 0 0 {name=l65 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1560 -70 0 0 {name=l66 sig_type=std_logic lab=ref_div}
 C {lab_pin.sym} 1560 -10 0 0 {name=l67 sig_type=std_logic lab=ref_div}
