@@ -44,15 +44,15 @@ build/gds/%.gds: layout/%.tcl
 # Magic's extraction for the converter's benches, with the array's shorted dummies taken out
 # (tools/active_array.py says why); signoff matches it against the schematic again.
 .PHONY: extracted
-extracted: build/extracted/dac_array_active.spice build/extracted/vi_stage_merged.spice
+extracted: build/extracted/dac_array_active.spice build/extracted/vi_stage_fingers.spice
 
 build/extracted/dac_array_active.spice: build/gds/dac_array.gds build/netlist/dac_array.spice tools/active_array.py
 	signoff extract layout/extract.toml dac_array >build/gds/extract.log 2>&1 || { cat build/gds/extract.log; exit 1; }
 	python3 tools/active_array.py build/extracted/dac_array.spice $@
 
-# vi_stage's own extraction (its layout script writes it, for the isolbox) with each device's
-# fingers gathered again, for the converter's benches (tools/merge_fingers.py says why)
-build/extracted/vi_stage_merged.spice: build/gds/vi_stage.gds build/netlist/vi_stage.spice tools/merge_fingers.py
+# vi_stage's own extraction (its layout script writes it, for the isolbox) with each finger named
+# after its schematic device, for the converter's benches (tools/merge_fingers.py says why)
+build/extracted/vi_stage_fingers.spice: build/gds/vi_stage.gds build/netlist/vi_stage.spice tools/merge_fingers.py
 	@mkdir -p build/extracted
 	python3 tools/merge_fingers.py build/gds/vi_stage_extracted.spice build/netlist/vi_stage.spice $@
 

@@ -129,6 +129,7 @@ let ideal_trip = 0
 let missing = 0
 let outside = 0
 let steps = 10
+let span = 10m
 let mode = 0
 let k = 0
 let t_read = 0
@@ -148,12 +149,12 @@ let t_last = 0
 * over the 100 ns before the strobe. The ideal search is centred on the real trip point, and a
 * bracket end that no trial reached fails the run. The real search spans 10 mV either side of the
 * designed balance, over five sigma of the trip's spread at the input, and bisects to 20 uV. The
-* offset bench composes the real-network trip alone and sets searches to 1.
+* offset bench composes the real-network trip alone, sets searches to 1 and widens the span.
 let searches = 2
 while mode lt searches
   if mode = 0
-    let low = 0.7538 - 10m
-    let high = 0.7538 + 10m
+    let low = 0.7538 - span
+    let high = 0.7538 + span
   else
     let half_supply = supply/2
     let low = real_trip - 5m

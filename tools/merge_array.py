@@ -11,7 +11,14 @@ command bench for one run; the array's own view, and every run with samples, kee
 """
 
 import re
+import sys
 from collections import OrderedDict
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import merge_fingers  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
 
 CELL = "dac_array"
 UNITS = {"mref": 256, "ped": 64, **{f"b{bit}": 2**bit for bit in range(8)}}
@@ -71,10 +78,17 @@ def merge_units(netlist):
 def merged_for_run(header, netlist):
     """Merged netlist text for a run whose header is given, and a line that says what was merged.
 
-    Refuses a mismatch run, and an array whose groups are not the schematic's.
+    Refuses a mismatch run, and an array whose groups are not the schematic's. vi_stage's fingers
+    are gathered into its schematic devices as well (tools/merge_fingers.py), which is exact in
+    the same runs.
     """
     refuse_mismatch(header)
     text, counts = merge_units(netlist)
     if counts != UNITS:
         raise ValueError(f"the array's groups are {counts}, not the schematic's {UNITS}")
-    return text, "merged array: " + ", ".join(f"{net} {count}" for net, count in counts.items()) + " units"
+    said = "merged array: " + ", ".join(f"{net} {count}" for net, count in counts.items()) + " units"
+    if re.search(r"(?im)^\s*\.subckt\s+vi_stage\b", text):
+        schematic = (ROOT / "build/netlist/vi_stage.spice").read_text()
+        text, fingers = merge_fingers.gather(text, schematic, "vi_stage")
+        said += "; vi_stage gathered: " + ", ".join(f"{name} {count}" for name, count in fingers.items()) + " fingers"
+    return text, said

@@ -1,16 +1,20 @@
 #!/usr/bin/env python3
-"""An extraction with its fingers gathered back into the schematic's devices, named as there.
+"""An extraction's fingers named after the schematic's devices, or gathered back into them.
 
     python3 tools/merge_fingers.py EXTRACTED SCHEMATIC OUTPUT
 
+
 Magic writes every finger of a multi-finger MOS as a device of its own, with source and drain
 swapped on every other finger, and the common-centroid halves of one schematic device as more
-devices still. For vi_stage that is 147 devices for the schematic's six, and every converter bench
-holds two vi_stages. Each schematic device becomes one line again, with the fingers' widths and
-junction areas summed, ng the finger count and the schematic's name and terminal order, so that
-benches can probe it as in the schematic. The kit draws a device's mismatch from its whole area,
-as it does for the schematic's device. Shorted dummies (all four terminals on one net) are
-dropped, as LVS drops them; every capacitance and other device line is kept.
+devices still: 147 devices for vi_stage's six. The command names each finger after its schematic
+device (XMA_1, XMA_2 and so on, as drawn), so that benches can probe the drawn devices, and drops
+the shorted dummies (all four terminals on one net), as LVS does. Each finger keeps its own
+mismatch draw, as the silicon does: the kit draws W and L once a device, so one device of 16
+fingers would carry 16 fingers' worth of length error in one draw.
+
+In runs without mismatch, gather() writes each schematic device as one line again, with the
+fingers' widths and junction areas summed and ng the finger count, which is far cheaper and
+exact there. Every capacitance and other device line is kept either way.
 """
 
 import re
@@ -53,8 +57,8 @@ def schematic_devices(text):
     return devices
 
 
-def merge(extracted, schematic):
-    """The merged netlist text, and the number of fingers behind each schematic device."""
+def sorted_fingers(extracted, schematic):
+    """(lines that are no finger, [(schematic device, [(finger line, drain, parameters)])])."""
     groups = defaultdict(list)
     kept = []
     for line in extracted.splitlines():
@@ -63,40 +67,77 @@ def merge(extracted, schematic):
             name, nets, model, parameters = parse(line)
             if len(set(nets)) == 1:
                 continue
-            groups[key(nets, model, parameters["l"])].append((nets[0], parameters))
+            groups[key(nets, model, parameters["l"])].append((line, nets[0], parameters))
         else:
             kept.append(line)
 
-    merged, counts = [], {}
+    devices = []
     for name, nets, model, parameters in schematic_devices(schematic):
         fingers = groups.pop(key(nets, model, parameters["l"]), None)
         if not fingers:
             raise ValueError(f"no fingers of {name} ({' '.join(nets)}, {model}) in the extraction")
+        width = sum(number(finger[2]["w"]) for finger in fingers)
+        if abs(width - number(parameters["w"])) > 1e-3 * number(parameters["w"]):
+            raise ValueError(f"{name}: fingers add up to w={width:.4g}, not the schematic's {parameters['w']}")
+        devices.append(((name, nets, model, parameters), fingers))
+    if groups:
+        left = ", ".join(f"{sorted(nets)} {gate}" for nets, gate, *_ in groups)
+        raise ValueError(f"extracted devices with no schematic device: {left}")
+    return kept, devices
+
+
+def with_devices(kept, lines):
+    ends = [index for index, line in enumerate(kept) if re.match(r"(?i)^\s*\.ends\b", line)]
+    if len(ends) != 1:
+        raise ValueError(f"the extraction holds {len(ends)} .ends lines, not one")
+    return "\n".join(kept[:ends[0]] + lines + kept[ends[0]:]) + "\n"
+
+
+def name_fingers(extracted, schematic):
+    """The extraction with each finger named after its schematic device, and the finger counts."""
+    kept, devices = sorted_fingers(extracted, schematic)
+    lines, counts = [], {}
+    for (name, *_), fingers in devices:
+        for number_, (line, _, _) in enumerate(fingers, 1):
+            lines.append(f"{name}_{number_} {line.split(None, 1)[1]}")
+        counts[name] = len(fingers)
+    return with_devices(kept, lines), counts
+
+
+def merge(extracted, schematic):
+    """The netlist with each schematic device one line again, and the number of its fingers."""
+    kept, devices = sorted_fingers(extracted, schematic)
+    merged, counts = [], {}
+    for (name, nets, model, parameters), fingers in devices:
         total = dict.fromkeys(SUMMED, 0.0)
-        for drain, finger in fingers:
+        for _, drain, finger in fingers:
             # a finger drawn the other way round brings its source's junction to the drain
             swap = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"} if drain != nets[0] else {}
             for field in SUMMED:
                 total[swap.get(field, field)] += number(finger.get(field, "0"))
-        if abs(total["w"] - number(parameters["w"])) > 1e-3 * number(parameters["w"]):
-            raise ValueError(f"{name}: fingers add up to w={total['w']:.4g}, not the schematic's {parameters['w']}")
         sizes = " ".join(f"{field}={total[field]:.6g}" for field in SUMMED)
         merged.append(f"{name} {' '.join(nets)} {model} {sizes} l={parameters['l']} ng={len(fingers)}")
         counts[name] = len(fingers)
-    if groups:
-        left = ", ".join(f"{sorted(nets)} {gate}" for nets, gate, *_ in groups)
-        raise ValueError(f"extracted devices with no schematic device: {left}")
+    return with_devices(kept, merged), counts
 
-    ends = [index for index, line in enumerate(kept) if re.match(r"(?i)^\s*\.ends\b", line)]
-    if len(ends) != 1:
-        raise ValueError(f"the extraction holds {len(ends)} .ends lines, not one")
-    lines = kept[:ends[0]] + merged + kept[ends[0]:]
-    return "\n".join(lines) + "\n", counts
+
+def gather(netlist, schematic, cell):
+    """A whole netlist with the fingers of one cell's subcircuit gathered (runs without mismatch)."""
+    lines = netlist.splitlines()
+    starts = [index for index, line in enumerate(lines) if re.match(rf"(?i)^\s*\.subckt\s+{cell}\b", line)]
+    if len(starts) != 1:
+        raise ValueError(f"the netlist holds {len(starts)} definitions of {cell}, not one")
+    start = starts[0]
+    end = next((index for index in range(start, len(lines)) if re.match(r"(?i)^\s*\.ends\b", lines[index])), None)
+    if end is None:
+        raise ValueError(f"{cell} has no .ends")
+    body, counts = merge("\n".join(lines[start:end + 1]), schematic)
+    return "\n".join(lines[:start]) + "\n" + body + "\n".join(lines[end + 1:]) + "\n", counts
 
 
 def main(source, schematic, target):
-    text, counts = merge(Path(source).read_text(), Path(schematic).read_text())
-    note = f"* Generated by tools/merge_fingers.py from {source}: fingers gathered into the schematic's devices\n"
+    text, counts = name_fingers(Path(source).read_text(), Path(schematic).read_text())
+    note = f"* Generated by tools/merge_fingers.py from {source}: fingers named after the schematic's devices\n"
     Path(target).write_text(note + text)
     print(f"{target}: " + ", ".join(f"{name} {count} fingers" for name, count in counts.items()))
 

@@ -156,11 +156,23 @@ def main():
     trip = bench("cmp_trip.sp")
     if "let searches = 2\n" not in trip:
         raise ValueError("cmp_trip.sp has no 'let searches = 2' line to narrow to the real-network search")
+    # The real-network search is centred on the designed balance, which a sample's gain and
+    # offset move by several mV at code 128, so it spans 20 mV either side in one more step.
+    if "let steps = 10\nlet span = 10m\n" not in trip:
+        raise ValueError("cmp_trip.sp has no 'let steps = 10' and 'let span = 10m' lines to widen the search")
+    trip = trip.replace("let steps = 10\nlet span = 10m\n", "let steps = 11\nlet span = 20m\n")
     text = run("comparator", trip.replace("let searches = 2\n", "let searches = 1\n"), header, netlist, work)
     parts["comparator_mv"] = measure.read_figures(text, ["trip_real_mv"])["trip_real_mv"]
     text = run("divider", DIVIDER_DECK, header, netlist, work)
     parts["divider_mv"] = measure.read_figures(text, ["divider_mv"])["divider_mv"]
-    parts["pedestal_mv"] = pedestal_intercept_mv(run("th", bench("th.sp"), header, netlist, work))
+    # The offset takes only the pedestal, which a 1 ns step limit reads within 7 uV of th's own
+    # 0.2 ns (both at tt on the drawn leaves) in under a third of the time; th's time constant
+    # keeps the finer steps.
+    th = bench("th.sp")
+    if th.count("tran 0.2n 7.1u\n") != 1:
+        raise ValueError("th.sp has no 'tran 0.2n 7.1u' line to give a step limit")
+    th = th.replace("tran 0.2n 7.1u\n", "tran 0.2n 7.1u 0 1n\n")
+    parts["pedestal_mv"] = pedestal_intercept_mv(run("th", th, header, netlist, work))
     text = run("pedestal_units", bench("dnl.sp"), header, netlist, work)
     array = measure.read_figures(text, ["pedestal_error_lsb", "r2_ohm", "a2_offset_mv", "ref_mirror_pct"])
     parts["pedestal_units_mv"] = LSB_MV * array["pedestal_error_lsb"]

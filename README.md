@@ -29,13 +29,24 @@ run (.ci/run) on a clean clone of the commit "Open items and datasheet name the 
 configurations give
 SIGNOFF PASS. One bench alone runs as `signoff sim signoff/pegsar.toml BENCH --corner C`.
 
-What is extracted: dac_array is drawn (layout/dac_array.tcl), and signoff/pegsar.toml simulates
-every bench that holds it on Magic's capacitance extraction, with the 244 shorted dummies taken
-out (make extracted, tools/active_array.py; signoff matches that netlist against the schematic).
-Every other block is its schematic, so signoff labels these rows "met on the schematic".
-signoff/dac_array.toml judges the array alone: DRC, LVS and dnl on its resistance extraction.
-The model's rows (sndr, and the model side of model_agreement) run the real-number model
-(rtl/pegsar_model.sv) with parameters from block runs at the same corner.
+What is extracted: six leaves are drawn (layout/): dac_array, vi_resistors, sum_load, vi_opamp,
+vi_stage and comparator. signoff/pegsar.toml simulates each of them from Magic's capacitance
+extraction in every bench that holds it: the array without its 244 shorted dummies (make
+extracted, tools/active_array.py), and vi_stage from the extraction that its own script writes
+for the isolbox, with each device's fingers gathered again (tools/merge_fingers.py). signoff
+matches each of these netlists against the schematic. track_hold, bias, dac_steering and
+level_shifter are still their schematics, and signoff labels every converter row "met on the
+schematic" for that reason. Each drawn leaf has a configuration of its own (signoff/CELL.toml)
+that judges its DRC, LVS and one matching row over 20 seeds at every corner, with the blocks
+around it as schematic fixtures. The model's rows (sndr, and the model side of
+model_agreement) run the real-number model (rtl/pegsar_model.sv) with parameters from block
+runs at the same corner.
+
+The whole-converter benches that run without mismatch (convert, convert400, power, settle,
+levels16 and transitions) take the array with each bit's units merged into one device
+(tools/merge_array.py, through tools/merged_deck.py or levels16). The merge is exact there and
+about four times faster; it refuses a header with a mismatch section, so dnl, the offset bench
+and its gain parts always see every unit as its own instance.
 
 | Row | Result | Datasheet |
 |---|---|---|
@@ -84,10 +95,10 @@ LSB = 1.0 V / 256. R2 is drawn 0.5% below R1, so the nominal gain is -0.5%.
 | rtl/, tb/ | sar_ctrl.sv, the real-number model pegsar_model.sv, and their testbenches in Icarus |
 | flow/ | sar_ctrl's configuration and constraints for the kit's stock OpenROAD flow |
 | benches/ | ngspice decks; benches/common holds the controller hook-up and the converter stimulus |
-| tools/ | the command benches (levels16, transitions, offset, sine, logic, flow), the model's parameters from block runs, the DNL, linearity and offset-part measurements, the array's schematic writer and its extraction without dummies, CI's CPU accounting |
-| layout/ | dac_array.tcl, the Magic script that draws the DAC unit array |
-| signoff/ | the configuration, the locked limits and the open items |
-| doc/ | design review, design failures, datasheet, a picture of the drawn array |
+| tools/ | the command benches (levels16, transitions, offset, sine, logic, flow), the model's parameters from block runs, the DNL, linearity and offset-part measurements, the array's schematic writer and its extraction without dummies, the array merge for runs without mismatch and the deck runner that uses it, vi_stage's finger merge, the EXTBlock step for rppd, CI's CPU accounting |
+| layout/ | one Magic script a drawn leaf: dac_array, vi_resistors, sum_load, vi_opamp, vi_stage, comparator |
+| signoff/ | the converter's configuration, one configuration a drawn leaf, the locked limits and the open items |
+| doc/ | design review, design failures, datasheet with its curves, a picture of each drawn leaf |
 | tests/ | tests of the measurement code and the controller; planted faults in tests/faults |
 
 Every leaf but dac_array is a wired schematic drawn as the circuit. dac_array is a regular
@@ -98,7 +109,8 @@ reads the same site map from it (`--sites`).
 
 The project needs ngspice 45 with d_cosim and Icarus Verilog, xschem, Magic and KLayout, the
 IHP SG13G2 PDK under PDK_ROOT, OpenROAD and Yosys with the stock flow (ORFS) under FLOW_HOME,
-Python 3 with numpy, pytest and matplotlib (the datasheet's curves), and `signoff`, the sign-off
+Python 3 with numpy, pytest, matplotlib (the datasheet's curves) and KLayout's Python module
+(the layout scripts add the layers that Magic leaves out), and `signoff`, the sign-off
 command installed on the machine. signoff judges every row of the specification: its last line
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
 failed is listed in signoff/pending.
@@ -115,12 +127,14 @@ Run the tests (what CI calls after the sign-off; a few seconds):
 
     make test
 
-CI runs `.ci/run`: it builds the netlists, the controller and the array's layout and extraction
-from source, runs `signoff run` on each configuration in signoff/, prints the CPU minutes of
+CI runs `.ci/run`: it builds the netlists, the controller, the drawn leaves' layouts and the
+extractions that the converter takes from source, runs `signoff run` on each configuration in signoff/, prints the CPU minutes of
 every ngspice run that the sign-off makes (tools/cpu_watch.py), prints signoff/pending, runs
 `make test`, and prints the CPU minutes of the whole run.
 
 Recorded runs outside CI: make offset200 (the offset bench over 200 seeds), make transitions,
 make converter85us, make crossings, make gain_sweep (the sine on the model with its gain moved
-from -2 to +2%), make flow (sar_ctrl alone through the stock flow) and make plots (the
-datasheet's curves from a finished sign-off run).
+from -2 to +2%), make flow (sar_ctrl alone through the stock flow), make plots (the
+datasheet's curves from a finished sign-off run) and make pictures (the layout pictures).
+`signoff sim signoff/pegsar.toml node_caps --corner tt` prints the capacitance on sum and on
+ref_div, which the twin's capacitors are sized to.

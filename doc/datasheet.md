@@ -164,14 +164,30 @@ with its tt parameters from block runs (sine).
 
 ## Layout
 
-![The drawn DAC unit array](dac_array_layout.png)
+Six leaves are drawn, each by a short Magic script under layout/ with the kit's device
+generators and hand-placed wires. Each has a configuration of its own that checks the kit's DRC,
+matches the layout against the schematic and holds the leaf's matching row over 20 mismatch
+seeds at every corner on its extraction. The sizes are those of the drawn cells.
 
-The DAC unit array is drawn (layout/dac_array.tcl): 575 units of W 2 um and L 50 um in a 5 x 115
-common-centroid core with the 256-unit master interleaved, 244 dummies around it, guard rings and
-substrate ties, and source and ground straps of equal length for every bit. It measures 432.5 um
-by 403.9 um, passes the kit's DRC with no error, and matches its schematic (signoff/dac_array.toml
-in the same CI run). The other blocks are
-not drawn yet, so the block's full size and floorplan are not known.
+| Leaf | Size, um | Area, um2 | What the floorplan holds |
+|---|---|---|---|
+| dac_array | 432.5 x 403.9 | 174,695 | 575 units in a common-centroid core with the master interleaved, 244 dummies, equal source and ground straps for every bit |
+| vi_resistors | 41.3 x 60.8 | 2,509 | R1 and R2 as eight bodies in one row, ABBA BAAB, a dummy at each end, one current direction, links of equal length |
+| sum_load | 268.2 x 128.1 | 34,360 | the sum divider and its ref_div twin in eight segments a resistor, interleaved, dummies at the ends, the twin's capacitors beside it |
+| vi_opamp | 90.3 x 62.1 | 5,607 | the input pair as a cross-quad with dummies, the NMOS mirror interleaved, the Miller capacitor and zero resistor |
+| vi_stage | 153.4 x 44.2 | 6,777 | mirror and cascodes in common-centroid rows with dummies, the follower in its isolbox |
+| comparator | 105.5 x 145.4 | 15,338 | the preamplifier pair as a cross-quad with its loads interleaved, the StrongARM mirrored about one net bus, the SR latch and level-down beside it |
+
+The track-and-hold, the bias, the DAC steering, the level shifter and the top are not drawn yet,
+so the block's full size and floorplan are not known. The pictures below are made by
+doc/layout_picture.py (make pictures) from each leaf's GDS.
+
+![dac_array](layout_dac_array.png)
+![vi_resistors](layout_vi_resistors.png)
+![sum_load](layout_sum_load.png)
+![vi_opamp](layout_vi_opamp.png)
+![vi_stage](layout_vi_stage.png)
+![comparator](layout_comparator.png)
 
 ## Open items
 
