@@ -397,3 +397,106 @@ the numbering above. Figures are from the schematic unless said otherwise.
        latch in another state. dac_array stays typed by tools/gen_dac_array.py.
      - The netlists that make writes before and after hold the same devices, parameters, port
        order and connections (compared net by net); each leaf was looked at as an SVG.
+   * - DR23
+     - The converter's gain was never looked at with mismatch, although R1/R2 alone has a sigma
+       of 0.149% at tt on the schematic.
+     - binding margin unproven
+     - The offset bench composes the gain at each of its samples from the runs that it already
+       makes: the signal V-to-I's slope (A1, R1 and the signal mirror, from vi_offset) over the
+       DAC's average step (A2, R2, the reference mirror, the master and the array, from the dnl
+       deck). It prints five parts beside it (R1/R2, the signal mirror's slope, A2's offset
+       against the reference, the reference mirror and the array against its master), and
+       tools/offset_parts.py prints their sigmas in CI. vi_resistors is drawn as eight bodies,
+       ABBA BAAB with a dummy at each end, and its own row holds the sigma of R1/R2 with its
+       wiring resistance.
+     - gain_mismatch, a row of the project's own: the CI run on a clean clone of the commit "vi_stage's fingers keep their own mismatch draws in the converter's benches, named after the schematic's devices, and are gathered only in runs without mismatch; the offset bench's comparator search spans 20 mV and its T/H pedestal run takes a 1 ns step limit": gain error mean -0.387%, sigma 0.398%, mean - 3 sigma -1.580% and mean + 3 sigma +0.806% over 20 seeds at tt (parts' sigmas 0.137% resistors, 0.264% signal mirror, 0.100% A2's offset, 0.278% reference mirror, 0.043% array, RSS 0.421%); block parts with dac_array, vi_resistors, sum_load, vi_opamp, vi_stage and comparator extracted. vi_resistors' own row
+       (signoff/vi_resistors.toml, Magic's resistance extraction): sigma 0.123% at tt, ss_cold and ff_hot over 20 seeds, in the same run.
+   * - DR24
+     - The track-and-hold is in no row, and its time constant read 5.25 ns at the ss_hot
+       crossing.
+     - erodes margin
+     - Not built with the matching core: the switch is widened, bound by its own rows and drawn
+       with the remaining leaves.
+     - signoff/pending (crossing_th_ss_hot).
+   * - DR25
+     - The signal mirror's diode-side cascode left saturation by 0.181 V at ff_hot.
+     - erodes linearity at ff_hot
+     - Three recorded attempts (design failures, "Signal mirror cascode window"): the mirror is
+       now W 192 um L 2 um, the cascodes W 480 um L 1 um, and vcasp's diode W 8 um. A fixed
+       vcasp cannot keep all four devices 0.1 V out of triode over the 5 to 1 current range at
+       ff_hot, so the target is still missed there; every device stays saturated.
+     - mirror_margin, a row of the project's own at every corner, listed in signoff/pending:
+       in the same run 0.105 V at tt, 0.062 V at ss_cold and 0.021 V at ff_hot, on the drawn mirror (vi_sweep).
+   * - DR26
+     - CI cost depends on the machine by half again, and every drawn leaf adds a configuration.
+     - blocks landing
+     - The whole-converter benches without mismatch (convert, convert400, power, settle and
+       levels16) take the array with each bit's units merged into one device (DR33), and
+       vi_stage's fingers gathered into its six devices. levels16 took 24.3 CPU minutes over
+       three corners against 48.7 in the last CI run before the leaves were drawn, and convert
+       1.9 against 4.7. The offset bench's T/H part reads its pedestal with a 1 ns step limit.
+     - The CPU table of the CI run: 142.0 CPU minutes for the whole run in the same CI run, with levels16 at 24.3 and the offset bench at 47.7; one convert at tt 1.9.
+   * - DR27
+     - Linearity is shown only to half an LSB.
+     - the datasheet says less than it seems to
+     - Not built with the matching core: make transitions at more codes in finer steps.
+     - None yet.
+   * - DR28
+     - The converter's offset differs from its parts by 0.6 mV, unexplained.
+     - honesty
+     - Not built with the matching core.
+     - signoff/pending (converter_offset_gap).
+   * - DR29
+     - The noise estimate leaves out the summing node's current noise.
+     - the model's noise about half the real figure
+     - Not built with the matching core: .noise of the whole summing node into the model.
+     - None yet; the datasheet's noise row says which sources it holds.
+   * - DR30
+     - Every DAC update kicks sum upward by 143 to 237 mV.
+     - uses 40% of the 250 ns window at tt
+     - Not built with the matching core: cured in dac_steering before it is drawn.
+     - None yet.
+   * - DR31
+     - The datasheet's DNL is a lucky draw.
+     - the datasheet promises half the DNL a user will see
+     - Not built with the matching core: a recorded 200-seed dnl run.
+     - None yet.
+   * - DR32
+     - Drawing a leaf disarms the circuit faults that patch its schematic.
+     - blocks landing
+     - r1_drawn_short draws R1's four bodies 3% short in xschem/vi_resistors.sch and in
+       layout/vi_resistors.tcl alike, and swapped_preamp_outputs crosses the preamplifier's
+       outputs in xschem/comparator.sch and layout/comparator.tcl alike. Both are built with
+       make netlists layout, so that the layout still matches and the converter's benches
+       simulate the slip from the extraction.
+     - The faults stage of signoff/pegsar.toml in the CI run: 3 of 3 faults caught in the same run, the controller's among them; each circuit patch was applied to a copy while it was written, where signoff extract matched the patched layout to the patched schematic.
+   * - DR33
+     - The array merge cannot be the cell's view, and 180 CPU minutes leaves no room on a slow
+       2-core machine.
+     - would corrupt a binding row; blocks landing
+     - The merge is made only inside a command bench, on the netlist that signoff hands it
+       (tools/merge_array.py, through tools/merged_deck.py and levels16). It refuses a header
+       that loads a mismatch section, refuses a bit whose units differ in any net or size, and
+       checks the groups against the schematic's 256, 64 and 1 to 128 units. dnl, the offset
+       bench and its gain parts keep every unit. 150 CPU minutes is the ceiling, 130 the aim.
+     - tests/test_merge_array.py (the merge, the refusal, a group that differs, a missing unit);
+       the CPU table: 142.0 CPU minutes for the whole run in the same CI run, with levels16 at 24.3 and the offset bench at 47.7; one convert at tt 1.9.
+   * - DR34
+     - 400 kS/s at ss_cold is not the same circuit for free.
+     - would trade a binding row for a stretch mode
+     - Not built with the matching core.
+     - rate_400k at tt only, as before.
+   * - DR35
+     - The leaves' mismatch limits at the budget shares fail good layouts.
+     - CI red on a correct layout
+     - Each drawn leaf's own configuration holds a sigma limit at 1.3 times its share: R1/R2
+       0.2%, divider 0.65 mV, signal mirror 0.9 mV, op-amp and comparator 2.1 mV.
+     - The leaves' own configurations in the same run, sigma over 20 seeds at tt, ss_cold and ff_hot: vi_resistors R1/R2 0.123, 0.123 and 0.123% (limit 0.2); sum_load 0.310, 0.282 and 0.338 mV (0.65); vi_opamp 1.186, 1.141 and 1.215 mV (2.1); vi_stage 0.690, 0.863 and 0.581 mV (0.9); comparator 1.357, 1.340 and 1.365 mV (2.1).
+   * - DR36
+     - A 2% gain row passes parts that clip a full-scale sine.
+     - about 1% of parts below 46 dB, unseen
+     - The offset bench converts the 0.98 kHz sine on the model at each sample, with that
+       sample's own offset (the divider and T/H pedestal folded into the V-to-I's intercept),
+       gain, bit weights and trip point, at full scale and at -1 dBFS. R2 and the reference
+       devices are unchanged.
+     - Two stretch rows, sine_mismatch_full_scale and sine_mismatch_minus_1dbfs: in the same run, full scale 49.14 dB mean and 44.33 dB at the worst sample, one of 20 below 46 dB (sample 1, whose gain of +0.58% clips the sine, as DR1 describes: 597 of its 10000 samples lie beyond the code range); -1 dBFS 48.59 to 48.96 dB.

@@ -25,9 +25,11 @@ The analog part runs from avdd (3.0 to 3.6 V, sg13_hv devices) and the controlle
 
 doc/datasheet.md holds every figure with its run and with what it comes from: the model, the
 schematic, or the extracted layout. The table below points into it. Its figures come from the CI
-run (.ci/run) on a clean clone of the commit "Open items and datasheet name the runs behind the crossing, cascode and offset-gap rows", with 8 logical CPUs; both
-configurations give
-SIGNOFF PASS. One bench alone runs as `signoff sim signoff/pegsar.toml BENCH --corner C`.
+run (.ci/run) on a clean clone of the commit "vi_stage's fingers keep their own mismatch draws in the converter's benches, named after the schematic's devices, and are gathered only in runs without mismatch; the offset bench's comparator search spans 20 mV and its T/H pedestal run takes a 1 ns step limit", with 8 logical CPUs. signoff/dac_array.toml,
+signoff/vi_resistors.toml, signoff/sum_load.toml, signoff/vi_opamp.toml and
+signoff/comparator.toml give SIGNOFF PASS; signoff/pegsar.toml and signoff/vi_stage.toml give
+SIGNOFF OPEN, each with one item that stands in signoff/pending (below). One bench alone runs as
+`signoff sim signoff/pegsar.toml BENCH --corner C`.
 
 What is extracted: six leaves are drawn (layout/): dac_array, vi_resistors, sum_load, vi_opamp,
 vi_stage and comparator. signoff/pegsar.toml simulates each of them from Magic's capacitance
@@ -50,25 +52,33 @@ and its gain parts always see every unit as its own instance.
 
 | Row | Result | Datasheet |
 |---|---|---|
-| converts_typical, rate_400k | codes 34, 85, 170 and 221 exact at 2 and 4 MHz; met | Electrical characteristics, code error |
-| linearity, gain, converts | all 16 codes right at tt, ss_cold and ff_hot; met | Electrical characteristics, 16 levels; Typical performance |
-| offset | mean - 3 sigma -6.04 mV, mean + 3 sigma +5.56 mV over 20 seeds; -6.12 and +5.89 mV over 200 seeds (make offset200); met | Electrical characteristics, offset |
-| dnl, dnl_stretch | 0.102 LSB worst (resistance extraction), 0.144 LSB (capacitance); met | Electrical characteristics, DNL; Typical performance |
-| settling | 0.0195 LSB at ss_cold; met | Electrical characteristics, MSB settling |
-| power | 1.535 mW at tt; met | Electrical characteristics, power |
-| sndr | 49.56 dB or more at every corner, on the model; met | Electrical characteristics, SNDR; Typical performance |
+| converts_typical, rate_400k | codes 34, 85, 170 and 221 exact at 2 MHz, 1 LSB worst at 4 MHz (stretch); met | Electrical characteristics, code error |
+| linearity, gain, converts | all 16 codes right at tt, ss_cold and ff_hot, fit within 0.0002 LSB, gain -0.428 to -0.424%; met | Electrical characteristics, 16 levels; Typical performance |
+| offset | mean -0.84 mV, mean - 3 sigma -4.94 mV, mean + 3 sigma +3.25 mV over 20 seeds; met | Electrical characteristics, offset |
+| dnl, dnl_stretch | 0.102 LSB worst (resistance extraction), 0.157 LSB (capacitance); met | Electrical characteristics, DNL; Typical performance |
+| settling | 0.0116 LSB at ss_cold; met | Electrical characteristics, MSB settling |
+| power | 1.538 mW at tt; met | Electrical characteristics, power |
+| sndr | 49.73 dB or more at every corner, on the model; met | Electrical characteristics, SNDR; Typical performance |
 | model_agreement | model and transistors give the same 16 codes at every corner; met | Electrical characteristics |
-| loop_signal, loop_reference, startup | 80.2 deg or more; 8.95 uA or more; met | Electrical characteristics |
+| loop_signal, loop_reference, startup | 77.5 deg or more; 8.95 uA or more; met | Electrical characteristics |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs; met | Conversion and serial timing |
 | logic_setup, logic_hold, logic_route | 9.49 ns and 0.111 ns of slack, 0 violations; met | Electrical characteristics, controller |
 
-The project's own rows in signoff/pegsar.toml (design review DR4 and DR18) are met in the same
-run. Rows still open, with their reasons, are in signoff/pending, which CI prints, and in the
-datasheet's last section.
+The project's own rows are met in the same run but one. gain_mismatch holds the gain error with
+mismatch at -1.58% (mean - 3 sigma) and +0.81% (mean + 3 sigma) over the offset bench's 20
+seeds. Each drawn leaf's own matching row is met at every corner (datasheet, Layout). The
+stretch rows for the sine with each sample's own offset and gain read 48.59 dB or more at
+-1 dBFS and 44.33 dB at the worst of 20 samples at full scale, where that sample's gain of
++0.58% clips the sine. mirror_margin, the least Vds - Vdsat of the signal mirror's four devices,
+reads 0.021 V at ff_hot against 0.1 V after three recorded attempts, and stands in
+signoff/pending with vi_stage's LVS, which signoff cannot run on the isolbox. Rows still open,
+with their reasons, are in signoff/pending, which CI prints, and in the datasheet's last section.
 
-That CI run cost 123.9 CPU minutes in all, within the 150 that we allow ourselves so that a
-2-core machine finishes well inside CI's 120 minutes, and its two sign-offs took 140 s and
-1141 s of wall time on 8 logical CPUs with nothing else running. .ci/run prints each bench's share.
+That CI run cost 142.0 CPU minutes in all, within the 150 that we allow ourselves so that a
+2-core machine finishes inside CI's 120 minutes, though above the 130 that we aim at. Its
+sign-offs took 1163 s (pegsar), 165 s (dac_array) and 45 s or less each for the five drawn
+leaves, of wall time on 8 logical CPUs with nothing else running. .ci/run prints each bench's
+share.
 
 ## Ports
 
@@ -118,8 +128,8 @@ failed is listed in signoff/pending.
 ## Commands
 
 Run the whole converter at typical and print its codes (make typical builds what is missing and
-then runs convert at tt on one core, 5.2 CPU minutes in the last CI run's table, so about six
-minutes in all, and prints nothing until it ends):
+then runs convert at tt on one core with the merged array, 1.9 CPU minutes in the last CI run's
+table, so about three minutes in all, and prints nothing until it ends):
 
     make typical
 

@@ -85,63 +85,70 @@ corners with a 5% derate (see the characteristics below).
 
 ## Electrical characteristics
 
-The figures come from the CI run on a clean clone of the commit "Open items and datasheet name the runs behind the crossing, cascode and offset-gap rows"
-(.ci/run, 8 logical CPUs), except where a
-row names another run. The three corners are tt (typical MOS, avdd 3.3 V, dvdd 1.2 V, 27 C),
-ss_cold (slow MOS, 3.0 V, 1.14 V, -40 C, worst-case resistors and capacitors) and ff_hot (fast
-MOS, 3.6 V, 1.26 V, 85 C, best-case passives). Min and max are over the corners, and typ is tt.
-"Extracted array" means the transistors of every block from their schematics with the DAC unit
-array from Magic's extraction of its layout; "model" means the real-number model with its
-parameters from block runs at the same corner.
+The figures come from the CI run on a clean clone of the commit "vi_stage's fingers keep their own mismatch draws in the converter's benches, named after the schematic's devices, and are gathered only in runs without mismatch; the offset bench's comparator search spans 20 mV and its T/H pedestal run takes a 1 ns step limit"
+(.ci/run, 8 logical CPUs), except where a row names another run. The three corners are tt
+(typical MOS, avdd 3.3 V, dvdd 1.2 V, 27 C), ss_cold (slow MOS, 3.0 V, 1.14 V, -40 C, worst-case
+resistors and capacitors) and ff_hot (fast MOS, 3.6 V, 1.26 V, 85 C, best-case passives). Min and
+max are over the corners, and typ is tt. "Drawn leaves" means dac_array, vi_resistors, sum_load,
+vi_opamp, vi_stage and comparator from Magic's extraction of their layouts, and track_hold, bias,
+dac_steering and level_shifter from their schematics; "model" means the real-number model with
+its parameters from block runs at the same corner.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run | From |
 |---|---|---|---|---|---|---|---|
 | Resolution | | | 8 | | bit | | design |
 | Input range | | 0.25 | | 1.25 | V | | design |
-| Conversion rate | clk 2 MHz | | 200 | | kS/s | convert | extracted array |
-| Code error at codes 34, 85, 170, 221 | tt, 2 MHz | | 0 | | LSB | convert | extracted array |
-| Code error at the same codes | tt, clk 4 MHz | | 0 | | LSB | convert400 | extracted array |
-| Code error, 16 levels | at the code centres that the model predicts, within 1.31 mV of the designed ones | 0 | 0 | 0 | LSB | levels16 | extracted array |
-| Fit error, 16 levels | | 0.0001 | 0.0002 | 0.0002 | LSB | levels16 | extracted array |
-| Gain error | fitted to the 16 levels | -0.435 | -0.426 | -0.424 | % | levels16 | extracted array |
-| DNL | worst of 20 mismatch seeds | 0.084 | 0.092 | 0.102 | LSB | dnl (signoff/dac_array.toml) | extracted array with resistance |
-| DNL | worst of 20 mismatch seeds | 0.112 | 0.127 | 0.144 | LSB | dnl (signoff/pegsar.toml) | extracted array, capacitance |
-| Offset | tt, 20 mismatch seeds: mean - 3 sigma, mean, mean + 3 sigma | -6.04 | -0.24 | +5.56 | mV | offset | block parts, extracted array in the DAC parts |
-| Offset sigma | tt, 20 mismatch seeds | | 1.93 | | mV | offset | as above |
-| Offset | tt, 200 mismatch seeds: mean - 3 sigma, mean, mean + 3 sigma | -6.12 | -0.11 | +5.89 | mV | make offset200 (200 seeds, on the same commit) | as above |
-| Offset sigma | tt, 200 mismatch seeds | | 2.00 | | mV | make offset200 | as above |
-| SNDR | 0.98 kHz, 0.25 to 1.25 V sine, 10000 samples | 49.56 | 49.65 | 49.65 | dB | sine | model |
-| Samples beyond the code range | same sine, all at the bottom | 159 | 159 | 193 | of 10000 | sine | model |
-| Model against transistors | 16 levels | 0 | 0 | 0 | LSB | levels16 | model and extracted array |
-| MSB settling error | ss_cold, worst of four steps | | | 0.0195 | LSB | settle | extracted array |
-| Comparator decision time | 2 mV overdrive | 2.86 | 2.86 | 2.90 | ns | cmp_resolve | schematic |
-| Comparator trip shift from its networks | | -0.320 | -0.320 | -0.304 | mV | cmp_trip | extracted array |
-| Comparator input noise | rms, .noise estimate with the latch in reset | 127 | 141 | 151 | uV | sine (its model parameters) | schematic |
-| Hold capacitor kT/C | rms, 1 pF | 57 | 64 | 70 | uV | sine (its model parameters) | computed, sqrt(kT/C) at the corner's temperature |
-| V-to-I error against its line | 0.25 to 1.25 V | 0.0032 | 0.0032 | 0.0129 | LSB | vi_sweep | extracted array |
-| V-to-I loop phase margin | both loops | 80.2 | 81.4 | 81.7 | deg | loop | extracted array |
+| Conversion rate | clk 2 MHz | | 200 | | kS/s | convert | drawn leaves |
+| Code error at codes 34, 85, 170, 221 | tt, 2 MHz | | 0 | | LSB | convert | drawn leaves |
+| Code error at the same codes | tt, clk 4 MHz | | 1 | | LSB | convert400 | drawn leaves |
+| Code error, 16 levels | at the code centres that the model predicts | 0 | 0 | 0 | LSB | levels16 | drawn leaves |
+| Fit error, 16 levels | | 0 | 0.0002 | 0.0002 | LSB | levels16 | drawn leaves |
+| Gain error | fitted to the 16 levels | -0.428 | -0.427 | -0.424 | % | levels16 | drawn leaves |
+| Gain error with mismatch | tt, 20 seeds: mean - 3 sigma, mean, mean + 3 sigma | -1.58 | -0.39 | +0.81 | % | offset (its gain parts) | block parts, drawn leaves |
+| DNL | worst of 20 mismatch seeds | 0.084 | 0.092 | 0.102 | LSB | dnl (signoff/dac_array.toml) | drawn array with resistance |
+| DNL | worst of 20 mismatch seeds | 0.122 | 0.139 | 0.157 | LSB | dnl (signoff/pegsar.toml) | drawn array, capacitance |
+| Offset | tt, 20 mismatch seeds: mean - 3 sigma, mean, mean + 3 sigma | -4.94 | -0.84 | +3.25 | mV | offset | block parts, drawn leaves |
+| Offset sigma | tt, 20 mismatch seeds | | 1.37 | | mV | offset | as above |
+| SNDR | 0.98 kHz, 0.25 to 1.25 V sine, 10000 samples | 49.73 | 49.74 | 49.75 | dB | sine | model |
+| SNDR with mismatch | the same sine with each of 20 seeds' own offset and gain, tt: worst, mean, best | 44.33 | 49.14 | 49.97 | dB | offset (its model sine) | model |
+| SNDR with mismatch at -1 dBFS | the same 20 seeds | 48.59 | 48.77 | 48.96 | dB | offset (its model sine) | model |
+| Model against transistors | 16 levels | 0 | 0 | 0 | LSB | levels16 | model and drawn leaves |
+| MSB settling error | ss_cold, worst of four steps | | | 0.0116 | LSB | settle | drawn leaves |
+| Comparator decision time | 2 mV overdrive | 4.67 | 4.79 | 5.00 | ns | cmp_resolve | drawn comparator |
+| Comparator trip shift from its networks | | -0.037 | -0.013 | -0.006 | mV | cmp_trip | drawn leaves |
+| V-to-I error against its line | 0.25 to 1.25 V | 0.0009 | 0.0015 | 0.0024 | LSB | vi_sweep | drawn leaves |
+| Signal mirror margin, least Vds - Vdsat | 0.25 to 1.25 V | 0.021 | 0.105 | 0.105 | V | vi_sweep | drawn leaves |
+| V-to-I loop phase margin | both loops, worst case | 77.5 | 78.9 | 78.9 | deg | loop | drawn leaves |
 | Level shifter delay | avdd 3.0 and 3.6 V, 0.2 pF | 2.72 | 3.08 | 3.20 | ns | shifter | schematic |
 | Bias core current | after start-up | 8.95 | 12.3 | 17.2 | uA | startup | schematic |
-| Power | tt, 200 kS/s | | 1.535 | | mW | power | extracted array |
+| Power | tt, 200 kS/s | | 1.538 | | mW | power | drawn leaves |
 | Controller setup slack | slow and fast Liberty, 5% derate | | 9.49 | | ns | flow | routed sar_ctrl |
 | Controller hold slack | same | | 0.111 | | ns | flow | routed sar_ctrl |
 | Controller route violations | | | 0 | | | flow | routed sar_ctrl |
 
 Power is specified at typical only, and the bench runs it there. The loop, startup and shifter
-rows list the worst of each corner's cases.
+rows list the worst of each corner's cases. The comparator's noise and the hold capacitor's kT/C
+enter the model as before (cmp_noise, a .noise estimate with the latch in reset, and sqrt(kT/C));
+the sine bench prints them as its model parameters.
 
 With every one of the 16 codes right, the fitted gain is that of the levels' placement, which is
 the model's own prediction. The gain row therefore shows the converter within half an LSB of the
-model at each level, not a finer measure of its gain. Design review DR1 records how SNDR on the
-model falls with gain: it holds 46 dB from -2.5% (the sweep's end) to between 0% and +0.5% of
-total gain.
+model at each level, not a finer measure of its gain. The gain with mismatch is composed at each
+seed of the offset bench from the signal V-to-I's slope over the DAC's average step; its parts'
+sigmas are 0.137% (R1/R2), 0.264% (signal mirror), 0.100% (A2's offset), 0.278% (reference
+mirror) and 0.043% (array against its master). One seed of 20 falls below 46 dB at full scale:
+its gain of +0.58% moves the top of the transfer by about two codes, so 597 of the sine's 10000
+samples fall beyond the code range, as design review DR1 describes. At -1 dBFS every seed stays
+in range. Moving R2 further below R1, or enlarging the reference devices, would buy that margin
+back; neither is done yet. The 200-seed offset run (make offset200) predates the drawn leaves and
+was not run again.
 
 ## Power
 
-At tt, converting a full-scale input at 200 kS/s, the block draws 459.1 uA from avdd (1.515 mW
-at 3.3 V) and 0.11 uA from dvdd into its buffers, shifters and level-down, averaged over two
-conversions (power bench, extracted array). The controller's own logic is not simulated with
-the transistors, so the bench adds 0.02 mW for it as an estimate; the total is 1.535 mW. The
+At tt, converting a full-scale input at 200 kS/s, the block draws 1.538 mW from both supplies,
+averaged over two conversions (power bench, drawn leaves, in the CI run named above). The
+controller's own logic is not simulated with the transistors, so the bench adds 0.02 mW for it
+as an estimate. The
 bench does not split the avdd current among the blocks.
 
 ## Typical performance
@@ -149,18 +156,18 @@ bench does not split the avdd current among the blocks.
 ![Transfer and error of the 16 levels](datasheet_levels16.png)
 
 The 16 whole-converter levels at the three sign-off corners, each placed at the code centre that
-the corner's model predicts (within 1.31 mV of the designed one) and drawn at its code's designed
-centre (levels16, transistors with the DAC array's extraction).
+the corner's model predicts (within 1.69 mV of the designed one) and drawn at its code's designed
+centre (levels16, transistors with the drawn leaves' extractions, in the CI run named above).
 
 ![DNL and INL](datasheet_dnl_inl.png)
 
 DNL and INL computed from the bit currents of the extracted array, resistance included, at tt
-with mismatch seed 1 (dnl in signoff/dac_array.toml).
+with mismatch seed 1 (dnl in signoff/dac_array.toml, in the same run).
 
 ![Spectrum of the sine on the model](datasheet_sine_spectrum.png)
 
 Spectrum of the 0.98 kHz full-scale sine, 10000 samples at 200 kS/s, on the real-number model
-with its tt parameters from block runs (sine).
+with its tt parameters from block runs (sine, in the same run).
 
 ## Layout
 
@@ -195,5 +202,7 @@ These rows stand in signoff/pending, which CI prints:
 
 - own_rule_check: the specification asks for a script of our own that measures two of the kit's rules (LU.b and the wide-line spacing); signoff's drc runs the kit's KLayout decks, which hold both rules, and the project writes no check that signoff makes, so the array is drawn so that both hold by construction and no such script is written
 - crossing_th_ss_hot: make crossings, recorded on the schematic array before the extraction (doc/crossings.md): th at slow MOS, 85 C, avdd 3.0 V, wcs passives reads a time constant of 5.25 ns at 1.25 V against the 5 ns target; the figure holds the bench's 1 kOhm source and the 1.1 pF wcs hold cap as well as the switch, which the bench does not separate, and the switch is not widened yet
-- vi_stage_diode_cascode: vi_sweep at ff_hot: the diode-side PMOS cascode of the signal vi_stage leaves saturation in the sweep, least Vds - Vdsat -0.181 V (vi_sweep at ff_hot in the last CI run, extracted array), while the V-to-I error stays 0.0129 LSB and the follower margin 0.912 V; vcasp or the cascode's size is not changed yet, so the mirror's Vds match at low input rests on the diode device alone there
+- pegsar:spec:mirror_margin: vi_sweep on the drawn mirror reads a least margin of 0.021 V at ff_hot, 0.062 V at ss_cold and 0.105 V at tt (the last CI run, as README names it), against 0.1 V; every device stays saturated. A fixed vcasp cannot keep all four mirror devices 0.1 V out of triode over the 5 to 1 current range at ff_hot, where the diode-side cascode needs Vsd(MA) under about 0.42 V at 0.25 V of input and MA needs over about 0.36 V at 1.25 V, while Vsd(MA) itself moves about 0.07 V with the current. Three recorded attempts on the schematic (design failures, "Signal mirror cascode window") brought it from -0.181 V at ff_hot to the landed mirror W 192 um L 2 um, cascode W 480 um L 1 um and vcasp diode W 8 um; a cascode bias that follows the signal current is the fix left
 - converter_offset_gap: make transitions on the schematic array, before the extraction, puts the whole converter at tt about 0.6 mV below the offset bench's parts at tt without mismatch (design review DR5); the quarter-LSB transition staircase leaves about 0.45 mV on that figure, and no finer staircase has been run to resolve or explain it
+- vi_stage:lvs: tool: signoff 1.6c stops the LVS of vi_stage at "XDW uses isolbox, which is neither a defined subcircuit nor a device of the kit", and the kit's KLayout deck that it falls back on for the isolbox leaves the isolbox's I terminal on a net of its own, never avdd; what stands in is the project's own extraction (layout/vi_stage.tcl writes Magic's devices and capacitance with the isolbox as the schematic has it), which signoff's pex check matches against the schematic device by device, and the cell's DRC, which passes
+- toolnotes_drawn_leaves: finds in the shared tool notes, which the project cannot edit: they say to keep "c" for vi_stage's isolbox, but signoff refuses Magic's extraction of a cell with an isolbox altogether and needs the project's own (extracted = path), which layout/vi_stage.tcl writes; and the kit's FET generator traps met while drawing are not in them (gbc is the guard ring's bottom contact, not the gate's, which is botc; botc 0 shifts the device in its cell and the kit's deck then flags pSD.i and pSD.j; a thin-oxide device's drain Metal2 comes within 0.12 um of its gate Metal2 unless viadrn and viasrc are 0; w is one finger's width)
