@@ -435,7 +435,7 @@ the numbering above. Figures are from the schematic unless said otherwise.
        vi_stage's fingers gathered into its six devices. levels16 took 24.3 CPU minutes over
        three corners against 48.7 in the last CI run before the leaves were drawn, and convert
        1.9 against 4.7. The offset bench's T/H part reads its pedestal with a 1 ns step limit.
-     - The CPU table of the CI run: 142.0 CPU minutes for the whole run in the same CI run, with levels16 at 24.3 and the offset bench at 47.7; one convert at tt 1.9.
+     - The CPU table of the CI run: 142.0 CPU minutes for the whole run in the same CI run, with levels16 at 24.3 and the offset bench at 47.7, and one convert at tt 1.9; the same code took 149.9 in a second CI run, at the ceiling and above the 130 aimed at, so the block decks without mismatch (vi_sweep, cmp_trip, loop and the model's block runs) are the next to take the merged array.
    * - DR27
      - Linearity is shown only to half an LSB.
      - the datasheet says less than it seems to
@@ -480,7 +480,7 @@ the numbering above. Figures are from the schematic unless said otherwise.
        checks the groups against the schematic's 256, 64 and 1 to 128 units. dnl, the offset
        bench and its gain parts keep every unit. 150 CPU minutes is the ceiling, 130 the aim.
      - tests/test_merge_array.py (the merge, the refusal, a group that differs, a missing unit);
-       the CPU table: 142.0 CPU minutes for the whole run in the same CI run, with levels16 at 24.3 and the offset bench at 47.7; one convert at tt 1.9.
+       the CPU table: 142.0 CPU minutes for the whole run in the same CI run, with levels16 at 24.3 and the offset bench at 47.7, and one convert at tt 1.9; the same code took 149.9 in a second CI run, at the ceiling and above the 130 aimed at, so the block decks without mismatch (vi_sweep, cmp_trip, loop and the model's block runs) are the next to take the merged array.
    * - DR34
      - 400 kS/s at ss_cold is not the same circuit for free.
      - would trade a binding row for a stretch mode

@@ -74,11 +74,15 @@ reads 0.021 V at ff_hot against 0.1 V after three recorded attempts, and stands 
 signoff/pending with vi_stage's LVS, which signoff cannot run on the isolbox. Rows still open,
 with their reasons, are in signoff/pending, which CI prints, and in the datasheet's last section.
 
-That CI run cost 142.0 CPU minutes in all, within the 150 that we allow ourselves so that a
-2-core machine finishes inside CI's 120 minutes, though above the 130 that we aim at. Its
-sign-offs took 1163 s (pegsar), 165 s (dac_array) and 45 s or less each for the five drawn
-leaves, of wall time on 8 logical CPUs with nothing else running. .ci/run prints each bench's
-share.
+That CI run cost 142.0 CPU minutes in all, and a second CI run on a clean clone of the commit
+that brought these documents gave the same figures in 149.9. Both are within the 150 that we
+allow ourselves so that a 2-core machine finishes inside CI's 120 minutes, but above the 130 that
+we aim at, and the second sits at the ceiling. The offset bench (47.7 and 51.8 CPU minutes) and
+levels16 (24.3 and 25.8) are most of it. The next cut is the array merge in the block decks that
+run without mismatch (vi_sweep, cmp_trip, loop, and the model's own block runs). The sign-offs
+took 1163 s and 1238 s (pegsar), 165 s and 158 s (dac_array) and 49 s or less each for the five
+drawn leaves, of wall time on 8 logical CPUs with nothing else running. .ci/run prints each
+bench's share.
 
 ## Ports
 
