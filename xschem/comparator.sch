@@ -4,12 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {R1 and R2 in four series segments each (A to D), 386u in all, interleaved in the layout} 100 100 0 0 0.2 0.2 {}
-T {first segments of R1 and R2} 100 -700 0 0 0.2 0.2 {}
-T {first halves of M1 and M2} 120 -480 0 0 0.2 0.2 {}
-T {M1 and M2 in two halves each (w 20u, ng 2), 40u in all, for the cross-quad} 100 370 0 0 0.2 0.2 {}
-T {end dummies of the resistor row, tied to vss} 1000 100 0 0 0.2 0.2 {}
 T {preamplifier} 100 -960 0 0 0.3 0.3 {}
+T {loads drawn as four interleaved segments, pair as a cross-quad} 100 -925 0 0 0.2 0.2 {}
 T {50k loads, gain 6.8 at tt} 285 -650 0 1 0.2 0.2 {}
 T {area 120u2 for offset} 120 -500 0 0 0.2 0.2 {}
 T {two vbn units} 465 -300 0 0 0.2 0.2 {}
@@ -28,7 +24,9 @@ T {than the 1u pull-downs at dvdd 1.14 V} 2520 -140 0 0 0.2 0.2 {}
 T {output buffer, 1u/0.5u for one kit cell input} 2940 -920 0 0 0.2 0.2 {}
 N 300 -790 300 -800 {}
 N 500 -730 500 -800 {}
+N 300 -730 300 -600 {}
 N 300 -600 300 -550 {}
+N 500 -670 500 -600 {}
 N 500 -600 500 -550 {}
 N 300 -490 300 -440 {}
 N 300 -440 350 -440 {}
@@ -247,10 +245,10 @@ N 2470 -200 2600 -200 {}
 N 2600 -200 2800 -200 {}
 N 2800 -200 3020 -200 {}
 N 3020 -200 3070 -200 {}
-C {sg13g2_pr/rppd.sym} 300 -760 0 1 {name=R1A w=2e-6 l=96.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 500 -700 0 1 {name=R2A w=2e-6 l=96.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 280 -520 0 0 {name=M1A l=3u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 -520 0 1 {name=M2B l=3u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 300 -760 0 1 {name=R1 w=2e-6 l=386e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 -700 0 1 {name=R2 w=2e-6 l=386e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 -520 0 0 {name=M1 l=3u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 -520 0 1 {name=M2 l=3u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 380 -380 0 0 {name=MT l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 -700 0 0 {name=M9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 -700 0 1 {name=M7 l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -331,39 +329,3 @@ C {iopin.sym} 50 -800 0 1 {name=p5 lab=avdd}
 C {iopin.sym} 50 -860 0 1 {name=p6 lab=dvdd}
 C {iopin.sym} 50 -200 0 1 {name=p7 lab=vss}
 C {ipin.sym} 50 -380 0 0 {name=p8 lab=vbn}
-C {lab_pin.sym} 300 -730 0 0 {name=l101 lab=r1_1}
-C {lab_pin.sym} 500 -670 0 0 {name=l102 lab=r2_1}
-C {sg13g2_pr/rppd.sym} 150 200 0 1 {name=R1B w=2e-6 l=96.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 150 170 0 0 {name=l103 lab=r1_1}
-C {lab_pin.sym} 150 230 0 0 {name=l104 lab=r1_2}
-C {sg13g2_pr/rppd.sym} 300 200 0 1 {name=R1C w=2e-6 l=96.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 170 0 0 {name=l105 lab=r1_2}
-C {lab_pin.sym} 300 230 0 0 {name=l106 lab=r1_3}
-C {sg13g2_pr/rppd.sym} 450 200 0 1 {name=R1D w=2e-6 l=96.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 450 170 0 0 {name=l107 lab=r1_3}
-C {lab_pin.sym} 450 230 0 0 {name=l108 lab=pa_n}
-C {sg13g2_pr/rppd.sym} 600 200 0 1 {name=R2B w=2e-6 l=96.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 170 0 0 {name=l109 lab=r2_1}
-C {lab_pin.sym} 600 230 0 0 {name=l110 lab=r2_2}
-C {sg13g2_pr/rppd.sym} 750 200 0 1 {name=R2C w=2e-6 l=96.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 750 170 0 0 {name=l111 lab=r2_2}
-C {lab_pin.sym} 750 230 0 0 {name=l112 lab=r2_3}
-C {sg13g2_pr/rppd.sym} 900 200 0 1 {name=R2D w=2e-6 l=96.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 170 0 0 {name=l113 lab=r2_3}
-C {lab_pin.sym} 900 230 0 0 {name=l114 lab=pa_p}
-C {sg13g2_pr/rppd.sym} 1050 200 0 1 {name=RD1 w=2e-6 l=96.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1050 170 0 0 {name=l115 lab=vss}
-C {lab_pin.sym} 1050 230 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 200 0 1 {name=RD2 w=2e-6 l=96.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 170 0 0 {name=l117 lab=vss}
-C {lab_pin.sym} 1200 230 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 450 0 0 {name=M1B l=3u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 420 0 0 {name=l119 lab=pa_n}
-C {lab_pin.sym} 180 450 0 0 {name=l120 lab=inp}
-C {lab_pin.sym} 220 480 0 0 {name=l121 lab=tail}
-C {lab_pin.sym} 220 450 0 1 {name=l122 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 450 0 0 {name=M2A l=3u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 420 0 0 {name=l123 lab=pa_p}
-C {lab_pin.sym} 480 450 0 0 {name=l124 lab=inn}
-C {lab_pin.sym} 520 480 0 0 {name=l125 lab=tail}
-C {lab_pin.sym} 520 450 0 1 {name=l126 lab=vss}
