@@ -15,7 +15,8 @@ xshift clk_buf clk_hv clk dvdd avdd 0 level_shifter
 cw_clk clk 0 40f
 
 * INPUTS
-* 20 kOhm, the Thevenin resistance of sum and of ref_div, about the balance at avdd/2
+* 20 kOhm, the Thevenin resistance of sum and of ref_div, about the balance at avdd/2, with
+* the 80 fF route load that the top puts on sum and ref_div
 vp drive_p 0 {vdd/2}
 vn drive_n 0 {vdd/2}
 rp drive_p inp 20k

@@ -9,17 +9,28 @@ rref vref_s vref 200
 vin_src vin_s 0 0.75
 rin vin_s vin 1k
 
-* CONTROLLER PINS HELD: tracking, code 128, clock high so that the comparator precharges
-vclk clk 0 {vddd}
-vsample sample 0 {vddd}
-vdac7 dac7 0 {vddd}
-vdac6 dac6 0 0
-vdac5 dac5 0 0
-vdac4 dac4 0 0
-vdac3 dac3 0 0
-vdac2 dac2 0 0
-vdac1 dac1 0 0
-vdac0 dac0 0 0
+* CONTROLLER PINS HELD through 100 Ohm: tracking, code 128, clock high so that the comparator
+* precharges
+vclk clk_s 0 {vddd}
+rclk clk_s clk 100
+vsample sample_s 0 {vddd}
+rsample sample_s sample 100
+vdac7 dac7_s 0 {vddd}
+rdac7 dac7_s dac7 100
+vdac6 dac6_s 0 0
+rdac6 dac6_s dac6 100
+vdac5 dac5_s 0 0
+rdac5 dac5_s dac5 100
+vdac4 dac4_s 0 0
+rdac4 dac4_s dac4 100
+vdac3 dac3_s 0 0
+rdac3 dac3_s dac3 100
+vdac2 dac2_s 0 0
+rdac2 dac2_s dac2 100
+vdac1 dac1_s 0 0
+rdac1 dac1_s dac1 100
+vdac0 dac0_s 0 0
+rdac0 dac0_s dac0 100
 
 xadc vin vref clk sample dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 cmp avdd dvdd 0 pegsar_analog
 
