@@ -89,12 +89,13 @@ vclk clk_s 0 0
 rclk clk_s clk_hvb 100
 
 .option method=gear reltol=1e-4
-.save v(vhold) v(sig_src) v(sig_gate) v(xvi_sig.fd) i(vsense) @n.xvi_sig.xmf_1.nsg13_hv_nmos[vdss]
-* The drawn stage's devices are probed at their first finger; every finger has the same bias.
-.save @n.xvi_sig.xma_1.nsg13_hv_pmos[vds] @n.xvi_sig.xma_1.nsg13_hv_pmos[vdss]
-.save @n.xvi_sig.xmac_1.nsg13_hv_pmos[vds] @n.xvi_sig.xmac_1.nsg13_hv_pmos[vdss]
-.save @n.xvi_sig.xmb_1.nsg13_hv_pmos[vds] @n.xvi_sig.xmb_1.nsg13_hv_pmos[vdss]
-.save @n.xvi_sig.xmbc_1.nsg13_hv_pmos[vds] @n.xvi_sig.xmbc_1.nsg13_hv_pmos[vdss]
+.save v(vhold) v(sig_src) v(sig_gate) v(xvi_sig.fd) i(vsense) @n.xvi_sig.xmf.nsg13_hv_nmos[vdss]
+* On the drawn stage's own extraction a probe reaches a device's first finger, which has the
+* same bias as every other.
+.save @n.xvi_sig.xma.nsg13_hv_pmos[vds] @n.xvi_sig.xma.nsg13_hv_pmos[vdss]
+.save @n.xvi_sig.xmac.nsg13_hv_pmos[vds] @n.xvi_sig.xmac.nsg13_hv_pmos[vdss]
+.save @n.xvi_sig.xmb.nsg13_hv_pmos[vds] @n.xvi_sig.xmb.nsg13_hv_pmos[vdss]
+.save @n.xvi_sig.xmbc.nsg13_hv_pmos[vds] @n.xvi_sig.xmbc.nsg13_hv_pmos[vdss]
 
 .control
 let vhigh = @vavdd[dc]
@@ -106,7 +107,7 @@ foreach bit 0 1 2 3 4 5 6 7
   alter vdb$bit dc = 0
 end
 op
-let margin = v(xvi_sig.fd) - v(sig_src) - @n.xvi_sig.xmf_1.nsg13_hv_nmos[vdss]
+let margin = v(xvi_sig.fd) - v(sig_src) - @n.xvi_sig.xmf.nsg13_hv_nmos[vdss]
 echo "follower_margin_1v3_v = $&margin"
 let gate = v(sig_gate)
 echo "gate_at_1v3_v = $&gate"
@@ -160,19 +161,19 @@ while step lt points
   end
   let rows = last + 1
   * a device's own figures read while the run is stopped are those of its last point
-  let follower_vdss = @n.xvi_sig.xmf_1.nsg13_hv_nmos[vdss]
+  let follower_vdss = @n.xvi_sig.xmf.nsg13_hv_nmos[vdss]
   let margins[step] = v(xvi_sig.fd)[last] - v(sig_src)[last] - follower_vdss
   * diode-side PMOS cascode, whose Vds shrinks at low input
-  let diode_vds = @n.xvi_sig.xmac_1.nsg13_hv_pmos[vds]
-  let diode_vdss = @n.xvi_sig.xmac_1.nsg13_hv_pmos[vdss]
+  let diode_vds = @n.xvi_sig.xmac.nsg13_hv_pmos[vds]
+  let diode_vdss = @n.xvi_sig.xmac.nsg13_hv_pmos[vdss]
   let diode_margins[step] = abs(diode_vds) - abs(diode_vdss)
   * least of the four mirror devices
   let least_here = diode_margins[step]
-  let device_margin = abs(@n.xvi_sig.xma_1.nsg13_hv_pmos[vds]) - abs(@n.xvi_sig.xma_1.nsg13_hv_pmos[vdss])
+  let device_margin = abs(@n.xvi_sig.xma.nsg13_hv_pmos[vds]) - abs(@n.xvi_sig.xma.nsg13_hv_pmos[vdss])
   let least_here = least_here - (least_here gt device_margin) * (least_here - device_margin)
-  let device_margin = abs(@n.xvi_sig.xmb_1.nsg13_hv_pmos[vds]) - abs(@n.xvi_sig.xmb_1.nsg13_hv_pmos[vdss])
+  let device_margin = abs(@n.xvi_sig.xmb.nsg13_hv_pmos[vds]) - abs(@n.xvi_sig.xmb.nsg13_hv_pmos[vdss])
   let least_here = least_here - (least_here gt device_margin) * (least_here - device_margin)
-  let device_margin = abs(@n.xvi_sig.xmbc_1.nsg13_hv_pmos[vds]) - abs(@n.xvi_sig.xmbc_1.nsg13_hv_pmos[vdss])
+  let device_margin = abs(@n.xvi_sig.xmbc.nsg13_hv_pmos[vds]) - abs(@n.xvi_sig.xmbc.nsg13_hv_pmos[vdss])
   let least_here = least_here - (least_here gt device_margin) * (least_here - device_margin)
   let mirror_margins[step] = least_here
   let step = step + 1

@@ -8,7 +8,8 @@ file mkdir $output
 # matched pair has the same neighbours. A dummy body closes each end.
 # Each resistor runs as a serpentine from the left end to the right end: links inside a block
 # are on top and nest, links across a block boundary are below and nest, so one metal layer
-# carries them all.
+# carries them all. A segment is 96.14 um, not 771/8, so that with the seven extra pairs of end
+# contacts each resistor stays at the schematic's 40 kOhm.
 set pitch 7.0
 set length 96.14
 set pattern {A C B D D B C A}

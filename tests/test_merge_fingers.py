@@ -57,19 +57,19 @@ def test_fingers_are_named_after_their_device_and_keep_their_own_lines():
         "X2 b b vdd vdd sg13_hv_pmos w=10u l=1u",
         "X3 vdd vdd vdd vdd sg13_hv_pmos w=10u l=2u"), SCHEMATIC)
     assert counts == {"XMA": 2, "XMB": 1}
-    assert f"XMA_1 out a vdd vdd sg13_hv_pmos {FINGER}" in text
+    assert f"XMA out a vdd vdd sg13_hv_pmos {FINGER}" in text
     assert f"XMA_2 vdd a out vdd sg13_hv_pmos {FINGER}" in text
-    assert "XMB_1 b b vdd vdd sg13_hv_pmos w=10u l=1u" in text
+    assert "XMB b b vdd vdd sg13_hv_pmos w=10u l=1u" in text
     assert "X3 " not in text
 
 
 def test_gather_works_on_one_subcircuit_of_a_whole_netlist():
-    cell = extraction(f"XMA_1 out a vdd vdd sg13_hv_pmos {FINGER}", f"XMA_2 vdd a out vdd sg13_hv_pmos {FINGER}",
-                      "XMB_1 b b vdd vdd sg13_hv_pmos w=10u l=1u")
+    cell = extraction(f"XMA out a vdd vdd sg13_hv_pmos {FINGER}", f"XMA_2 vdd a out vdd sg13_hv_pmos {FINGER}",
+                      "XMB b b vdd vdd sg13_hv_pmos w=10u l=1u")
     netlist = ".subckt other x y\nX0 x y vdd vdd sg13_hv_pmos w=10u l=2u\n.ends\n" + cell
     text, counts = merge_fingers.gather(netlist, SCHEMATIC, "stage")
     assert counts == {"XMA": 2, "XMB": 1}
     assert "X0 x y vdd vdd sg13_hv_pmos w=10u l=2u" in text
-    assert "XMA_1" not in text and "XMA out a vdd vdd" in text
+    assert "XMA_2" not in text and "XMA out a vdd vdd sg13_hv_pmos w=2e-05" in text
     with pytest.raises(ValueError, match="0 definitions"):
         merge_fingers.gather(netlist, SCHEMATIC, "missing")

@@ -7,7 +7,8 @@
 Magic writes every finger of a multi-finger MOS as a device of its own, with source and drain
 swapped on every other finger, and the common-centroid halves of one schematic device as more
 devices still: 147 devices for vi_stage's six. The command names each finger after its schematic
-device (XMA_1, XMA_2 and so on, as drawn), so that benches can probe the drawn devices, and drops
+device (XMA, XMA_2, XMA_3 and so on, as drawn), so that a bench probes the first finger under the
+schematic's own name, whichever netlist it runs on, and drops
 the shorted dummies (all four terminals on one net), as LVS does. Each finger keeps its own
 mismatch draw, as the silicon does: the kit draws W and L once a device, so one device of 16
 fingers would carry 16 fingers' worth of length error in one draw.
@@ -99,7 +100,8 @@ def name_fingers(extracted, schematic):
     lines, counts = [], {}
     for (name, *_), fingers in devices:
         for number_, (line, _, _) in enumerate(fingers, 1):
-            lines.append(f"{name}_{number_} {line.split(None, 1)[1]}")
+            finger = name if number_ == 1 else f"{name}_{number_}"
+            lines.append(f"{finger} {line.split(None, 1)[1]}")
         counts[name] = len(fingers)
     return with_devices(kept, lines), counts
 

@@ -19,6 +19,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dnl  # noqa: E402
 import measure  # noqa: E402
+import merge_array  # noqa: E402
 from offset import with_cells  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,6 +44,13 @@ def run(name, text, header, netlist, work):
 def block_parameters(header, netlist, work, temp_c):
     bench = lambda name: (ROOT / "benches" / name).read_text()
     parameters = {}
+
+    # These runs have no mismatch, so they take the array merged and vi_stage's fingers gathered
+    # (tools/merge_array.py), which refuses a mismatch header.
+    merged, _ = merge_array.merged_for_run(Path(header).read_text(), Path(netlist).read_text())
+    netlist = Path(work) / "netlist_merged_blocks.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(merged)
 
     # DAC
     folder, _ = run("dnl", bench("dnl.sp"), header, netlist, work)
