@@ -409,7 +409,7 @@ the numbering above. Figures are from the schematic unless said otherwise.
        tools/offset_parts.py prints their sigmas in CI. vi_resistors is drawn as eight bodies,
        ABBA BAAB with a dummy at each end, and its own row holds the sigma of R1/R2 with its
        wiring resistance.
-     - gain_mismatch, a row of the project's own: the CI run on a clean clone of the commit "vi_stage's fingers keep their own mismatch draws in the converter's benches, named after the schematic's devices, and are gathered only in runs without mismatch; the offset bench's comparator search spans 20 mV and its T/H pedestal run takes a 1 ns step limit": gain error mean -0.387%, sigma 0.398%, mean - 3 sigma -1.580% and mean + 3 sigma +0.806% over 20 seeds at tt (parts' sigmas 0.137% resistors, 0.264% signal mirror, 0.100% A2's offset, 0.278% reference mirror, 0.043% array, RSS 0.421%); block parts with dac_array, vi_resistors, sum_load, vi_opamp, vi_stage and comparator extracted. vi_resistors' own row
+     - gain_mismatch, a row of the project's own: the CI run on a clean clone of the commit "loop, vi_sweep, cmp_trip and the model's block runs take the merged array and vi_stage's gathered fingers, since none of them runs with mismatch; the first finger of each drawn vi_stage device carries the schematic's name, so vi_sweep probes it in every netlist; sum_load's script gives the segment length's reason": gain error mean -0.387%, sigma 0.398%, mean - 3 sigma -1.580% and mean + 3 sigma +0.806% over 20 seeds at tt (parts' sigmas 0.137% resistors, 0.264% signal mirror, 0.100% A2's offset, 0.278% reference mirror, 0.043% array, RSS 0.421%); block parts with dac_array, vi_resistors, sum_load, vi_opamp, vi_stage and comparator extracted. vi_resistors' own row
        (signoff/vi_resistors.toml, Magic's resistance extraction): sigma 0.123% at tt, ss_cold and ff_hot over 20 seeds, in the same run.
    * - DR24
      - The track-and-hold is in no row, and its time constant read 5.25 ns at the ss_hot
@@ -432,10 +432,11 @@ the numbering above. Figures are from the schematic unless said otherwise.
      - blocks landing
      - The whole-converter benches without mismatch (convert, convert400, power, settle and
        levels16) take the array with each bit's units merged into one device (DR33), and
-       vi_stage's fingers gathered into its six devices. levels16 took 24.3 CPU minutes over
-       three corners against 48.7 in the last CI run before the leaves were drawn, and convert
-       1.9 against 4.7. The offset bench's T/H part reads its pedestal with a 1 ns step limit.
-     - The CPU table of the CI run: 142.0 CPU minutes for the whole run in the same CI run, with levels16 at 24.3 and the offset bench at 47.7, and one convert at tt 1.9; the same code took 149.9 in a second CI run, at the ceiling and above the 130 aimed at, so the block decks without mismatch (vi_sweep, cmp_trip, loop and the model's block runs) are the next to take the merged array.
+       vi_stage's fingers gathered into its six devices, and so do loop, vi_sweep, cmp_trip and
+       the model's block runs. levels16 took 20.4 CPU minutes over three corners against 48.7
+       in the last CI run before the leaves were drawn, and convert 1.8 against 4.7. The offset
+       bench's T/H part reads its pedestal with a 1 ns step limit.
+     - The CPU table of the CI run: 112.4 CPU minutes for the whole run in the same CI run, with levels16 at 20.4, the offset bench at 46.6 and one convert at tt 1.8. Before loop, vi_sweep, cmp_trip and the model's block runs took the merged array too, the same converter took 142.0, 149.9 and 156.5 CPU minutes in three CI runs (design failures, "CI over its CPU ceiling").
    * - DR27
      - Linearity is shown only to half an LSB.
      - the datasheet says less than it seems to
@@ -475,12 +476,12 @@ the numbering above. Figures are from the schematic unless said otherwise.
        2-core machine.
      - would corrupt a binding row; blocks landing
      - The merge is made only inside a command bench, on the netlist that signoff hands it
-       (tools/merge_array.py, through tools/merged_deck.py and levels16). It refuses a header
+       (tools/merge_array.py, through tools/merged_deck.py, levels16 and the model's block runs). It refuses a header
        that loads a mismatch section, refuses a bit whose units differ in any net or size, and
        checks the groups against the schematic's 256, 64 and 1 to 128 units. dnl, the offset
        bench and its gain parts keep every unit. 150 CPU minutes is the ceiling, 130 the aim.
      - tests/test_merge_array.py (the merge, the refusal, a group that differs, a missing unit);
-       the CPU table: 142.0 CPU minutes for the whole run in the same CI run, with levels16 at 24.3 and the offset bench at 47.7, and one convert at tt 1.9; the same code took 149.9 in a second CI run, at the ceiling and above the 130 aimed at, so the block decks without mismatch (vi_sweep, cmp_trip, loop and the model's block runs) are the next to take the merged array.
+       the CPU table: 112.4 CPU minutes for the whole run in the same CI run, with levels16 at 20.4, the offset bench at 46.6 and one convert at tt 1.8. Before loop, vi_sweep, cmp_trip and the model's block runs took the merged array too, the same converter took 142.0, 149.9 and 156.5 CPU minutes in three CI runs (design failures, "CI over its CPU ceiling").
    * - DR34
      - 400 kS/s at ss_cold is not the same circuit for free.
      - would trade a binding row for a stretch mode

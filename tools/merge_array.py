@@ -79,8 +79,8 @@ def merged_for_run(header, netlist):
     """Merged netlist text for a run whose header is given, and a line that says what was merged.
 
     Refuses a mismatch run, and an array whose groups are not the schematic's. vi_stage's fingers
-    are gathered into its schematic devices as well (tools/merge_fingers.py), which is exact in
-    the same runs.
+    are gathered into its schematic devices as well (tools/merge_fingers.py), which keeps every
+    current but not every junction capacitance (that module says why).
     """
     refuse_mismatch(header)
     text, counts = merge_units(netlist)

@@ -14,8 +14,10 @@ mismatch draw, as the silicon does: the kit draws W and L once a device, so one 
 fingers would carry 16 fingers' worth of length error in one draw.
 
 In runs without mismatch, gather() writes each schematic device as one line again, with the
-fingers' widths and junction areas summed and ng the finger count, which is far cheaper and
-exact there. Every capacitance and other device line is kept either way.
+fingers' widths and junction areas summed and ng the finger count, which is far cheaper. The
+currents are the same, but the junction capacitance is not exactly so: Magic gives some fingers
+no junction area, and the kit computes its own area for a finger, or a gathered device, that has
+none. Every capacitance and other device line is kept either way.
 """
 
 import re

@@ -25,7 +25,7 @@ The analog part runs from avdd (3.0 to 3.6 V, sg13_hv devices) and the controlle
 
 doc/datasheet.md holds every figure with its run and with what it comes from: the model, the
 schematic, or the extracted layout. The table below points into it. Its figures come from the CI
-run (.ci/run) on a clean clone of the commit "vi_stage's fingers keep their own mismatch draws in the converter's benches, named after the schematic's devices, and are gathered only in runs without mismatch; the offset bench's comparator search spans 20 mV and its T/H pedestal run takes a 1 ns step limit", with 8 logical CPUs. signoff/dac_array.toml,
+run (.ci/run) on a clean clone of the commit "loop, vi_sweep, cmp_trip and the model's block runs take the merged array and vi_stage's gathered fingers, since none of them runs with mismatch; the first finger of each drawn vi_stage device carries the schematic's name, so vi_sweep probes it in every netlist; sum_load's script gives the segment length's reason", with 8 logical CPUs. signoff/dac_array.toml,
 signoff/vi_resistors.toml, signoff/sum_load.toml, signoff/vi_opamp.toml and
 signoff/comparator.toml give SIGNOFF PASS; signoff/pegsar.toml and signoff/vi_stage.toml give
 SIGNOFF OPEN, each with one item that stands in signoff/pending (below). One bench alone runs as
@@ -44,11 +44,15 @@ around it as schematic fixtures. The model's rows (sndr, and the model side of
 model_agreement) run the real-number model (rtl/pegsar_model.sv) with parameters from block
 runs at the same corner.
 
-The whole-converter benches that run without mismatch (convert, convert400, power, settle,
-levels16 and transitions) take the array with each bit's units merged into one device
-(tools/merge_array.py, through tools/merged_deck.py or levels16). The merge is exact there and
-about four times faster; it refuses a header with a mismatch section, so dnl, the offset bench
-and its gain parts always see every unit as its own instance.
+The benches that hold the array and run without mismatch (convert, convert400, power, settle,
+levels16, transitions, loop, vi_sweep, cmp_trip, and the model's block runs in levels16 and sine)
+take it with each bit's units merged into one device, and vi_stage with its fingers gathered into
+its six devices (tools/merge_array.py, through tools/merged_deck.py, levels16 and
+tools/model_params.py). The array merge is exact there and about four times faster. Gathering the
+fingers keeps every current but not every junction capacitance, because the kit computes its own
+junction area for a finger or device that Magic left at zero; the kickback row moved by about
+0.1 mV with it (design failures). The merge refuses a header with a mismatch section, so dnl, the
+offset bench and its gain parts always see every unit and every finger as its own instance.
 
 | Row | Result | Datasheet |
 |---|---|---|
@@ -60,7 +64,7 @@ and its gain parts always see every unit as its own instance.
 | power | 1.538 mW at tt; met | Electrical characteristics, power |
 | sndr | 49.73 dB or more at every corner, on the model; met | Electrical characteristics, SNDR; Typical performance |
 | model_agreement | model and transistors give the same 16 codes at every corner; met | Electrical characteristics |
-| loop_signal, loop_reference, startup | 77.5 deg or more; 8.95 uA or more; met | Electrical characteristics |
+| loop_signal, loop_reference, startup | 77.7 deg or more; 8.95 uA or more; met | Electrical characteristics |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs; met | Conversion and serial timing |
 | logic_setup, logic_hold, logic_route | 9.49 ns and 0.111 ns of slack, 0 violations; met | Electrical characteristics, controller |
 
@@ -74,15 +78,11 @@ reads 0.021 V at ff_hot against 0.1 V after three recorded attempts, and stands 
 signoff/pending with vi_stage's LVS, which signoff cannot run on the isolbox. Rows still open,
 with their reasons, are in signoff/pending, which CI prints, and in the datasheet's last section.
 
-That CI run cost 142.0 CPU minutes in all, and a second CI run on a clean clone of the commit
-that brought these documents gave the same figures in 149.9. Both are within the 150 that we
-allow ourselves so that a 2-core machine finishes inside CI's 120 minutes, but above the 130 that
-we aim at, and the second sits at the ceiling. The offset bench (47.7 and 51.8 CPU minutes) and
-levels16 (24.3 and 25.8) are most of it. The next cut is the array merge in the block decks that
-run without mismatch (vi_sweep, cmp_trip, loop, and the model's own block runs). The sign-offs
-took 1163 s and 1238 s (pegsar), 165 s and 158 s (dac_array) and 49 s or less each for the five
-drawn leaves, of wall time on 8 logical CPUs with nothing else running. .ci/run prints each
-bench's share.
+That CI run cost 112.4 CPU minutes in all, within the 150 that we allow ourselves so that a
+2-core machine finishes inside CI's 120 minutes, and below the 130 that we aim at. The offset
+bench (46.6 CPU minutes) and levels16 (20.4) are most of it. Its sign-offs took 780 s (pegsar),
+176 s (dac_array) and 53 s or less each for the five drawn leaves, of wall time on 8 logical CPUs
+with nothing else running. .ci/run prints each bench's share.
 
 ## Ports
 

@@ -85,7 +85,7 @@ corners with a 5% derate (see the characteristics below).
 
 ## Electrical characteristics
 
-The figures come from the CI run on a clean clone of the commit "vi_stage's fingers keep their own mismatch draws in the converter's benches, named after the schematic's devices, and are gathered only in runs without mismatch; the offset bench's comparator search spans 20 mV and its T/H pedestal run takes a 1 ns step limit"
+The figures come from the CI run on a clean clone of the commit "loop, vi_sweep, cmp_trip and the model's block runs take the merged array and vi_stage's gathered fingers, since none of them runs with mismatch; the first finger of each drawn vi_stage device carries the schematic's name, so vi_sweep probes it in every netlist; sum_load's script gives the segment length's reason"
 (.ci/run, 8 logical CPUs), except where a row names another run. The three corners are tt
 (typical MOS, avdd 3.3 V, dvdd 1.2 V, 27 C), ss_cold (slow MOS, 3.0 V, 1.14 V, -40 C, worst-case
 resistors and capacitors) and ff_hot (fast MOS, 3.6 V, 1.26 V, 85 C, best-case passives). Min and
@@ -115,10 +115,10 @@ its parameters from block runs at the same corner.
 | Model against transistors | 16 levels | 0 | 0 | 0 | LSB | levels16 | model and drawn leaves |
 | MSB settling error | ss_cold, worst of four steps | | | 0.0116 | LSB | settle | drawn leaves |
 | Comparator decision time | 2 mV overdrive | 4.67 | 4.79 | 5.00 | ns | cmp_resolve | drawn comparator |
-| Comparator trip shift from its networks | | -0.037 | -0.013 | -0.006 | mV | cmp_trip | drawn leaves |
+| Comparator trip shift from its networks | | -0.128 | -0.109 | -0.073 | mV | cmp_trip | drawn leaves, vi_stage's fingers gathered |
 | V-to-I error against its line | 0.25 to 1.25 V | 0.0009 | 0.0015 | 0.0024 | LSB | vi_sweep | drawn leaves |
 | Signal mirror margin, least Vds - Vdsat | 0.25 to 1.25 V | 0.021 | 0.105 | 0.105 | V | vi_sweep | drawn leaves |
-| V-to-I loop phase margin | both loops, worst case | 77.5 | 78.9 | 78.9 | deg | loop | drawn leaves |
+| V-to-I loop phase margin | both loops, worst case | 77.7 | 79.0 | 79.0 | deg | loop | drawn leaves |
 | Level shifter delay | avdd 3.0 and 3.6 V, 0.2 pF | 2.72 | 3.08 | 3.20 | ns | shifter | schematic |
 | Bias core current | after start-up | 8.95 | 12.3 | 17.2 | uA | startup | schematic |
 | Power | tt, 200 kS/s | | 1.538 | | mW | power | drawn leaves |
@@ -156,7 +156,7 @@ bench does not split the avdd current among the blocks.
 ![Transfer and error of the 16 levels](datasheet_levels16.png)
 
 The 16 whole-converter levels at the three sign-off corners, each placed at the code centre that
-the corner's model predicts (within 1.69 mV of the designed one) and drawn at its code's designed
+the corner's model predicts (within 1.68 mV of the designed one) and drawn at its code's designed
 centre (levels16, transistors with the drawn leaves' extractions, in the CI run named above).
 
 ![DNL and INL](datasheet_dnl_inl.png)
