@@ -75,7 +75,7 @@ typical: all
 	signoff sim signoff/pegsar.toml convert --corner tt
 
 # RECORDED RUNS OUTSIDE CI
-.PHONY: offset200 transitions converter85us crossings gain_sweep flow plots
+.PHONY: offset200 transitions converter85us crossings gain_sweep flow plots dnl200
 
 CROSSINGS := ss_hot ff_hot_low ff_cold_low ss_cold_high ss_cold_low_r ff_hot_high_r
 BLOCK_BENCHES := startup th vi_sweep loop cmp_resolve cmp_trip shifter dnl steer
@@ -84,8 +84,14 @@ offset200: all
 	signoff sim signoff/pegsar.toml offset --corner tt --samples 200 --out build/offset200
 	python3 tools/offset_parts.py build/offset200
 
+# the converter's transitions at 11 codes, in 1/16 and 1/8 LSB steps, four decks side by side
 transitions: all
-	signoff sim signoff/pegsar.toml transitions --corner tt
+	signoff sim signoff/pegsar.toml transitions --corner tt --out build/transitions
+
+# the drawn array's DNL over 200 seeds at every corner, with its wiring resistance
+dnl200: all
+	signoff sim signoff/dac_array.toml dnl --samples 200 -j 4 --out build/dnl200
+	python3 tools/spread.py build/dnl200/spec/values.csv dnl
 
 converter85us: all
 	signoff sim signoff/pegsar.toml levels16 --corner tt

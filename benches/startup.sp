@@ -22,15 +22,23 @@ xlc4 avdd vcasp avdd avdd sg13_hv_pmos w=40u l=1u ng=4 m=1
 xcopy copy vbn 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 vcopy avdd copy 0
 
+* START-UP BRANCH READ THROUGH A REPLICA
+* The extraction renumbers devices, so MS2's current cannot be probed by name. A replica of MS2
+* (w 0.5u, l 120u, a diode from avdd) is held at the drawn cell's su node by a buffer, so it
+* carries the branch's current and loads nothing.
+esu su_copy 0 xbias.su 0 1
+xrep rep_drain su_copy avdd avdd sg13_hv_pmos w=0.5u l=120u ng=1 m=1
+vrep rep_drain su_copy 0
+
 .option method=gear reltol=1e-4
-.save v(avdd) v(vbn) v(vbp) v(vcasp) i(vcopy) @n.xbias.xms3.nsg13_hv_pmos[ids]
+.save v(avdd) v(vbn) v(vbp) v(vcasp) i(vcopy) i(vrep)
 
 .control
 tran 5n 20u
 meas tran core_fast find i(vcopy) at=20u
 let bias_ua = 1e6 * core_fast
 echo "bias_ua = $&bias_ua"
-meas tran kick_fast find @n.xbias.xms3.nsg13_hv_pmos[ids] at=20u
+meas tran kick_fast find i(vrep) at=20u
 let share = 100 * abs(kick_fast / core_fast)
 echo "startup_share_pct = $&share"
 
@@ -41,7 +49,7 @@ tran 50n 150u
 meas tran core_slow find i(vcopy) at=150u
 let bias_ua = 1e6 * core_slow
 echo "bias_ua = $&bias_ua"
-meas tran kick_slow find @n.xbias.xms3.nsg13_hv_pmos[ids] at=150u
+meas tran kick_slow find i(vrep) at=150u
 let share = 100 * abs(kick_slow / core_slow)
 echo "startup_share_pct = $&share"
 .endc

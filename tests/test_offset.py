@@ -85,7 +85,7 @@ def test_gain_parts_have_their_signs():
 
 def test_model_takes_the_composed_offset_into_its_intercept():
     parts = ZERO | {"vi_intercept_mv": 2.0, "divider_mv": 0.5, "pedestal_mv": 0.25, "comparator_mv": 1.0}
-    figures = {"vi_slope_us": 50.0, "cmp_noise_uv": 150.0}
+    figures = {"vi_slope_us": 50.0, "sum_noise_uv": 150.0}
     parameters = offset.model_parameters(figures, parts, CURRENTS, 27.0)
     # the line crosses zero current at 2.0 - 0.5 - 0.25 mV
     assert -parameters["vi_intercept"] / parameters["vi_slope"] == pytest.approx(1.25e-3)
@@ -94,6 +94,12 @@ def test_model_takes_the_composed_offset_into_its_intercept():
     assert parameters["w7"] == pytest.approx(128.0)
 
 
+def test_model_takes_the_input_noise_to_sum_through_the_slope():
+    parameters = offset.model_parameters({"vi_slope_us": 45.0, "sum_noise_uv": 150.0}, ZERO, CURRENTS, 27.0)
+    # 150 uV at the input, 45 uS into 20 kOhm
+    assert parameters["noise"] == pytest.approx(135e-6)
+
+
 def test_model_refuses_a_value_that_is_not_a_number():
     with pytest.raises(ValueError):
-        offset.model_parameters({"vi_slope_us": float("nan"), "cmp_noise_uv": 150.0}, ZERO, CURRENTS, 27.0)
+        offset.model_parameters({"vi_slope_us": float("nan"), "sum_noise_uv": 150.0}, ZERO, CURRENTS, 27.0)

@@ -4,8 +4,8 @@
 Each bench that runs the model calls block_parameters() in its own folder: the DAC's unit, bit
 weights and pedestal from the dnl deck on the array's extraction, the V-to-I's slope and
 intercept from vi_sweep at 11 points, the comparator's trip point from cmp_trip's real-network
-search in six steps (0.3 mV, a twelfth of an LSB at sum), and its noise from cmp_noise (.noise,
-an estimate). kT/C of the 1 pF hold capacitor follows the corner's temperature. Nothing is
+search in six steps (0.3 mV, a twelfth of an LSB at sum), and the noise of the whole summing node
+from sum_noise (.noise, an estimate). kT/C of the 1 pF hold capacitor follows the corner's temperature. Nothing is
 cached between benches.
 """
 
@@ -85,8 +85,10 @@ def block_parameters(header, netlist, work, temp_c):
     trip = trip.replace("0.7538", f"{balance:.6f}")
     _, text = run("cmp_trip", trip, header, netlist, work)
     parameters["trip"] = 1e-3 * measure.read_figures(text, ["trip_real_mv"])["trip_real_mv"]
-    _, text = run("cmp_noise", bench("cmp_noise.sp"), header, netlist, work)
-    parameters["noise"] = 1e-6 * measure.read_figures(text, ["cmp_noise_uv"])["cmp_noise_uv"]
+    # The noise is referred to the converter's input and the model adds it at sum.
+    _, text = run("sum_noise", bench("sum_noise.sp"), header, netlist, work)
+    input_noise = 1e-6 * measure.read_figures(text, ["sum_noise_uv"])["sum_noise_uv"]
+    parameters["noise"] = input_noise * parameters["vi_slope"] * SUM_OHM
     parameters["r_sum"] = SUM_OHM
 
     # HOLD CAPACITOR

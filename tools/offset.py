@@ -124,7 +124,7 @@ def model_parameters(figures, parts, currents, temp_c):
     parameters = {"vi_slope": slope, "vi_intercept": -slope * zero_current_v, "unit": unit,
                   "pedestal": currents["ped"] / unit}
     parameters |= {f"w{bit}": currents[f"b{bit}"] / unit for bit in range(8)}
-    parameters |= {"r_sum": SUM_OHM, "trip": 1e-3 * parts["comparator_mv"], "noise": 1e-6 * figures["cmp_noise_uv"],
+    parameters |= {"r_sum": SUM_OHM, "trip": 1e-3 * parts["comparator_mv"], "noise": 1e-6 * figures["sum_noise_uv"] * slope * SUM_OHM,
                    "ktc": math.sqrt(BOLTZMANN * (temp_c + 273.15) / HOLD_F)}
     for name, value in parameters.items():
         if not math.isfinite(value):
@@ -192,7 +192,7 @@ def main():
     print(f"gain_error_pct = {gain_error_pct(1e-6 * vi['vi_slope_us'], bits):.4f}")
 
     # SINE ON THE MODEL WITH THIS SAMPLE'S OFFSET AND GAIN
-    noise = measure.read_figures(run("noise", bench("cmp_noise.sp"), header, netlist, work), ["cmp_noise_uv"])
+    noise = measure.read_figures(run("noise", bench("sum_noise.sp"), header, netlist, work), ["sum_noise_uv"])
     parameters = model_parameters(vi | noise, parts, currents, float(os.environ["SIGNOFF_TEMP"]))
     for name, value in model_sine(parameters, work).items():
         print(f"{name} = {value:.3f}" if "sndr" in name else f"{name} = {value:d}")

@@ -1,9 +1,11 @@
-# sar_ctrl at 2 MHz on dvdd (1.14 to 1.26 V). Read by the flow before the clock tree and again after
-# it (post_cts.tcl sets ::clock_tree_built), when the port budgets count from the registers' mean
+# sar_ctrl on dvdd (1.14 to 1.26 V). Read by the flow before the clock tree and again after it
+# (post_cts.tcl sets ::clock_tree_built), when the port budgets count from the registers' mean
 # clock arrival.
 current_design sar_ctrl
 
-set clk_period 500
+# Timed at 4 MHz (400 kS/s). Every budget below is a fraction of the period or a fixed time, so
+# slack at 250 ns also holds at the 2 MHz clock.
+set clk_period 250
 create_clock -name clk -period $clk_period [get_ports clk]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
@@ -34,7 +36,7 @@ set host_outputs [get_ports {sdo sdo_frame data[*] eoc}]
 set_output_delay {*}$outside -max [expr {0.2 * $clk_period}] $host_outputs
 set_output_delay {*}$outside -min 0.0 $host_outputs
 
-# dac and sample step the analog part, whose DAC settles over the 250 ns up to the comparator's
+# dac and sample step the analog part, whose DAC settles over the half period up to the comparator's
 # falling-edge strobe (the settle bench); the controller may take 10 ns of it after the rising edge.
 set analog_outputs [get_ports {dac[*] sample}]
 set_output_delay {*}$outside -max [expr {$clk_period - 10.0}] $analog_outputs
