@@ -102,8 +102,10 @@ gain_sweep: all
 
 # the datasheet's curves from a finished sign-off run, remade by hand and committed
 RUN ?= build/signoff
+TRANSITIONS ?= build/transitions
+DNL200 ?= build/dnl200
 plots:
-	python3 doc/datasheet_plots.py $(RUN)
+	python3 doc/datasheet_plots.py $(RUN) $(TRANSITIONS) $(DNL200)
 
 # sar_ctrl through the kit's stock OpenROAD flow, from scratch, into build/flow
 flow:

@@ -50,6 +50,34 @@ let node_lsb_mv = 1e3 * node_lsb
 echo "node_lsb_mv = $&node_lsb_mv"
 echo "msb_error_lsb = $&falling"
 echo "msb_error_lsb = $&rising"
+
+* the same error 125 ns after the step, where the strobe falls at 4 MHz
+meas tran sum_off_125 find v(xadc.sum) at=9.125u
+meas tran sum_on_125 find v(xadc.sum) at=12.125u
+let falling_125 = abs(sum_off_125 - sum_off) / node_lsb
+let rising_125 = abs(sum_on_125 - sum_on_end) / node_lsb
+echo "msb_error_125_lsb = $&falling_125"
+echo "msb_error_125_lsb = $&rising_125"
+
+* EXCURSION
+* How far sum leaves the span between its level before the step and its settled level, in
+* either direction, within 250 ns of the step: an update kick shows here and not at 250 ns.
+meas tran off_top max v(xadc.sum) from=9u to=9.25u
+meas tran off_bottom min v(xadc.sum) from=9u to=9.25u
+meas tran on_top max v(xadc.sum) from=12u to=12.25u
+meas tran on_bottom min v(xadc.sum) from=12u to=12.25u
+let off_excursion = (off_top - sum_off) / node_lsb
+let below = (sum_on - off_bottom) / node_lsb
+if below > off_excursion
+  let off_excursion = below
+end
+let on_excursion = (on_top - sum_off) / node_lsb
+let below = (sum_on_end - on_bottom) / node_lsb
+if below > on_excursion
+  let on_excursion = below
+end
+echo "msb_excursion_lsb = $&off_excursion"
+echo "msb_excursion_lsb = $&on_excursion"
 * lowest sum once the master line has charged, and the MSB and pedestal cascodes' Vds - Vdsat
 * with the MSB trial on, just before it switches
 meas tran lowest_sum_v min v(xadc.sum) from=8u to=15u
@@ -73,6 +101,28 @@ let bottom_lsb_mv = 1e3 * bottom_lsb
 echo "bottom_node_lsb_mv = $&bottom_lsb_mv"
 echo "msb_error_lsb = $&bottom_falling"
 echo "msb_error_lsb = $&bottom_rising"
+meas tran bottom_off_125 find v(xadc.sum) at=18.125u
+meas tran bottom_on_125 find v(xadc.sum) at=21.125u
+let bottom_falling_125 = abs(bottom_off_125 - bottom_off) / bottom_lsb
+let bottom_rising_125 = abs(bottom_on_125 - bottom_on_end) / bottom_lsb
+echo "msb_error_125_lsb = $&bottom_falling_125"
+echo "msb_error_125_lsb = $&bottom_rising_125"
+meas tran bottom_off_top max v(xadc.sum) from=18u to=18.25u
+meas tran bottom_off_bottom min v(xadc.sum) from=18u to=18.25u
+meas tran bottom_on_top max v(xadc.sum) from=21u to=21.25u
+meas tran bottom_on_bottom min v(xadc.sum) from=21u to=21.25u
+let bottom_off_excursion = (bottom_off_top - bottom_off) / bottom_lsb
+let below = (bottom_on - bottom_off_bottom) / bottom_lsb
+if below > bottom_off_excursion
+  let bottom_off_excursion = below
+end
+let bottom_on_excursion = (bottom_on_top - bottom_off) / bottom_lsb
+let below = (bottom_on_end - bottom_on_bottom) / bottom_lsb
+if below > bottom_on_excursion
+  let bottom_on_excursion = below
+end
+echo "msb_excursion_lsb = $&bottom_off_excursion"
+echo "msb_excursion_lsb = $&bottom_on_excursion"
 meas tran bottom_lowest_sum_v min v(xadc.sum) from=15u to=24u
 meas tran bottom_msb_cascode_margin_v find msb_cascode at=17.999u
 meas tran bottom_ped_cascode_margin_v find ped_cascode at=17.999u

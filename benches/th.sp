@@ -1,6 +1,10 @@
 track_hold settling and pedestal
 .option method=gear reltol=1e-4
 
+* The second run's source impedance, the largest that the datasheet allows
+.param rbig=10k
+.csparam rbig={rbig}
+
 * SUPPLIES AND BIAS
 va avdd 0 {vdd}
 vd dvdd 0 {vddd}
@@ -35,11 +39,8 @@ xload iout ref_div avdd 0 sum_load
 
 .control
 save v(vhold) v(vin) v(src)
-tran 0.2n 7.1u
 
 let ln10 = ln(10)
-let tau_worst = 0
-let ped_worst = 0
 let step_at = vector(5)
 let step_at[0] = 0.301u
 let step_at[1] = 1.801u
@@ -52,46 +53,89 @@ let level[1] = 0.5
 let level[2] = 0.75
 let level[3] = 1.0
 let level[4] = 1.25
-
+let tau_worst = 0
+let ped_small = 0
+let ped_big = 0
+let track_big = 0
 let failures = 0
-let k = 0
-while k < 5
-  let from_time = step_at[k]
-  let hold_time = from_time + 0.699u
-  let near_level = level[k] - 8m
-  let close_level = level[k] - 0.8m
-  let after_hold = hold_time + 50n
-  let t_near = -1
-  let t_close = -1
-  let held = -1
-  let source = -1
-  meas tran t_near when v(vhold)=$&near_level rise=1 from=$&from_time
-  meas tran t_close when v(vhold)=$&close_level rise=1 from=$&from_time
-  meas tran held find v(vhold) at=$&after_hold
-  meas tran source find v(src) at=$&after_hold
-  let this_level = level[k]
-  if t_near > 0 & t_close > t_near & held > 0 & source > 0
-    let tau = (t_close - t_near)/ln10
-    let pedestal = held - source
-    echo "level $&this_level V tau $&tau s pedestal $&pedestal V"
-    if tau > tau_worst
-      let tau_worst = tau
-    end
-    if abs(pedestal) > ped_worst
-      let ped_worst = abs(pedestal)
-    end
+
+* RUNS
+* The 1 kOhm run times the settling, and its steps are held to 0.5 ns: 0.2 ns moved tau by under
+* 1% at 40% more CPU. The run with the large source only reads levels, and a 1 ns step moved them
+* by 0.02 mV or less.
+let run = 0
+while run < 2
+  if run = 0
+    tran 0.2n 7.1u 0 0.5n
   else
-    echo "Error: no settling or pedestal measurement at $&this_level V"
-    let failures = failures + 1
+    alter rsrc = $&rbig
+    tran 0.2n 7.1u 0 1n
   end
-  let k = k + 1
+
+  let k = 0
+  while k < 5
+    let from_time = step_at[k]
+    let hold_time = from_time + 0.699u
+    let before_hold = hold_time - 2n
+    let after_hold = hold_time + 50n
+    let near_level = level[k] - 8m
+    let close_level = level[k] - 0.8m
+    let t_near = -1
+    let t_close = -1
+    let tracked = -1
+    let held = -1
+    let source = -1
+    meas tran tracked find v(vhold) at=$&before_hold
+    meas tran held find v(vhold) at=$&after_hold
+    meas tran source find v(src) at=$&after_hold
+    let this_level = level[k]
+    if run = 0
+      meas tran t_near when v(vhold)=$&near_level rise=1 from=$&from_time
+      meas tran t_close when v(vhold)=$&close_level rise=1 from=$&from_time
+      if t_near > 0 & t_close > t_near & held > 0 & source > 0
+        let tau = (t_close - t_near)/ln10
+        let pedestal = held - source
+        echo "1k: level $&this_level V tau $&tau s pedestal $&pedestal V"
+        if tau > tau_worst
+          let tau_worst = tau
+        end
+        if abs(pedestal) > ped_small
+          let ped_small = abs(pedestal)
+        end
+      else
+        echo "Error: no settling or pedestal measurement at $&this_level V"
+        let failures = failures + 1
+      end
+    else
+      if tracked > 0 & held > 0 & source > 0
+        let pedestal = held - source
+        let track_error = tracked - source
+        echo "$&rbig Ohm: level $&this_level V tracking $&track_error V pedestal $&pedestal V"
+        if abs(pedestal) > ped_big
+          let ped_big = abs(pedestal)
+        end
+        if abs(track_error) > track_big
+          let track_big = abs(track_error)
+        end
+      else
+        echo "Error: no pedestal measurement at $&this_level V with $&rbig Ohm"
+        let failures = failures + 1
+      end
+    end
+    let k = k + 1
+  end
+  let run = run + 1
 end
 
 if failures = 0
   let th_tau_ns = tau_worst*1e9
-  let th_pedestal_mv = ped_worst*1e3
+  let th_pedestal_1k_mv = ped_small*1e3
+  let th_pedestal_mv = ped_big*1e3
+  let th_track_mv = track_big*1e3
   echo "th_tau_ns = $&th_tau_ns"
+  echo "th_pedestal_1k_mv = $&th_pedestal_1k_mv"
   echo "th_pedestal_mv = $&th_pedestal_mv"
+  echo "th_track_mv = $&th_track_mv"
 end
 .endc
 .end

@@ -1,4 +1,5 @@
-# Draws the datasheet's curves from a finished sign-off run (make plots RUN=<clone>/build/signoff).
+# Draws the datasheet's curves from a finished sign-off run (make plots RUN=<clone>/build/signoff),
+# with the INL from make transitions and the DNL spread from make dnl200 where those runs are given.
 import re
 import sys
 from pathlib import Path
@@ -78,8 +79,45 @@ def spectrum(run):
     figure.savefig(OUT / "datasheet_sine_spectrum.png")
 
 
+# INL AT THE CONVERTER'S OWN TRANSITIONS, TRANSISTORS AND MODEL
+def transition_inl(folder):
+    found = figures(folder / "spec/transitions/tt/command.log")
+    codes = sorted(int(name.split("_")[1]) for name in found if re.fullmatch(r"transition_\d+_v", name))
+    figure, axes = small()
+    for prefix, label, style in (("", "transistors", "o-"), ("model_", "model", "s--")):
+        volts = np.array([found[f"{prefix}transition_{code}_v"] for code in codes])
+        step = (volts[-1] - volts[0]) / (codes[-1] - codes[0])
+        inl = (volts - volts[0]) / step - (np.array(codes) - codes[0])
+        axes.plot(codes, inl, style, markersize=3, label=label)
+    axes.set_xlabel("code")
+    axes.set_ylabel("INL at the transition (LSB)")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / "datasheet_transitions_inl.png")
+
+
+# DNL OVER 200 SEEDS
+def dnl_spread(folder):
+    import spread
+
+    by_corner = spread.read(folder / "spec/values.csv", "dnl")
+    figure, axes = small()
+    bins = np.linspace(0, max(max(values) for values in by_corner.values()) * 1.05, 30)
+    for corner in CORNERS:
+        axes.hist(by_corner[corner], bins=bins, histtype="step", label=corner)
+    axes.set_xlabel("worst DNL of a seed (LSB)")
+    axes.set_ylabel("seeds")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / "datasheet_dnl200.png")
+
+
 if __name__ == "__main__":
     run = Path(sys.argv[1])
     levels16(run)
     linearity(run)
     spectrum(run)
+    if len(sys.argv) > 2 and sys.argv[2]:
+        transition_inl(Path(sys.argv[2]))
+    if len(sys.argv) > 3 and sys.argv[3]:
+        dnl_spread(Path(sys.argv[3]))

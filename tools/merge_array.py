@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 CELL = "dac_array"
 UNITS = {"mref": 256, "ped": 64, **{f"b{bit}": 2**bit for bit in range(8)}}
+FINGERED = ("vi_stage", "dac_steering")
 MISMATCH = re.compile(r"(?im)^\s*\.lib\s+\S+\s+\S*mismatch\b")
 
 
@@ -78,17 +79,19 @@ def merge_units(netlist):
 def merged_for_run(header, netlist):
     """Merged netlist text for a run whose header is given, and a line that says what was merged.
 
-    Refuses a mismatch run, and an array whose groups are not the schematic's. vi_stage's fingers
-    are gathered into its schematic devices as well (tools/merge_fingers.py), which keeps every
-    current but not every junction capacitance (that module says why).
+    Refuses a mismatch run, and an array whose groups are not the schematic's. The fingers of
+    vi_stage and dac_steering are gathered into their schematic devices as well
+    (tools/merge_fingers.py), which keeps every current but not every junction capacitance (that
+    module says why).
     """
     refuse_mismatch(header)
     text, counts = merge_units(netlist)
     if counts != UNITS:
         raise ValueError(f"the array's groups are {counts}, not the schematic's {UNITS}")
     said = "merged array: " + ", ".join(f"{net} {count}" for net, count in counts.items()) + " units"
-    if re.search(r"(?im)^\s*\.subckt\s+vi_stage\b", text):
-        schematic = (ROOT / "build/netlist/vi_stage.spice").read_text()
-        text, fingers = merge_fingers.gather(text, schematic, "vi_stage")
-        said += "; vi_stage gathered: " + ", ".join(f"{name} {count}" for name, count in fingers.items()) + " fingers"
+    for cell in FINGERED:
+        if re.search(rf"(?im)^\s*\.subckt\s+{cell}\b", text):
+            schematic = (ROOT / f"build/netlist/{cell}.spice").read_text()
+            text, fingers = merge_fingers.gather(text, schematic, cell)
+            said += f"; {cell} gathered: {sum(fingers.values())} fingers into {len(fingers)} devices"
     return text, said
