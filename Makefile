@@ -89,8 +89,9 @@ transitions: all
 	signoff sim signoff/pegsar.toml transitions --corner tt --out build/transitions
 
 # the drawn array's DNL over 200 seeds at every corner, with its wiring resistance
+DNL_JOBS ?= 4
 dnl200: all
-	signoff sim signoff/dac_array.toml dnl --samples 200 -j 4 --out build/dnl200
+	signoff sim signoff/dac_array.toml dnl --samples 200 -j $(DNL_JOBS) --out build/dnl200
 	python3 tools/spread.py build/dnl200/spec/values.csv dnl
 
 converter85us: all

@@ -6,7 +6,7 @@ vdvdd dvdd 0 {vddd}
 xbias avdd 0 vbp vbn vcasp bias
 
 * HELD INPUT AND REFERENCE
-vin in 0 0.25
+vin in 0 dc 0.25 pwl(0 0.25)
 xrs in vhold 0 rppd w=2e-6 l=7.45e-6 m=1 b=0
 xch vhold 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 vref_src vref_s 0 1.0
@@ -28,22 +28,22 @@ xsteer ped b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 d
 + sum avdd 0 vbp dac_steering
 
 * BIT DRIVES AT AVDD LEVEL
-vd0 d0s 0 0
-vd1 d1s 0 0
-vd2 d2s 0 0
-vd3 d3s 0 0
-vd4 d4s 0 0
-vd5 d5s 0 0
-vd6 d6s 0 0
-vd7 d7s 0 0
-vdb0 db0s 0 {vdd}
-vdb1 db1s 0 {vdd}
-vdb2 db2s 0 {vdd}
-vdb3 db3s 0 {vdd}
-vdb4 db4s 0 {vdd}
-vdb5 db5s 0 {vdd}
-vdb6 db6s 0 {vdd}
-vdb7 db7s 0 {vdd}
+vd0 d0s 0 dc 0 pwl(0 0)
+vd1 d1s 0 dc 0 pwl(0 0)
+vd2 d2s 0 dc 0 pwl(0 0)
+vd3 d3s 0 dc 0 pwl(0 0)
+vd4 d4s 0 dc 0 pwl(0 0)
+vd5 d5s 0 dc 0 pwl(0 0)
+vd6 d6s 0 dc 0 pwl(0 0)
+vd7 d7s 0 dc 0 pwl(0 0)
+vdb0 db0s 0 dc {vdd} pwl(0 {vdd})
+vdb1 db1s 0 dc {vdd} pwl(0 {vdd})
+vdb2 db2s 0 dc {vdd} pwl(0 {vdd})
+vdb3 db3s 0 dc {vdd} pwl(0 {vdd})
+vdb4 db4s 0 dc {vdd} pwl(0 {vdd})
+vdb5 db5s 0 dc {vdd} pwl(0 {vdd})
+vdb6 db6s 0 dc {vdd} pwl(0 {vdd})
+vdb7 db7s 0 dc {vdd} pwl(0 {vdd})
 rd0 d0s d0 1k
 rd1 d1s d1 1k
 rd2 d2s d2 1k
@@ -124,6 +124,78 @@ let t_end = points * hold
 let t_stop = 0
 let t_last = 0
 let rows = 0
+
+* LEVELS AS PWL SOURCES
+* The input and the drives follow PWL waves set before the run, so every edge is a breakpoint.
+* Altered DC values at each stop stopped the run on the follower's isolbox diode once the
+* steering latch flipped (design failures, "V-to-I sweep stopped again on the steering latch").
+let corners = 2 * points - 1
+let wave_t = vector(corners)
+let wave_in = vector(corners)
+let wave_code = vector(corners)
+let step = 0
+while step lt points
+  let level = 0.25 + step * (1.0 / (points - 1))
+  * balancing code
+  let code = floor(step * 256 / (points - 1))
+  let code = code - (code gt 255) * (code - 255)
+  let corner = 2 * step
+  if step gt 0
+    let wave_t[corner - 1] = step * hold - 1n
+    let wave_in[corner - 1] = wave_in[corner - 2]
+    let wave_code[corner - 1] = wave_code[corner - 2]
+  end
+  let wave_t[corner] = step * hold
+  let wave_in[corner] = level
+  let wave_code[corner] = code
+  let step = step + 1
+end
+let pairs_in = vector(2 * corners)
+let k = 0
+while k lt corners
+  let pairs_in[2 * k] = wave_t[k]
+  let pairs_in[2 * k + 1] = wave_in[k]
+  let k = k + 1
+end
+foreach bit 0 1 2 3 4 5 6 7
+  let wave_high = vhigh * (floor(wave_code / 2^$bit) % 2)
+  let pairs_high = vector(2 * corners)
+  let pairs_low = vector(2 * corners)
+  let k = 0
+  while k lt corners
+    let pairs_high[2 * k] = wave_t[k]
+    let pairs_high[2 * k + 1] = wave_high[k]
+    let pairs_low[2 * k] = wave_t[k]
+    let pairs_low[2 * k + 1] = vhigh - wave_high[k]
+    let k = k + 1
+  end
+  let pairs_d$bit = pairs_high
+  let pairs_db$bit = pairs_low
+end
+alter @vin[pwl] = [ $&pairs_in ]
+alter @vd0[pwl] = [ $&pairs_d0 ]
+alter @vd1[pwl] = [ $&pairs_d1 ]
+alter @vd2[pwl] = [ $&pairs_d2 ]
+alter @vd3[pwl] = [ $&pairs_d3 ]
+alter @vd4[pwl] = [ $&pairs_d4 ]
+alter @vd5[pwl] = [ $&pairs_d5 ]
+alter @vd6[pwl] = [ $&pairs_d6 ]
+alter @vd7[pwl] = [ $&pairs_d7 ]
+alter @vdb0[pwl] = [ $&pairs_db0 ]
+alter @vdb1[pwl] = [ $&pairs_db1 ]
+alter @vdb2[pwl] = [ $&pairs_db2 ]
+alter @vdb3[pwl] = [ $&pairs_db3 ]
+alter @vdb4[pwl] = [ $&pairs_db4 ]
+alter @vdb5[pwl] = [ $&pairs_db5 ]
+alter @vdb6[pwl] = [ $&pairs_db6 ]
+alter @vdb7[pwl] = [ $&pairs_db7 ]
+* the run's operating point at the first level, code 0
+alter vin dc = 0.25
+foreach bit 0 1 2 3 4 5 6 7
+  alter vd$bit dc = 0
+  alter vdb$bit dc = $&vhigh
+end
+
 * -1 marks a point that was not read; such a point fails the run.
 let x = vector(points) * 0 - 1
 let y = vector(points) * 0 - 1
@@ -132,17 +204,6 @@ let diode_margins = vector(points)
 let mirror_margins = vector(points)
 let step = 0
 while step lt points
-  let level = 0.25 + step * (1.0 / (points - 1))
-  * balancing code
-  let code = floor(step * 256 / (points - 1))
-  let code = code - (code gt 255) * (code - 255)
-  foreach bit 0 1 2 3 4 5 6 7
-    let high = vhigh * (floor(code / 2^$bit) % 2)
-    let low = vhigh - high
-    alter vd$bit dc = $&high
-    alter vdb$bit dc = $&low
-  end
-  alter vin dc = $&level
   let t_stop = (step + 1) * hold - 2n
   delete all
   stop when time > $&t_stop
