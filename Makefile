@@ -75,7 +75,7 @@ typical: all
 	signoff sim signoff/pegsar.toml convert --corner tt
 
 # RECORDED RUNS OUTSIDE CI
-.PHONY: offset200 transitions converter85us crossings gain_sweep flow plots dnl200
+.PHONY: offset200 transitions converter85us crossings gain_sweep flow plots dnl200 th_sources
 
 CROSSINGS := ss_hot ff_hot_low ff_cold_low ss_cold_high ss_cold_low_r ff_hot_high_r
 BLOCK_BENCHES := startup th vi_sweep loop cmp_resolve cmp_trip shifter dnl steer
@@ -93,6 +93,10 @@ DNL_JOBS ?= 4
 dnl200: all
 	signoff sim signoff/dac_array.toml dnl --samples 200 -j $(DNL_JOBS) --out build/dnl200
 	python3 tools/spread.py build/dnl200/spec/values.csv dnl
+
+# the drawn T/H's pedestal from 20, 50 and 100 kOhm sources, beside its rows' 1 and 10 kOhm
+th_sources: all
+	signoff sim signoff/track_hold.toml th --at rbig=20k,50k,100k -j 3 --out build/th_sources
 
 converter85us: all
 	signoff sim signoff/pegsar.toml levels16 --corner tt

@@ -24,16 +24,16 @@ def test_missing_part_fails():
 
 
 def test_pedestal_is_extrapolated_to_zero_input():
-    text = ("level 0.25 V tau 2.8e-09 s pedestal 4.0e-04 V\n"
-            "level 7.500000e-01 V tau 2.8e-09 s pedestal 3.0e-04 V\n"
-            "level 1.25 V tau 2.8e-09 s pedestal 2.0e-04 V\n")
+    text = ("1k: level 0.25 V tau 2.8e-09 s pedestal 4.0e-04 V\n"
+            "1k: level 7.500000e-01 V tau 2.8e-09 s pedestal 3.0e-04 V\n"
+            "1k: level 1.25 V tau 2.8e-09 s pedestal 2.0e-04 V\n")
     # 0.4 mV at 0.25 V falling 0.2 mV a volt gives 0.45 mV at zero
     assert offset.pedestal_intercept_mv(text) == pytest.approx(0.45)
 
 
 def test_pedestal_without_both_ends_fails():
     with pytest.raises(ValueError):
-        offset.pedestal_intercept_mv("level 0.25 V tau 2.8e-09 s pedestal 4.0e-04 V\n")
+        offset.pedestal_intercept_mv("1k: level 0.25 V tau 2.8e-09 s pedestal 4.0e-04 V\n")
     with pytest.raises(ValueError):
         offset.pedestal_intercept_mv("garbled\n")
 

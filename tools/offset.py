@@ -76,9 +76,9 @@ def run(name, text, header, netlist, work):
 
 
 def pedestal_intercept_mv(text):
-    """T/H pedestal extrapolated to zero input from the runs at 0.25 and 1.25 V."""
+    """T/H pedestal extrapolated to zero input from th's 1 kOhm runs at 0.25 and 1.25 V."""
     levels = dict((float(level), float(pedestal)) for level, pedestal in
-                  re.findall(r"(?m)^level (\S+) V tau \S+ s pedestal (\S+) V", text))
+                  re.findall(r"(?m)^1k: level (\S+) V tau \S+ s pedestal (\S+) V", text))
     if 0.25 not in levels or 1.25 not in levels:
         raise ValueError("the th run printed no pedestal at 0.25 V and 1.25 V")
     slope = levels[1.25] - levels[0.25]
@@ -165,13 +165,15 @@ def main():
     parts["comparator_mv"] = measure.read_figures(text, ["trip_real_mv"])["trip_real_mv"]
     text = run("divider", DIVIDER_DECK, header, netlist, work)
     parts["divider_mv"] = measure.read_figures(text, ["divider_mv"])["divider_mv"]
-    # The offset takes only the pedestal, which a 1 ns step limit reads within 7 uV of th's own
-    # 0.2 ns (both at tt on the drawn leaves) in under a third of the time; th's time constant
-    # keeps the finer steps.
+    # The offset takes only the pedestal from the 1 kOhm source that the converter's benches
+    # drive, so th runs its first run alone, with the 1 ns step limit of its large-source run;
+    # th's own time constant keeps the finer steps.
     th = bench("th.sp")
-    if th.count("tran 0.2n 7.1u\n") != 1:
-        raise ValueError("th.sp has no 'tran 0.2n 7.1u' line to give a step limit")
-    th = th.replace("tran 0.2n 7.1u\n", "tran 0.2n 7.1u 0 1n\n")
+    for line in ("while run < 2\n", "    tran 0.2n 7.1u 0 0.5n\n"):
+        if th.count(line) != 1:
+            raise ValueError(f"th.sp has no single {line.strip()!r} line to narrow to the 1 kOhm run")
+    th = th.replace("while run < 2\n", "while run < 1\n")
+    th = th.replace("    tran 0.2n 7.1u 0 0.5n\n", "    tran 0.2n 7.1u 0 1n\n")
     parts["pedestal_mv"] = pedestal_intercept_mv(run("th", th, header, netlist, work))
     text = run("pedestal_units", bench("dnl.sp"), header, netlist, work)
     array = measure.read_figures(text, ["pedestal_error_lsb", "r2_ohm", "a2_offset_mv", "ref_mirror_pct"])

@@ -171,30 +171,46 @@ with its tt parameters from block runs (sine, in the same run).
 
 ## Layout
 
-Six leaves are drawn, each by a short Magic script under layout/ with the kit's device
+Every analog leaf is drawn, each by a short Magic script under layout/ with the kit's device
 generators and hand-placed wires. Each has a configuration of its own that checks the kit's DRC,
-matches the layout against the schematic and holds the leaf's matching row over 20 mismatch
-seeds at every corner on its extraction. The sizes are those of the drawn cells.
+matches the layout against the schematic and holds the leaf's own row at every corner on its
+extraction: a matching row over 20 mismatch seeds for the six matching leaves, a functional row
+for the other four. The sizes are the bounding boxes of the drawn cells' GDS.
 
-| Leaf | Size, um | Area, um2 | What the floorplan holds |
-|---|---|---|---|
-| dac_array | 432.5 x 403.9 | 174,695 | 575 units in a common-centroid core with the master interleaved, 244 dummies, equal source and ground straps for every bit |
-| vi_resistors | 41.3 x 60.8 | 2,509 | R1 and R2 as eight bodies in one row, ABBA BAAB, a dummy at each end, one current direction, links of equal length |
-| sum_load | 268.2 x 128.1 | 34,360 | the sum divider and its ref_div twin in eight segments a resistor, interleaved, dummies at the ends, the twin's capacitors beside it |
-| vi_opamp | 90.3 x 62.1 | 5,607 | the input pair as a cross-quad with dummies, the NMOS mirror interleaved, the Miller capacitor and zero resistor |
-| vi_stage | 153.4 x 44.2 | 6,777 | mirror and cascodes in common-centroid rows with dummies, the follower in its isolbox |
-| comparator | 105.5 x 145.4 | 15,338 | the preamplifier pair as a cross-quad with its loads interleaved, the StrongARM mirrored about one net bus, the SR latch and level-down beside it |
+| Leaf | Size, um | Area, um2 | In the block | What the floorplan holds |
+|---|---|---|---|---|
+| dac_array | 432.5 x 403.9 | 174,695 | 1 | 575 units in a common-centroid core with the master interleaved, 244 dummies, equal source and ground straps for every bit |
+| dac_steering | 427.8 x 87.8 | 37,548 | 1 | each bit's cascode and steering pair in the bit order of the array's drain tracks, the cross-coupled NAND drivers beside them, the driver rail and its 1.35 pF cap_cmim |
+| sum_load | 268.2 x 128.1 | 34,360 | 1 | the sum divider and its ref_div twin in eight segments a resistor, interleaved, dummies at the ends, the twin's capacitors beside it |
+| comparator | 105.5 x 145.4 | 15,338 | 1 | the preamplifier pair as a cross-quad with its loads interleaved, the StrongARM mirrored about one net bus, the SR latch and level-down beside it |
+| vi_stage | 153.4 x 44.2 | 6,777 | 2 | mirror and cascodes in common-centroid rows with dummies, the follower in its isolbox |
+| vi_opamp | 90.3 x 62.1 | 5,607 | 2 | the input pair as a cross-quad with dummies, the NMOS mirror interleaved, the Miller capacitor and zero resistor |
+| bias | 135.5 x 69.0 | 9,352 | 1 | the beta multiplier's pair and its rppd, the start-up branch, the mirror outputs for the op-amps, the comparator and vcasp |
+| vi_resistors | 41.3 x 60.8 | 2,509 | 1 | R1 and R2 as eight bodies in one row, ABBA BAAB, a dummy at each end, one current direction, links of equal length |
+| track_hold | 76.0 x 27.0 | 2,052 | 1 | the CMOS switch with its half-size dummies symmetric about vhold, the 1 pF hold cap and the 1 pF input cap beside them, both phases reaching switch and dummies in the same order |
+| level_shifter | 15.0 x 60.2 | 905 | 10 | one cell, placed ten times in the top |
 
-The track-and-hold, the bias, the DAC steering, the level shifter and the top are not drawn yet,
-so the block's full size and floorplan are not known. The pictures below are made by
-doc/layout_picture.py (make pictures) from each leaf's GDS.
+With each leaf counted as often as the block holds it, the leaves cover 309,700 um2, and the
+eleven kit buffers about 120 um2 more. The top is not drawn yet. Stacked as the plan places them
+(the array at the bottom, the steering along its drain edge, sum_load and the comparator above
+it, the two V-to-I converters mirror-wise about vi_resistors with the T/H and the bias beside
+them, and the shifter and buffer row on its own dvdd rail at the digital edge), the leaves take
+a column about 450 um wide and 870 um high with the routing channels between the rows. With a
+20 um avdd and vss ring on every side we estimate the block at about 0.49 mm x 0.91 mm, or
+0.45 mm2, with the leaves filling about 70% of it. That estimate stands until the top is drawn.
+
+The pictures below are made by doc/layout_picture.py (make pictures) from each leaf's GDS.
 
 ![dac_array](layout_dac_array.png)
-![vi_resistors](layout_vi_resistors.png)
+![dac_steering](layout_dac_steering.png)
 ![sum_load](layout_sum_load.png)
-![vi_opamp](layout_vi_opamp.png)
-![vi_stage](layout_vi_stage.png)
 ![comparator](layout_comparator.png)
+![vi_stage](layout_vi_stage.png)
+![vi_opamp](layout_vi_opamp.png)
+![bias](layout_bias.png)
+![vi_resistors](layout_vi_resistors.png)
+![track_hold](layout_track_hold.png)
+![level_shifter](layout_level_shifter.png)
 
 ## Open items
 
