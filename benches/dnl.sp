@@ -84,6 +84,12 @@ xsteer ped b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 d
 .nodeset v(ref_src)=1.0 v(ref_gate)=1.75 v(xvi_ref.fd)={vdd-1.2}
 .nodeset v(xa2.o1)=0.77 v(xa2.o2)=0.77 v(xa2.tail)=1.8
 .nodeset v(mref)=0.95 v(xsteer.vcasn)=1.55 v(xsteer.vx)=0.72 v(ped)=0.72
+* the steering drivers' rail and latches, every bit steered into sum; without them every op
+* falls back on gmin stepping, three to eight times slower on the extracted array
+.nodeset v(xsteer.vhi)=2.2 v(xsteer.net1)=1.1
+.nodeset v(xsteer.gs0)=2.2 v(xsteer.gs1)=2.2 v(xsteer.gs2)=2.2 v(xsteer.gs3)=2.2 v(xsteer.gs4)=2.2 v(xsteer.gs5)=2.2 v(xsteer.gs6)=2.2 v(xsteer.gs7)=2.2
+.nodeset v(xsteer.gd0)=0 v(xsteer.gd1)=0 v(xsteer.gd2)=0 v(xsteer.gd3)=0 v(xsteer.gd4)=0 v(xsteer.gd5)=0 v(xsteer.gd6)=0 v(xsteer.gd7)=0
+.nodeset v(xsteer.c0)=1.2 v(xsteer.c1)=1.2 v(xsteer.c2)=1.2 v(xsteer.c3)=1.2 v(xsteer.c4)=1.2 v(xsteer.c5)=1.2 v(xsteer.c6)=1.2 v(xsteer.c7)=1.2
 .nodeset v(b0)=0.72 v(b1)=0.72 v(b2)=0.72 v(b3)=0.72 v(b4)=0.72 v(b5)=0.72 v(b6)=0.72 v(b7)=0.72
 .save i(vsum) i(vmaster) i(vped_a) i(vbit0) i(vbit1) i(vbit2) i(vbit3) i(vbit4) i(vbit5) i(vbit6)
 .save i(vbit7) v(mref) i(vr2) v(ref_src) v(vref)

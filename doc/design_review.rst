@@ -354,9 +354,12 @@ the numbering above. Figures are from the schematic unless said otherwise.
        54 runs met their targets at the first run.
        cmp_resolve found no operating point at slow, -40 C, avdd 3.6 V; the bench was mended
        (design failures, "Comparator resolve bench found no operating point at slow, -40 C,
-       avdd 3.6 V") and decides in 2.31 ns there. The T/H time constant at slow, 85 C reads
-       5.25 ns against 5 ns with the bench's 1 kOhm source and the 1.1 pF wcs hold cap in it; it
-       stays listed in signoff/pending.
+       avdd 3.6 V") and decides in 2.31 ns there. The T/H time constant at slow, 85 C read
+       5.25 ns against 5 ns then. make crossings on the commit "vi_sweep sets its levels as PWL
+       waves before the run" (899e4a9), with every leaf drawn and extracted (Block benches at
+       the crossings): every bench ran at every crossing, the T/H's time constant is 3.81 ns at
+       ss_hot, and every figure meets its target but mirror_margin at five crossings (0.027 to
+       0.088 V against 0.1 V), which stays listed as at ff_hot and ss_cold.
    * - DR20
      - Some figures in the documents were printed by no run: DR8's pull-down margin, a worst
        error of 2 LSB said to be as at tt, seeds said to settle in benches that run no
@@ -415,9 +418,13 @@ the numbering above. Figures are from the schematic unless said otherwise.
      - The track-and-hold is in no row, and its time constant read 5.25 ns at the ss_hot
        crossing.
      - erodes margin
-     - Not built with the matching core: the switch is widened, bound by its own rows and drawn
-       with the remaining leaves.
-     - signoff/pending (crossing_th_ss_hot).
+     - The switch is widened to NMOS 3 um and PMOS 2 um with half-size dummies, which two
+       local inverters on sample turn on after it opens, and drawn (layout/track_hold.tcl). Its
+       own configuration binds the time constant and the pedestal at every corner on the drawn
+       cell, and signoff/pegsar.toml simulates its extraction.
+     - signoff/track_hold.toml in the CI run on a clean clone of the commit @@CICOMMIT: SIGNOFF
+       PASS, time constant @@THTAU ns at tt, ss_cold and ff_hot against 5 ns; make crossings
+       (899e4a9): 2.52 to 3.81 ns at the six crossings, 3.81 ns at ss_hot.
    * - DR25
      - The signal mirror's diode-side cascode left saturation by 0.181 V at ff_hot.
      - erodes linearity at ff_hot
@@ -440,28 +447,54 @@ the numbering above. Figures are from the schematic unless said otherwise.
    * - DR27
      - Linearity is shown only to half an LSB.
      - the datasheet says less than it seems to
-     - Not built with the matching core: make transitions at more codes in finer steps.
-     - None yet.
+     - make transitions searches the converter's own transitions on transistors at 11 codes
+       across the range, in steps of 1/16 LSB at codes 1 and 128 and 1/8 LSB at the others.
+     - make transitions at tt on 899e4a9, recorded in the datasheet (Linearity at the
+       transitions): INL within +0.027 and -0.016 LSB at every code but 127, which reads
+       -0.109 LSB (a DNL of about +0.1 LSB at the MSB's carry that the model's static weights do
+       not show); the model's INL is 0.000 at every code.
    * - DR28
      - The converter's offset differs from its parts by 0.6 mV, unexplained.
      - honesty
-     - Not built with the matching core.
-     - signoff/pending (converter_offset_gap).
+     - Explained by the 1/16 LSB staircases: the difference is the T/H's pedestal, which the
+       model's block parameters leave out and the offset bench's parts hold.
+     - make transitions at tt on 899e4a9: converter offset -0.133 mV against the model's
+       -0.743 mV, 0.61 mV plus or minus 0.12 mV at every code but 127; th's 1 kOhm run at tt
+       on the drawn T/H puts the pedestal at 0.539 mV extrapolated to zero input, and the
+       divider without mismatch at 0.000 mV, which leaves 0.07 mV, inside the resolution. The
+       open item converter_offset_gap left signoff/pending.
    * - DR29
      - The noise estimate leaves out the summing node's current noise.
      - the model's noise about half the real figure
-     - Not built with the matching core: .noise of the whole summing node into the model.
-     - None yet; the datasheet's noise row says which sources it holds.
+     - benches/sum_noise.sp runs a .noise of the whole summing node: the signal V-to-I with A1
+       and R1, the DAC at code 128 with its master line and steering, sum_load and the
+       preamplifier with the strobe held in reset, referred to the input. The model's noise term
+       takes it at every corner (tools/model_params.py); cmp_noise is gone.
+     - sine at every corner in the CI run named under DR24, with the noise from sum_noise:
+       @@NOISE uV rms referred to the input, SNDR @@SNDR dB; the datasheet's noise row says that
+       it is an estimate and which sources it holds.
    * - DR30
      - Every DAC update kicks sum upward by 143 to 237 mV.
      - uses 40% of the 250 ns window at tt
-     - Not built with the matching core: cured in dac_steering before it is drawn.
-     - None yet.
+     - The steering pair's gates swung from 0 V to avdd, so the switch that was on sat in triode
+       and its cascode drain followed sum, then dumped its charge into sum at each change
+       (design failures, "dac_steering: full-swing switch gates kicked sum at every update").
+       The gates now swing to a rail of about 2.25 V from cross-coupled NAND drivers inside the
+       block, so the on switch stays saturated and a switch turns off only once its partner is
+       on. The steering is drawn, and its own row holds the charge that the MSB's pair fails to
+       steer while it changes.
+     - One conversion at code 85, tt, with its waveforms saved, on the schematic steering: sum
+       18 to 35 mV above both its levels at each edge (the comparator's precharge, which also
+       shows on ref_div) and sum - ref_div within 9.2 mV, against 85 to 173 mV before.
+       signoff/dac_steering.toml in the CI run: steer_charge @@STEER fC at tt, ss_cold and
+       ff_hot against 16 fC. settle prints the largest excursion after its steps:
+       @@EXCURSION LSB at ss_cold (19.7 LSB before the cure).
    * - DR31
      - The datasheet's DNL is a lucky draw.
      - the datasheet promises half the DNL a user will see
-     - Not built with the matching core: a recorded 200-seed dnl run.
-     - None yet.
+     - make dnl200 runs the drawn array's dnl over 200 seeds at every corner with its wiring
+       resistance, and the datasheet quotes its distribution beside CI's 20 seeds.
+     - make dnl200 on 899e4a9: @@DNL200.
    * - DR32
      - Drawing a leaf disarms the circuit faults that patch its schematic.
      - blocks landing
@@ -485,8 +518,11 @@ the numbering above. Figures are from the schematic unless said otherwise.
    * - DR34
      - 400 kS/s at ss_cold is not the same circuit for free.
      - would trade a binding row for a stretch mode
-     - Not built with the matching core.
-     - rate_400k at tt only, as before.
+     - Stretch rows only: rate_400k_extremes (the four codes at 4 MHz at ss_cold and ff_hot) and
+       settling_400k (the summing node 125 ns after the MSB switches at ss_cold, which settle
+       prints beside the 250 ns figure). No binding row's budget was touched for them. The flow
+       times sar_ctrl at a 250 ns period.
+     - In the CI run named under DR24: @@R400 The flow's setup slack at 250 ns is @@SETUP ns.
    * - DR35
      - The leaves' mismatch limits at the budget shares fail good layouts.
      - CI red on a correct layout
@@ -501,3 +537,17 @@ the numbering above. Figures are from the schematic unless said otherwise.
        gain, bit weights and trip point, at full scale and at -1 dBFS. R2 and the reference
        devices are unchanged.
      - Two stretch rows, sine_mismatch_full_scale and sine_mismatch_minus_1dbfs: in the same run, full scale 49.14 dB mean and 44.33 dB at the worst sample, one of 20 below 46 dB (sample 1, whose gain of +0.58% clips the sine, as DR1 describes: 597 of its 10000 samples lie beyond the code range); -1 dBFS 48.59 to 48.96 dB.
+   * - DR42
+     - The T/H's pedestal depends on the source impedance, 1.24 mV at tt with 10 kOhm.
+     - erodes margin; the widening for DR24 injects more charge
+     - A 1 pF cap_cmim on vin inside the block gives the switch's input side as much
+       capacitance as its hold side, so the channel charge splits about evenly whatever the
+       source; both dummies turn on after sample has fallen, and the PMOS, which barely conducts
+       below 1.25 V, is 2 um (design failures, "T/H pedestal with a 10 kOhm source"). The
+       pedestal row runs with a 10 kOhm source, the largest that the datasheet allows, at every
+       corner, beside the time constant from 1 kOhm.
+     - signoff/track_hold.toml in the CI run named under DR24: pedestal @@TH10K mV with
+       10 kOhm at tt, ss_cold and ff_hot against 1 mV (@@TH1K mV with 1 kOhm). make th_sources
+       (bcecf8e): 0.27 to 0.46 mV with 20 and 50 kOhm, 1.30 to 1.97 mV with 100 kOhm, where the
+       input no longer settles in the bench's tracking time. The datasheet gives the pedestal
+       against the source impedance.

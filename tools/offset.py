@@ -161,6 +161,12 @@ def main():
     if "let steps = 10\nlet span = 10m\n" not in trip:
         raise ValueError("cmp_trip.sp has no 'let steps = 10' and 'let span = 10m' lines to widen the search")
     trip = trip.replace("let steps = 10\nlet span = 10m\n", "let steps = 11\nlet span = 20m\n")
+    # The offset takes the real-network trip at the whole converter's reltol of 1e-3, in about 60%
+    # of the time of cmp_trip's own 1e-4, which the kickback row keeps for its 10 uV difference.
+    # Three of the CI run's samples at tt moved by -0.0005, +0.0001 and +0.064 mV with it.
+    if trip.count(".option method=gear reltol=1e-4\n") != 1:
+        raise ValueError("cmp_trip.sp has no single '.option method=gear reltol=1e-4' line to relax")
+    trip = trip.replace(".option method=gear reltol=1e-4\n", ".option method=gear reltol=1e-3\n")
     text = run("comparator", trip.replace("let searches = 2\n", "let searches = 1\n"), header, netlist, work)
     parts["comparator_mv"] = measure.read_figures(text, ["trip_real_mv"])["trip_real_mv"]
     text = run("divider", DIVIDER_DECK, header, netlist, work)

@@ -31,23 +31,26 @@ signoff/comparator.toml give SIGNOFF PASS; signoff/pegsar.toml and signoff/vi_st
 SIGNOFF OPEN, each with one item that stands in signoff/pending (below). One bench alone runs as
 `signoff sim signoff/pegsar.toml BENCH --corner C`.
 
-What is extracted: six leaves are drawn (layout/): dac_array, vi_resistors, sum_load, vi_opamp,
-vi_stage and comparator. signoff/pegsar.toml simulates each of them from Magic's capacitance
-extraction in every bench that holds it: the array without its 244 shorted dummies (make
-extracted, tools/active_array.py), and vi_stage from the extraction that its own script writes
-for the isolbox, with each device's fingers gathered again (tools/merge_fingers.py). signoff
-matches each of these netlists against the schematic. track_hold, bias, dac_steering and
-level_shifter are still their schematics, and signoff labels every converter row "met on the
-schematic" for that reason. Each drawn leaf has a configuration of its own (signoff/CELL.toml)
-that judges its DRC, LVS and one matching row over 20 seeds at every corner, with the blocks
-around it as schematic fixtures. The model's rows (sndr, and the model side of
-model_agreement) run the real-number model (rtl/pegsar_model.sv) with parameters from block
-runs at the same corner.
+What is extracted: every analog leaf is drawn (layout/): dac_array, dac_steering, sum_load,
+comparator, vi_stage, vi_opamp, bias, vi_resistors, track_hold and level_shifter.
+signoff/pegsar.toml simulates each of them from Magic's capacitance extraction in every bench
+that holds it: the array without its 244 shorted dummies (make extracted, tools/active_array.py),
+and vi_stage from the extraction that its own script writes for the isolbox, with each device's
+fingers named after it (tools/merge_fingers.py). signoff matches each of these netlists against
+the schematic. The analog top itself (netlist/pegsar_analog.spice) is still hand-written, and
+the routes between the leaves are its estimated wire loads (cw_*). Each drawn leaf has a
+configuration of its own (signoff/CELL.toml) that judges its DRC, LVS and one row at every
+corner, with the blocks around it as schematic fixtures: a matching row over 20 seeds for
+dac_array, vi_resistors, sum_load, vi_opamp, vi_stage and the comparator, and a functional row
+for the others (the T/H's time constant and pedestal, the bias core's current after start-up,
+the charge that the MSB's steering pair fails to steer, and the shifter's delay). The model's
+rows (sndr, and the model side of model_agreement) run the real-number model
+(rtl/pegsar_model.sv) with parameters from block runs at the same corner.
 
 The benches that hold the array and run without mismatch (convert, convert400, power, settle,
 levels16, transitions, loop, vi_sweep, cmp_trip, and the model's block runs in levels16 and sine)
-take it with each bit's units merged into one device, and vi_stage with its fingers gathered into
-its six devices (tools/merge_array.py, through tools/merged_deck.py, levels16 and
+take it with each bit's units merged into one device, and vi_stage and dac_steering with their
+fingers gathered into their schematic devices (tools/merge_array.py, through tools/merged_deck.py, levels16 and
 tools/model_params.py). The array merge is exact there and about four times faster. Gathering the
 fingers keeps every current but not every junction capacitance, because the kit computes its own
 junction area for a finger or device that Magic left at zero; the kickback row moved by about
@@ -110,7 +113,7 @@ LSB = 1.0 V / 256. R2 is drawn 0.5% below R1, so the nominal gain is -0.5%.
 | flow/ | sar_ctrl's configuration and constraints for the kit's stock OpenROAD flow |
 | benches/ | ngspice decks; benches/common holds the controller hook-up and the converter stimulus |
 | tools/ | the command benches (levels16, transitions, offset, sine, logic, flow), the model's parameters from block runs, the DNL, linearity and offset-part measurements, the array's schematic writer and its extraction without dummies, the array merge for runs without mismatch and the deck runner that uses it, vi_stage's finger merge, the EXTBlock step for rppd, CI's CPU accounting |
-| layout/ | one Magic script a drawn leaf: dac_array, vi_resistors, sum_load, vi_opamp, vi_stage, comparator |
+| layout/ | one Magic script a drawn leaf: dac_array, dac_steering, sum_load, comparator, vi_stage, vi_opamp, bias, vi_resistors, track_hold, level_shifter |
 | signoff/ | the converter's configuration, one configuration a drawn leaf, the locked limits and the open items |
 | doc/ | design review, design failures, datasheet with its curves, a picture of each drawn leaf |
 | tests/ | tests of the measurement code and the controller; planted faults in tests/faults |
@@ -146,9 +149,13 @@ extractions that the converter takes from source, runs `signoff run` on each con
 every ngspice run that the sign-off makes (tools/cpu_watch.py), prints signoff/pending, runs
 `make test`, and prints the CPU minutes of the whole run.
 
-Recorded runs outside CI: make offset200 (the offset bench over 200 seeds), make transitions,
-make converter85us, make crossings, make gain_sweep (the sine on the model with its gain moved
-from -2 to +2%), make flow (sar_ctrl alone through the stock flow), make plots (the
-datasheet's curves from a finished sign-off run) and make pictures (the layout pictures).
+Recorded runs outside CI: make offset200 (the offset bench over 200 seeds), make transitions
+(the converter's own transitions at 11 codes in 1/16 and 1/8 LSB steps), make dnl200 (the drawn
+array's DNL over 200 seeds at every corner), make th_sources (the T/H's pedestal from 20, 50 and
+100 kOhm sources), make converter85us, make crossings, make gain_sweep (the sine on the model
+with its gain moved from -2 to +2%), make flow (sar_ctrl alone through the stock flow), make
+plots (the datasheet's curves from a finished sign-off run, with the transitions and dnl200 runs)
+and make pictures (the layout pictures).
+
 `signoff sim signoff/pegsar.toml node_caps --corner tt` prints the capacitance on sum and on
 ref_div, which the twin's capacitors are sized to.

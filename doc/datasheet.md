@@ -169,6 +169,72 @@ with mismatch seed 1 (dnl in signoff/dac_array.toml, in the same run).
 Spectrum of the 0.98 kHz full-scale sine, 10000 samples at 200 kS/s, on the real-number model
 with its tt parameters from block runs (sine, in the same run).
 
+## Linearity at the transitions
+
+The 16 levels sit at the code centres that the model predicts, so they show the converter within
+half an LSB of the model and no finer. make transitions searches the converter's own transitions
+on transistors, with every leaf drawn and extracted, at tt: in steps of 1/16 LSB at the
+transitions into codes 1 and 128, and of 1/8 LSB at nine more codes across the range
+(32, 63, 64, 96, 127, 160, 192, 224 and 255). Each staircase spans one LSB about the transition
+that the model predicts, with its parameters from block runs at tt. The run was made on the
+commit "vi_sweep sets its levels as PWL waves before the run" (899e4a9) and took 57.2 CPU minutes.
+
+![INL at the converter's transitions](datasheet_transitions_inl.png)
+
+The INL is taken against the line through the transitions into 1 and 255, in LSB of that line
+(3.923 mV). Each transition is located to half a step, so to 1/32 LSB at codes 1 and 128 and to
+1/16 LSB elsewhere.
+
+| Code | 1 | 32 | 63 | 64 | 96 | 127 | 128 | 160 | 192 | 224 | 255 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| INL, transistors, LSB | 0 | +0.027 | +0.024 | +0.023 | +0.019 | -0.109 | -0.016 | +0.012 | +0.007 | +0.003 | 0 |
+| INL, model, LSB | 0 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0 |
+
+Every transition but the MSB's carry lies within the search's resolution of the line. Code 127
+is 1.098 LSB wide on transistors against 1.004 LSB on the model, so the carry from 127 to 128
+holds a DNL of about +0.1 LSB that the model's static bit weights do not show. The converter's
+transitions lie 0.156 LSB (codes 1 and 128) to 0.1875 LSB (the others) above the model's, the
+same at every code but 127, which is an offset and not a gain: the two transitions into 1 and
+128 give an offset of -0.133 mV and a gain of -0.070% on transistors against -0.743 mV and
+-0.070% on the model.
+
+That offset difference of 0.61 mV (plus or minus 0.12 mV) is the T/H's pedestal, which the model
+leaves out and the offset bench's parts hold. th's 1 kOhm run at tt in signoff/pegsar.toml
+(`signoff sim signoff/pegsar.toml th --corner tt`, the drawn T/H) holds the input 0.571 mV low
+at 0.25 V and 0.698 mV low at 1.25 V. Extrapolated to zero input, as the offset bench takes it,
+that is 0.539 mV, and it raises every transition by as much. sum_load's divider without mismatch
+adds 0.000 mV (its DC operating point on the extraction). The 0.07 mV left lies within the
+staircases' resolution. The model's parameters therefore agree with the transistors once the
+pedestal is counted, and the model alone reads the offset 0.14 LSB low.
+
+## Track and hold
+
+The switch is a CMOS pair, NMOS 3 um and PMOS 2 um wide (each as two devices) and 0.45 um
+long, with half-size dummies on the hold side. Two local inverters on sample drive the dummies,
+so that they turn on just after the switch opens. A 1 pF cap_cmim holds vhold, and another sits
+on vin. Its own configuration (signoff/track_hold.toml) holds the time constant from a
+1 kOhm source and the pedestal from a 10 kOhm source, an RSSI detector's output, at every corner
+on the drawn and extracted cell. make th_sources runs the same bench with 20, 50 and 100 kOhm
+sources. Each figure is the worst over five levels from 0.25 to 1.25 V, 50 ns into the hold,
+after 0.7 us of tracking a 20 mV step.
+
+| Source | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| 1 kOhm | @TH1K | | | th (signoff/track_hold.toml), CI run |
+| 10 kOhm | @TH10K | | | th (signoff/track_hold.toml), CI run |
+| 20 kOhm | 0.346 | 0.268 | 0.456 | make th_sources |
+| 50 kOhm | 0.354 | 0.296 | 0.456 | make th_sources |
+| 100 kOhm | 1.645 | 1.970 | 1.296 | make th_sources |
+
+Pedestal in mV. make th_sources ran on the commit "The offset bench takes the T/H pedestal
+from th's 1 kOhm run alone" (bcecf8e). More of the switch's channel charge goes to the hold cap
+as the source impedance rises, but the dummies take most of it at 10 kOhm and above. At
+100 kOhm the input no longer settles in the bench's 0.7 us of tracking (0.94 to 1.81 mV left
+before the hold), so that figure is mostly tracking error. The largest source that the block
+accepts is 10 kOhm, the figure that the T/H's own row holds at every corner. A source of up to
+50 kOhm stayed within 1 mV in the recorded sweep, for inputs that move no more than the bench's
+20 mV between conversions.
+
 ## Layout
 
 Every analog leaf is drawn, each by a short Magic script under layout/ with the kit's device
