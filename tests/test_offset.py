@@ -103,3 +103,8 @@ def test_model_takes_the_input_noise_to_sum_through_the_slope():
 def test_model_refuses_a_value_that_is_not_a_number():
     with pytest.raises(ValueError):
         offset.model_parameters({"vi_slope_us": float("nan"), "sum_noise_uv": 150.0}, ZERO, CURRENTS, 27.0)
+
+
+def test_gmin_stepping_option_follows_the_title():
+    deck = offset.straight_to_gmin_stepping("title line\nr1 a 0 1k\n.end\n")
+    assert deck.split("\n")[:3] == ["title line", ".option noopiter", "r1 a 0 1k"]

@@ -75,6 +75,16 @@ def run(name, text, header, netlist, work):
     return output
 
 
+def straight_to_gmin_stepping(deck):
+    """The deck with noopiter after its title line, so that its operating points skip Newton.
+
+    The vi, th and noise parts' operating points at tt fall back on gmin stepping from their own
+    starts, and skipping the failed first attempt saved 6 to 8 s a deck with the same figures.
+    """
+    title, rest = deck.split("\n", 1)
+    return f"{title}\n.option noopiter\n{rest}"
+
+
 def pedestal_intercept_mv(text):
     """T/H pedestal extrapolated to zero input from th's 1 kOhm runs at 0.25 and 1.25 V."""
     levels = dict((float(level), float(pedestal)) for level, pedestal in
@@ -151,22 +161,18 @@ def main():
     bench = lambda name: (ROOT / "benches" / name).read_text()
 
     parts = {}
-    vi_text = run("vi", bench("vi_offset.sp"), header, netlist, work)
+    vi_text = run("vi", straight_to_gmin_stepping(bench("vi_offset.sp")), header, netlist, work)
     parts["vi_intercept_mv"] = measure.read_figures(vi_text, ["vi_intercept_mv"])["vi_intercept_mv"]
     trip = bench("cmp_trip.sp")
     if "let searches = 2\n" not in trip:
         raise ValueError("cmp_trip.sp has no 'let searches = 2' line to narrow to the real-network search")
     # The real-network search is centred on the designed balance, which a sample's gain and
-    # offset move by several mV at code 128, so it spans 20 mV either side in one more step.
+    # offset move by several mV at code 128, so it spans 20 mV either side. Nine halvings leave
+    # 0.08 mV, a twelfth of the part's sigma, at 9 of the 11 trials' cost; four samples of the CI
+    # run at tt moved by 0.025 to 0.030 mV with them.
     if "let steps = 10\nlet span = 10m\n" not in trip:
         raise ValueError("cmp_trip.sp has no 'let steps = 10' and 'let span = 10m' lines to widen the search")
-    trip = trip.replace("let steps = 10\nlet span = 10m\n", "let steps = 11\nlet span = 20m\n")
-    # The offset takes the real-network trip at the whole converter's reltol of 1e-3, in about 60%
-    # of the time of cmp_trip's own 1e-4, which the kickback row keeps for its 10 uV difference.
-    # Three of the CI run's samples at tt moved by -0.0005, +0.0001 and +0.064 mV with it.
-    if trip.count(".option method=gear reltol=1e-4\n") != 1:
-        raise ValueError("cmp_trip.sp has no single '.option method=gear reltol=1e-4' line to relax")
-    trip = trip.replace(".option method=gear reltol=1e-4\n", ".option method=gear reltol=1e-3\n")
+    trip = trip.replace("let steps = 10\nlet span = 10m\n", "let steps = 9\nlet span = 20m\n")
     text = run("comparator", trip.replace("let searches = 2\n", "let searches = 1\n"), header, netlist, work)
     parts["comparator_mv"] = measure.read_figures(text, ["trip_real_mv"])["trip_real_mv"]
     text = run("divider", DIVIDER_DECK, header, netlist, work)
@@ -180,7 +186,7 @@ def main():
             raise ValueError(f"th.sp has no single {line.strip()!r} line to narrow to the 1 kOhm run")
     th = th.replace("while run < 2\n", "while run < 1\n")
     th = th.replace("    tran 0.2n 7.1u 0 0.5n\n", "    tran 0.2n 7.1u 0 1n\n")
-    parts["pedestal_mv"] = pedestal_intercept_mv(run("th", th, header, netlist, work))
+    parts["pedestal_mv"] = pedestal_intercept_mv(run("th", straight_to_gmin_stepping(th), header, netlist, work))
     text = run("pedestal_units", bench("dnl.sp"), header, netlist, work)
     array = measure.read_figures(text, ["pedestal_error_lsb", "r2_ohm", "a2_offset_mv", "ref_mirror_pct"])
     parts["pedestal_units_mv"] = LSB_MV * array["pedestal_error_lsb"]
@@ -200,7 +206,8 @@ def main():
     print(f"gain_error_pct = {gain_error_pct(1e-6 * vi['vi_slope_us'], bits):.4f}")
 
     # SINE ON THE MODEL WITH THIS SAMPLE'S OFFSET AND GAIN
-    noise = measure.read_figures(run("noise", bench("sum_noise.sp"), header, netlist, work), ["sum_noise_uv"])
+    noise_deck = straight_to_gmin_stepping(bench("sum_noise.sp"))
+    noise = measure.read_figures(run("noise", noise_deck, header, netlist, work), ["sum_noise_uv"])
     parameters = model_parameters(vi | noise, parts, currents, float(os.environ["SIGNOFF_TEMP"]))
     for name, value in model_sine(parameters, work).items():
         print(f"{name} = {value:.3f}" if "sndr" in name else f"{name} = {value:d}")

@@ -169,6 +169,27 @@ with mismatch seed 1 (dnl in signoff/dac_array.toml, in the same run).
 Spectrum of the 0.98 kHz full-scale sine, 10000 samples at 200 kS/s, on the real-number model
 with its tt parameters from block runs (sine, in the same run).
 
+## DNL over 200 seeds
+
+CI's dnl row draws 20 mismatch seeds at every corner, and one such draw can be lucky. make dnl200
+runs the same bench on the drawn array's resistance extraction (signoff/dac_array.toml) over 200
+seeds at every corner. It was run on the commit "track_hold and dac_steering drawn, each with
+its own configuration" (5cb4109), whose array, steering and dnl bench are those of the CI run
+named above, and took 194 CPU minutes on two workers beside other runs.
+
+| Corner | Mean | Sigma | Median | 90% | 99% | Worst of 200 | Worst of each draw of 20, least to greatest |
+|---|---|---|---|---|---|---|---|
+| tt | 0.074 | 0.040 | 0.065 | 0.125 | 0.198 | 0.218 | 0.092 to 0.218 |
+| ss_cold | 0.082 | 0.044 | 0.073 | 0.142 | 0.220 | 0.244 | 0.102 to 0.244 |
+| ff_hot | 0.067 | 0.036 | 0.058 | 0.110 | 0.178 | 0.198 | 0.083 to 0.198 |
+
+DNL in LSB, the worst code of each seed. The worst of 200 seeds, 0.244 LSB at ss_cold, stays
+below the 0.4 LSB stretch limit, and a user should expect a part's worst DNL near 0.08 LSB and
+under 0.14 LSB for nine parts in ten. The first draw of 20 (seeds 1 to 20) is CI's own, and it
+is the luckiest of the ten.
+
+![Worst DNL of each of 200 seeds](datasheet_dnl200.png)
+
 ## Linearity at the transitions
 
 The 16 levels sit at the code centres that the model predicts, so they show the converter within

@@ -15,3 +15,29 @@ sine 1.1. The other rows printed the same figures (SNDR within 0.001 dB), but fo
 row, which moved from -0.013, -0.037 and -0.006 mV to -0.109, -0.128 and -0.073 mV at tt, ss_cold and
 ff_hot, and the loops' phase margins, which moved by up to 0.2 degrees. Gathering the fingers
 changes how much junction capacitance the kit adds where Magic gave a finger no area.
+
+## Again with every leaf drawn
+
+The CI run on a clean clone of the commit that drew the last leaves (bcecf8e) took 172.2 CPU
+minutes, with make dnl200 running beside it on two of the eight CPUs. Against the run above, the
+offset bench rose from 46.6 to 65.4 CPU minutes, levels16 from 20.4 to 27.0 and convert from 1.8
+to 2.7, and convert400 (9.7) and settle (4.6) now run at three corners. The netlist holds the
+steering's drivers and rail and ten extracted shifters; a convert at tt without the shifters'
+extraction took 8% less, and without the T/H's the same.
+
+Two causes were found in the logs. Every dnl op fell back on dynamic gmin stepping, because
+nothing started Newton at the steering drivers' rail and latches: with them set, dnl on the
+array's resistance extraction took 3.4 s against 26.5 s at tt, and 3.6 s at ss_cold, with the
+same currents to the last digit (ff_hot still steps, at 20 s). And the offset bench's comparator
+part, about two thirds of each sample, searched in 11 halvings at cmp_trip's reltol of 1e-4.
+
+We first ran that part at the converter's reltol of 1e-3, which took about 60% of the time.
+Three samples' trip points moved by under 0.07 mV, and the next CI run (88d2890) took 132.0 CPU
+minutes, but sample 4 moved from 0.397 to 6.491 mV: a trial decided the wrong way, and the
+part's sigma rose from 0.98 to 1.78 mV. That change was taken out.
+
+Fix: benches/dnl.sp sets the steering's nodes. The offset bench's comparator part keeps reltol
+1e-4 and halves its 40 mV span nine times instead of eleven, to 0.08 mV, which moved four
+samples by 0.025 to 0.030 mV. Its vi, th and noise parts skip the first Newton attempt
+(noopiter), since their operating points fall back on gmin stepping anyway, which saved 6 to 8 s
+a deck with the same figures. The kickback row keeps cmp_trip's own search.
