@@ -422,8 +422,8 @@ the numbering above. Figures are from the schematic unless said otherwise.
        local inverters on sample turn on after it opens, and drawn (layout/track_hold.tcl). Its
        own configuration binds the time constant and the pedestal at every corner on the drawn
        cell, and signoff/pegsar.toml simulates its extraction.
-     - signoff/track_hold.toml in the CI run on a clean clone of the commit @@CICOMMIT: SIGNOFF
-       PASS, time constant @@THTAU ns at tt, ss_cold and ff_hot against 5 ns; make crossings
+     - signoff/track_hold.toml in the CI run on a clean clone of the commit "The offset bench keeps cmp_trip's reltol, which at 1e-3 turned one sample's trial the wrong way" (d03b71a): SIGNOFF
+       PASS, time constant 2.74, 2.84 and 2.49 ns at tt, ss_cold and ff_hot against 5 ns; make crossings
        (899e4a9): 2.52 to 3.81 ns at the six crossings, 3.81 ns at ss_hot.
    * - DR25
      - The signal mirror's diode-side cascode left saturation by 0.181 V at ff_hot.
@@ -444,6 +444,11 @@ the numbering above. Figures are from the schematic unless said otherwise.
        in the last CI run before the leaves were drawn, and convert 1.8 against 4.7. The offset
        bench's T/H part reads its pedestal with a 1 ns step limit.
      - The CPU table of the CI run: 112.4 CPU minutes for the whole run in the same CI run, with levels16 at 20.4, the offset bench at 46.6 and one convert at tt 1.8. Before loop, vi_sweep, cmp_trip and the model's block runs took the merged array too, the same converter took 142.0, 149.9 and 156.5 CPU minutes in three CI runs (design failures, "CI over its CPU ceiling").
+       With every leaf drawn the first CI run took 172.2 CPU minutes. dnl now starts Newton at
+       the steering's rail and latches, and the offset bench's comparator part halves its span
+       nine times, with its vi, th and noise parts going straight to gmin stepping (the same
+       note): the CI run named under DR24 took 144.5 CPU minutes, with the offset bench at
+       54.9, levels16 at 28.6 and one convert at tt 2.4.
    * - DR27
      - Linearity is shown only to half an LSB.
      - the datasheet says less than it seems to
@@ -459,7 +464,9 @@ the numbering above. Figures are from the schematic unless said otherwise.
      - Explained by the 1/16 LSB staircases: the difference is the T/H's pedestal, which the
        model's block parameters leave out and the offset bench's parts hold.
      - make transitions at tt on 899e4a9: converter offset -0.133 mV against the model's
-       -0.743 mV, 0.61 mV plus or minus 0.12 mV at every code but 127; th's 1 kOhm run at tt
+       -0.743 mV, a difference of 0.61 mV plus or minus 0.12 mV (the transitions into 1 and 128
+       sit 0.156 LSB above the model's, and the others but 127 0.19 LSB, plus or minus 1/16
+       LSB, so the difference is an offset and not a gain); th's 1 kOhm run at tt
        on the drawn T/H puts the pedestal at 0.539 mV extrapolated to zero input, and the
        divider without mismatch at 0.000 mV, which leaves 0.07 mV, inside the resolution. The
        open item converter_offset_gap left signoff/pending.
@@ -471,7 +478,7 @@ the numbering above. Figures are from the schematic unless said otherwise.
        preamplifier with the strobe held in reset, referred to the input. The model's noise term
        takes it at every corner (tools/model_params.py); cmp_noise is gone.
      - sine at every corner in the CI run named under DR24, with the noise from sum_noise:
-       @@NOISE uV rms referred to the input, SNDR @@SNDR dB; the datasheet's noise row says that
+       281, 264 and 291 uV rms referred to the input, SNDR 49.53, 49.58 and 49.51 dB; the datasheet's noise row says that
        it is an estimate and which sources it holds.
    * - DR30
      - Every DAC update kicks sum upward by 143 to 237 mV.
@@ -486,15 +493,19 @@ the numbering above. Figures are from the schematic unless said otherwise.
      - One conversion at code 85, tt, with its waveforms saved, on the schematic steering: sum
        18 to 35 mV above both its levels at each edge (the comparator's precharge, which also
        shows on ref_div) and sum - ref_div within 9.2 mV, against 85 to 173 mV before.
-       signoff/dac_steering.toml in the CI run: steer_charge @@STEER fC at tt, ss_cold and
+       signoff/dac_steering.toml in the CI run: steer_charge 2.93, 2.69 and 3.58 fC at tt, ss_cold and
        ff_hot against 16 fC. settle prints the largest excursion after its steps:
-       @@EXCURSION LSB at ss_cold (19.7 LSB before the cure).
+       1.41 LSB at ss_cold (19.7 LSB before the cure).
    * - DR31
      - The datasheet's DNL is a lucky draw.
      - the datasheet promises half the DNL a user will see
      - make dnl200 runs the drawn array's dnl over 200 seeds at every corner with its wiring
        resistance, and the datasheet quotes its distribution beside CI's 20 seeds.
-     - make dnl200 on 899e4a9: @@DNL200.
+     - make dnl200 on 5cb4109 (the same array and steering as the CI run named under DR24), in
+       the datasheet (DNL over 200 seeds): worst of 200 seeds 0.218, 0.244 and 0.198 LSB at tt,
+       ss_cold and ff_hot, 99th percentile 0.198, 0.220 and 0.178 LSB, mean 0.074, 0.082 and
+       0.067 LSB. The worst of each of the ten draws of 20 runs from 0.092 to 0.218 LSB at tt,
+       and CI's own draw is the lowest of them.
    * - DR32
      - Drawing a leaf disarms the circuit faults that patch its schematic.
      - blocks landing
@@ -522,7 +533,7 @@ the numbering above. Figures are from the schematic unless said otherwise.
        settling_400k (the summing node 125 ns after the MSB switches at ss_cold, which settle
        prints beside the 250 ns figure). No binding row's budget was touched for them. The flow
        times sar_ctrl at a 250 ns period.
-     - In the CI run named under DR24: @@R400 The flow's setup slack at 250 ns is @@SETUP ns.
+     - In the CI run named under DR24: rate_400k_extremes reads 2 LSB at ss_cold and 0 LSB at ff_hot against 4 LSB, and settling_400k 0.637 LSB at ss_cold against 0.25 LSB, which stays listed (signoff/pending, with the analysis). The flow's setup slack at 250 ns is 9.49 ns.
    * - DR35
      - The leaves' mismatch limits at the budget shares fail good layouts.
      - CI red on a correct layout
@@ -546,8 +557,8 @@ the numbering above. Figures are from the schematic unless said otherwise.
        below 1.25 V, is 2 um (design failures, "T/H pedestal with a 10 kOhm source"). The
        pedestal row runs with a 10 kOhm source, the largest that the datasheet allows, at every
        corner, beside the time constant from 1 kOhm.
-     - signoff/track_hold.toml in the CI run named under DR24: pedestal @@TH10K mV with
-       10 kOhm at tt, ss_cold and ff_hot against 1 mV (@@TH1K mV with 1 kOhm). make th_sources
+     - signoff/track_hold.toml in the CI run named under DR24: pedestal 0.363, 0.284 and 0.475 mV with
+       10 kOhm at tt, ss_cold and ff_hot against 1 mV (0.575, 0.473 and 0.719 mV with 1 kOhm). make th_sources
        (bcecf8e): 0.27 to 0.46 mV with 20 and 50 kOhm, 1.30 to 1.97 mV with 100 kOhm, where the
        input no longer settles in the bench's tracking time. The datasheet gives the pedestal
        against the source impedance.

@@ -25,11 +25,11 @@ The analog part runs from avdd (3.0 to 3.6 V, sg13_hv devices) and the controlle
 
 doc/datasheet.md holds every figure with its run and with what it comes from: the model, the
 schematic, or the extracted layout. The table below points into it. Its figures come from the CI
-run (.ci/run) on a clean clone of the commit "loop, vi_sweep, cmp_trip and the model's block runs take the merged array and vi_stage's gathered fingers, since none of them runs with mismatch; the first finger of each drawn vi_stage device carries the schematic's name, so vi_sweep probes it in every netlist; sum_load's script gives the segment length's reason", with 8 logical CPUs. signoff/dac_array.toml,
-signoff/vi_resistors.toml, signoff/sum_load.toml, signoff/vi_opamp.toml and
-signoff/comparator.toml give SIGNOFF PASS; signoff/pegsar.toml and signoff/vi_stage.toml give
-SIGNOFF OPEN, each with one item that stands in signoff/pending (below). One bench alone runs as
-`signoff sim signoff/pegsar.toml BENCH --corner C`.
+run (.ci/run) on a clean clone of the commit "The offset bench keeps cmp_trip's reltol, which at
+1e-3 turned one sample's trial the wrong way" (d03b71a), with 8 logical CPUs. The configurations
+of the nine drawn leaves other than vi_stage give SIGNOFF PASS; signoff/pegsar.toml and
+signoff/vi_stage.toml give SIGNOFF OPEN, each with one item that stands in signoff/pending
+(below). One bench alone runs as `signoff sim signoff/pegsar.toml BENCH --corner C`.
 
 What is extracted: every analog leaf is drawn (layout/): dac_array, dac_steering, sum_load,
 comparator, vi_stage, vi_opamp, bias, vi_resistors, track_hold and level_shifter.
@@ -59,33 +59,39 @@ offset bench and its gain parts always see every unit and every finger as its ow
 
 | Row | Result | Datasheet |
 |---|---|---|
-| converts_typical, rate_400k | codes 34, 85, 170 and 221 exact at 2 MHz, 1 LSB worst at 4 MHz (stretch); met | Electrical characteristics, code error |
-| linearity, gain, converts | all 16 codes right at tt, ss_cold and ff_hot, fit within 0.0002 LSB, gain -0.428 to -0.424%; met | Electrical characteristics, 16 levels; Typical performance |
-| offset | mean -0.84 mV, mean - 3 sigma -4.94 mV, mean + 3 sigma +3.25 mV over 20 seeds; met | Electrical characteristics, offset |
-| dnl, dnl_stretch | 0.102 LSB worst (resistance extraction), 0.157 LSB (capacitance); met | Electrical characteristics, DNL; Typical performance |
-| settling | 0.0116 LSB at ss_cold; met | Electrical characteristics, MSB settling |
-| power | 1.538 mW at tt; met | Electrical characteristics, power |
-| sndr | 49.73 dB or more at every corner, on the model; met | Electrical characteristics, SNDR; Typical performance |
+| converts_typical, rate_400k | codes 34, 85, 170 and 221 exact at 2 MHz, and at 4 MHz at tt (stretch); met | Electrical characteristics, code error |
+| linearity, gain, converts | all 16 codes right at tt, ss_cold and ff_hot, fit within 0.0003 LSB, gain -0.427 to -0.422%; met | Electrical characteristics, 16 levels; Typical performance |
+| offset | mean +0.08 mV, mean - 3 sigma -4.88 mV, mean + 3 sigma +5.05 mV over 20 seeds; met | Electrical characteristics, offset |
+| dnl, dnl_stretch | 0.102 LSB worst (resistance extraction), 0.193 LSB (capacitance); met; 0.244 LSB worst of 200 seeds (make dnl200) | Electrical characteristics, DNL; DNL over 200 seeds |
+| settling | 0.0064 LSB at ss_cold; met | Electrical characteristics, MSB settling |
+| power | 1.698 mW at tt; met | Electrical characteristics, power |
+| sndr | 49.51 dB or more at every corner, on the model; met | Electrical characteristics, SNDR; Typical performance |
 | model_agreement | model and transistors give the same 16 codes at every corner; met | Electrical characteristics |
 | loop_signal, loop_reference, startup | 77.7 deg or more; 8.95 uA or more; met | Electrical characteristics |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs; met | Conversion and serial timing |
-| logic_setup, logic_hold, logic_route | 9.49 ns and 0.111 ns of slack, 0 violations; met | Electrical characteristics, controller |
+| logic_setup, logic_hold, logic_route | 9.49 ns and 0.111 ns of slack at a 250 ns period, 0 violations; met | Electrical characteristics, controller |
 
 The project's own rows are met in the same run but one. gain_mismatch holds the gain error with
-mismatch at -1.58% (mean - 3 sigma) and +0.81% (mean + 3 sigma) over the offset bench's 20
-seeds. Each drawn leaf's own matching row is met at every corner (datasheet, Layout). The
-stretch rows for the sine with each sample's own offset and gain read 48.59 dB or more at
--1 dBFS and 44.33 dB at the worst of 20 samples at full scale, where that sample's gain of
-+0.58% clips the sine. mirror_margin, the least Vds - Vdsat of the signal mirror's four devices,
-reads 0.021 V at ff_hot against 0.1 V after three recorded attempts, and stands in
+mismatch at -1.71% (mean - 3 sigma) and +0.79% (mean + 3 sigma) over the offset bench's 20
+seeds. Each drawn leaf's own row is met at every corner (datasheet, Layout): among them the
+T/H's time constant (2.84 ns at most, against 5 ns) and pedestal with a 10 kOhm source
+(0.475 mV at most, against 1 mV), and the charge that the MSB's steering pair fails to steer
+(3.58 fC at most, against 16 fC). The stretch rows for the sine with each sample's own offset
+and gain read 48.39 dB or more at -1 dBFS and 46.49 dB at the worst of 20 samples at full
+scale. Of the 400 kS/s stretch rows, the four codes at 4 MHz come within 2 LSB at ss_cold and
+ff_hot, and the summing node 125 ns after the MSB switches at ss_cold reads 0.637 LSB against
+0.25 LSB, which stays listed. mirror_margin, the least Vds - Vdsat of the signal mirror's four
+devices, reads 0.021 V at ff_hot against 0.1 V after three recorded attempts, and stands in
 signoff/pending with vi_stage's LVS, which signoff cannot run on the isolbox. Rows still open,
 with their reasons, are in signoff/pending, which CI prints, and in the datasheet's last section.
 
-That CI run cost 112.4 CPU minutes in all, within the 150 that we allow ourselves so that a
-2-core machine finishes inside CI's 120 minutes, and below the 130 that we aim at. The offset
-bench (46.6 CPU minutes) and levels16 (20.4) are most of it. Its sign-offs took 780 s (pegsar),
-176 s (dac_array) and 53 s or less each for the five drawn leaves, of wall time on 8 logical CPUs
-with nothing else running. .ci/run prints each bench's share.
+That CI run cost 144.5 CPU minutes in all, within the 150 that we allow ourselves so that a
+2-core machine finishes inside CI's 120 minutes, but above the 130 that we aim at. The offset
+bench (54.9 CPU minutes) and levels16 (28.6) are most of it, and the offset bench's comparator
+part, about two thirds of each sample, is the next lever (design failures, "CI over its CPU
+ceiling"). Its sign-offs took 1098 s (pegsar), 145 s (dac_array) and
+47 s or less each for the nine other drawn leaves, of wall time on 8 logical CPUs with
+nothing else running. .ci/run prints each bench's share.
 
 ## Ports
 
@@ -135,7 +141,7 @@ failed is listed in signoff/pending.
 ## Commands
 
 Run the whole converter at typical and print its codes (make typical builds what is missing and
-then runs convert at tt on one core with the merged array, 1.9 CPU minutes in the last CI run's
+then runs convert at tt on one core with the merged array, 2.4 CPU minutes in the last CI run's
 table, so about three minutes in all, and prints nothing until it ends):
 
     make typical

@@ -13,7 +13,7 @@ code out MSB first.
 - 8 bits, truncating transfer, 0.25 to 1.25 V input, 1.0 V reference (gate load only)
 - 200 kS/s at a 2 MHz clock; converts at 4 MHz as well (400 kS/s)
 - avdd 3.0 to 3.6 V for the analog part, dvdd 1.14 to 1.26 V for the controller, -40 to 85 C
-- about 1.5 mW at typical
+- about 1.7 mW at typical
 - serial MSB-first output with a frame, and the parallel code with an end-of-conversion pulse
 
 ## Block diagram
@@ -85,14 +85,15 @@ corners with a 5% derate (see the characteristics below).
 
 ## Electrical characteristics
 
-The figures come from the CI run on a clean clone of the commit "loop, vi_sweep, cmp_trip and the model's block runs take the merged array and vi_stage's gathered fingers, since none of them runs with mismatch; the first finger of each drawn vi_stage device carries the schematic's name, so vi_sweep probes it in every netlist; sum_load's script gives the segment length's reason"
-(.ci/run, 8 logical CPUs), except where a row names another run. The three corners are tt
-(typical MOS, avdd 3.3 V, dvdd 1.2 V, 27 C), ss_cold (slow MOS, 3.0 V, 1.14 V, -40 C, worst-case
-resistors and capacitors) and ff_hot (fast MOS, 3.6 V, 1.26 V, 85 C, best-case passives). Min and
-max are over the corners, and typ is tt. "Drawn leaves" means dac_array, vi_resistors, sum_load,
-vi_opamp, vi_stage and comparator from Magic's extraction of their layouts, and track_hold, bias,
-dac_steering and level_shifter from their schematics; "model" means the real-number model with
-its parameters from block runs at the same corner.
+The figures come from the CI run on a clean clone of the commit "The offset bench keeps
+cmp_trip's reltol, which at 1e-3 turned one sample's trial the wrong way" (d03b71a; .ci/run,
+8 logical CPUs), except where a row names another run. The three corners are tt (typical MOS,
+avdd 3.3 V, dvdd 1.2 V, 27 C), ss_cold (slow MOS, 3.0 V, 1.14 V, -40 C, worst-case resistors and
+capacitors) and ff_hot (fast MOS, 3.6 V, 1.26 V, 85 C, best-case passives). Min and max are over
+the corners, and typ is tt. "Drawn leaves" means every analog leaf from Magic's extraction of its
+layout (the kit's buffers are its own netlists, and the routes between the leaves are the top's
+estimated wire loads); "model" means the real-number model with its parameters from block runs
+at the same corner. A stretch row gates nothing and is marked as such.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run | From |
 |---|---|---|---|---|---|---|---|
@@ -100,64 +101,75 @@ its parameters from block runs at the same corner.
 | Input range | | 0.25 | | 1.25 | V | | design |
 | Conversion rate | clk 2 MHz | | 200 | | kS/s | convert | drawn leaves |
 | Code error at codes 34, 85, 170, 221 | tt, 2 MHz | | 0 | | LSB | convert | drawn leaves |
-| Code error at the same codes | tt, clk 4 MHz | | 1 | | LSB | convert400 | drawn leaves |
+| Code error at the same codes | clk 4 MHz (stretch) | 0 | 0 | 2 | LSB | convert400 | drawn leaves |
 | Code error, 16 levels | at the code centres that the model predicts | 0 | 0 | 0 | LSB | levels16 | drawn leaves |
-| Fit error, 16 levels | | 0 | 0.0002 | 0.0002 | LSB | levels16 | drawn leaves |
-| Gain error | fitted to the 16 levels | -0.428 | -0.427 | -0.424 | % | levels16 | drawn leaves |
-| Gain error with mismatch | tt, 20 seeds: mean - 3 sigma, mean, mean + 3 sigma | -1.58 | -0.39 | +0.81 | % | offset (its gain parts) | block parts, drawn leaves |
-| DNL | worst of 20 mismatch seeds | 0.084 | 0.092 | 0.102 | LSB | dnl (signoff/dac_array.toml) | drawn array with resistance |
-| DNL | worst of 20 mismatch seeds | 0.122 | 0.139 | 0.157 | LSB | dnl (signoff/pegsar.toml) | drawn array, capacitance |
-| Offset | tt, 20 mismatch seeds: mean - 3 sigma, mean, mean + 3 sigma | -4.94 | -0.84 | +3.25 | mV | offset | block parts, drawn leaves |
-| Offset sigma | tt, 20 mismatch seeds | | 1.37 | | mV | offset | as above |
-| SNDR | 0.98 kHz, 0.25 to 1.25 V sine, 10000 samples | 49.73 | 49.74 | 49.75 | dB | sine | model |
-| SNDR with mismatch | the same sine with each of 20 seeds' own offset and gain, tt: worst, mean, best | 44.33 | 49.14 | 49.97 | dB | offset (its model sine) | model |
-| SNDR with mismatch at -1 dBFS | the same 20 seeds | 48.59 | 48.77 | 48.96 | dB | offset (its model sine) | model |
+| Fit error, 16 levels | | 0.0001 | 0.0002 | 0.0003 | LSB | levels16 | drawn leaves |
+| Gain error | fitted to the 16 levels | -0.427 | -0.425 | -0.422 | % | levels16 | drawn leaves |
+| Gain error with mismatch | tt, 20 seeds: mean - 3 sigma, mean, mean + 3 sigma | -1.71 | -0.46 | +0.79 | % | offset (its gain parts) | block parts, drawn leaves |
+| INL at the transitions | tt, 11 codes, 1/16 and 1/8 LSB steps | -0.109 | | +0.027 | LSB | make transitions (899e4a9) | drawn leaves |
+| DNL | worst of 20 mismatch seeds | 0.083 | 0.092 | 0.102 | LSB | dnl (signoff/dac_array.toml) | drawn array with resistance |
+| DNL | worst of 20 mismatch seeds | 0.154 | 0.173 | 0.193 | LSB | dnl (signoff/pegsar.toml) | drawn array, capacitance |
+| DNL | worst of 200 mismatch seeds | 0.198 | 0.218 | 0.244 | LSB | make dnl200 (5cb4109) | drawn array with resistance |
+| Offset | tt, 20 mismatch seeds: mean - 3 sigma, mean, mean + 3 sigma | -4.88 | +0.08 | +5.05 | mV | offset | block parts, drawn leaves |
+| Offset sigma | tt, 20 mismatch seeds | | 1.66 | | mV | offset | as above |
+| Offset without mismatch | tt, transitions into 1 and 128 | | -0.133 | | mV | make transitions (899e4a9) | drawn leaves |
+| Input-referred noise | .noise estimate of the summing node and preamplifier | 264 | 281 | 291 | uV rms | sine (its sum_noise run) | drawn leaves |
+| Hold capacitor kT/C | 1 pF, at the corner's temperature | 57 | 64 | 70 | uV rms | sine | model |
+| SNDR | 0.98 kHz, 0.25 to 1.25 V sine, 10000 samples | 49.51 | 49.53 | 49.58 | dB | sine | model |
+| SNDR with mismatch | the same sine with each of 20 seeds' own offset and gain, tt: worst, mean, best | 46.49 | 48.69 | 49.60 | dB | offset (its model sine) | model |
+| SNDR with mismatch at -1 dBFS | the same 20 seeds | 48.39 | 48.59 | 48.77 | dB | offset (its model sine) | model |
 | Model against transistors | 16 levels | 0 | 0 | 0 | LSB | levels16 | model and drawn leaves |
-| MSB settling error | ss_cold, worst of four steps | | | 0.0116 | LSB | settle | drawn leaves |
-| Comparator decision time | 2 mV overdrive | 4.67 | 4.79 | 5.00 | ns | cmp_resolve | drawn comparator |
-| Comparator trip shift from its networks | | -0.128 | -0.109 | -0.073 | mV | cmp_trip | drawn leaves, vi_stage's fingers gathered |
+| MSB settling error at 250 ns | ss_cold, worst of four steps | | | 0.0064 | LSB | settle | drawn leaves |
+| MSB settling error at 125 ns | ss_cold, worst of four steps (stretch, 0.25 LSB not met) | | | 0.637 | LSB | settle | drawn leaves |
+| Largest excursion after an MSB step | ss_cold, from settle's steps | | | 1.41 | LSB | settle | drawn leaves |
+| Steering charge of the MSB pair | during a change, both ways | 2.69 | 2.93 | 3.58 | fC | steer_leaf (signoff/dac_steering.toml) | drawn steering |
+| T/H time constant | 0.25 to 1.25 V, 1 kOhm source | 2.49 | 2.74 | 2.84 | ns | th (signoff/track_hold.toml) | drawn T/H |
+| T/H pedestal | 10 kOhm source | 0.284 | 0.363 | 0.475 | mV | th (signoff/track_hold.toml) | drawn T/H |
+| T/H pedestal | 1 kOhm source | 0.473 | 0.575 | 0.719 | mV | th (signoff/track_hold.toml) | drawn T/H |
+| Comparator decision time | 2 mV overdrive | 4.65 | 4.77 | 4.99 | ns | cmp_resolve | drawn comparator |
+| Comparator trip shift from its networks | | -0.048 | -0.011 | -0.010 | mV | cmp_trip | drawn leaves, fingers gathered |
 | V-to-I error against its line | 0.25 to 1.25 V | 0.0009 | 0.0015 | 0.0024 | LSB | vi_sweep | drawn leaves |
 | Signal mirror margin, least Vds - Vdsat | 0.25 to 1.25 V | 0.021 | 0.105 | 0.105 | V | vi_sweep | drawn leaves |
 | V-to-I loop phase margin | both loops, worst case | 77.7 | 79.0 | 79.0 | deg | loop | drawn leaves |
-| Level shifter delay | avdd 3.0 and 3.6 V, 0.2 pF | 2.72 | 3.08 | 3.20 | ns | shifter | schematic |
-| Bias core current | after start-up | 8.95 | 12.3 | 17.2 | uA | startup | schematic |
-| Power | tt, 200 kS/s | | 1.538 | | mW | power | drawn leaves |
-| Controller setup slack | slow and fast Liberty, 5% derate | | 9.49 | | ns | flow | routed sar_ctrl |
+| Level shifter delay | avdd 3.0 and 3.6 V, 0.2 pF | 4.97 | 4.99 | 5.08 | ns | shifter_delay (signoff/level_shifter.toml) | drawn shifter |
+| Bias core current | after start-up | 8.95 | 12.33 | 17.22 | uA | bias_core (signoff/bias.toml) | drawn bias |
+| Power | tt, 200 kS/s | | 1.698 | | mW | power | drawn leaves |
+| Controller setup slack | slow and fast Liberty, 5% derate, 250 ns period | | 9.49 | | ns | flow | routed sar_ctrl |
 | Controller hold slack | same | | 0.111 | | ns | flow | routed sar_ctrl |
 | Controller route violations | | | 0 | | | flow | routed sar_ctrl |
 
-Power is specified at typical only, and the bench runs it there. The loop, startup and shifter
-rows list the worst of each corner's cases. The comparator's noise and the hold capacitor's kT/C
-enter the model as before (cmp_noise, a .noise estimate with the latch in reset, and sqrt(kT/C));
-the sine bench prints them as its model parameters.
+Power is specified at typical only, and the bench runs it there. The loop and shifter rows list
+the worst of each corner's cases. The noise row is an estimate: ngspice has no periodic noise
+analysis, so sum_noise runs a .noise of the whole summing node with the comparator held in
+reset. It holds the signal V-to-I with A1 and R1, the DAC at code 128 with its master line and
+steering, sum_load and the preamplifier, referred to the input through the node's gain. The hold
+capacitor's kT/C is the other term. The model adds both at every corner, and the sine bench
+prints them as model_noise (at sum) and model_ktc.
 
 With every one of the 16 codes right, the fitted gain is that of the levels' placement, which is
 the model's own prediction. The gain row therefore shows the converter within half an LSB of the
-model at each level, not a finer measure of its gain. The gain with mismatch is composed at each
-seed of the offset bench from the signal V-to-I's slope over the DAC's average step; its parts'
-sigmas are 0.137% (R1/R2), 0.264% (signal mirror), 0.100% (A2's offset), 0.278% (reference
-mirror) and 0.043% (array against its master). One seed of 20 falls below 46 dB at full scale:
-its gain of +0.58% moves the top of the transfer by about two codes, so 597 of the sine's 10000
-samples fall beyond the code range, as design review DR1 describes. At -1 dBFS every seed stays
-in range. Moving R2 further below R1, or enlarging the reference devices, would buy that margin
-back; neither is done yet. The 200-seed offset run (make offset200) predates the drawn leaves and
-was not run again.
+model at each level, not a finer measure of its gain. The INL and the offset without mismatch
+come from the converter's own transitions (Linearity at the transitions, below). The gain with
+mismatch is composed at each seed of the offset bench from the signal V-to-I's slope over the
+DAC's average step, and its parts' sigmas are 0.139% (R1/R2), 0.280% (signal mirror), 0.117% (A2's offset), 0.339% (reference mirror), 0.031% (array against its master). Over the 20 seeds at full scale the worst, seed 3, reads 46.49 dB: its offset of
++3.41 mV and gain of -0.84% put 481 of the sine's 10000 samples below the first transition, as
+design review DR1 describes. At -1 dBFS no seed clips. The 200-seed offset run
+(make offset200) predates the drawn leaves and was not run again.
 
 ## Power
 
-At tt, converting a full-scale input at 200 kS/s, the block draws 1.538 mW from both supplies,
+At tt, converting a full-scale input at 200 kS/s, the block draws 1.698 mW from both supplies,
 averaged over two conversions (power bench, drawn leaves, in the CI run named above). The
 controller's own logic is not simulated with the transistors, so the bench adds 0.02 mW for it
-as an estimate. The
-bench does not split the avdd current among the blocks.
+as an estimate. The bench does not split the avdd current among the blocks. The steering's
+driver rail, four copies of the vbp current, is part of it.
 
 ## Typical performance
 
 ![Transfer and error of the 16 levels](datasheet_levels16.png)
 
 The 16 whole-converter levels at the three sign-off corners, each placed at the code centre that
-the corner's model predicts (within 1.68 mV of the designed one) and drawn at its code's designed
-centre (levels16, transistors with the drawn leaves' extractions, in the CI run named above).
+the corner's model predicts, and drawn at its code's designed centre (levels16, transistors with the drawn leaves' extractions, in the CI run named above).
 
 ![DNL and INL](datasheet_dnl_inl.png)
 
@@ -174,8 +186,9 @@ with its tt parameters from block runs (sine, in the same run).
 CI's dnl row draws 20 mismatch seeds at every corner, and one such draw can be lucky. make dnl200
 runs the same bench on the drawn array's resistance extraction (signoff/dac_array.toml) over 200
 seeds at every corner. It was run on the commit "track_hold and dac_steering drawn, each with
-its own configuration" (5cb4109), whose array, steering and dnl bench are those of the CI run
-named above, and took 194 CPU minutes on two workers beside other runs.
+its own configuration" (5cb4109), whose array and steering are those of the CI run named above,
+and took 194 CPU minutes on two workers beside other runs. The CI run's dnl bench only adds a
+start for Newton at the steering's nodes, which gave the same currents to the last digit.
 
 | Corner | Mean | Sigma | Median | 90% | 99% | Worst of 200 | Worst of each draw of 20, least to greatest |
 |---|---|---|---|---|---|---|---|
@@ -241,8 +254,8 @@ after 0.7 us of tracking a 20 mV step.
 
 | Source | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| 1 kOhm | @TH1K | | | th (signoff/track_hold.toml), CI run |
-| 10 kOhm | @TH10K | | | th (signoff/track_hold.toml), CI run |
+| 1 kOhm | 0.575 | 0.473 | 0.719 | th (signoff/track_hold.toml), CI run |
+| 10 kOhm | 0.363 | 0.284 | 0.475 | th (signoff/track_hold.toml), CI run |
 | 20 kOhm | 0.346 | 0.268 | 0.456 | make th_sources |
 | 50 kOhm | 0.354 | 0.296 | 0.456 | make th_sources |
 | 100 kOhm | 1.645 | 1.970 | 1.296 | make th_sources |
@@ -304,8 +317,8 @@ The pictures below are made by doc/layout_picture.py (make pictures) from each l
 These rows stand in signoff/pending, which CI prints:
 
 - own_rule_check: the specification asks for a script of our own that measures two of the kit's rules (LU.b and the wide-line spacing); signoff's drc runs the kit's KLayout decks, which hold both rules, and the project writes no check that signoff makes, so the array is drawn so that both hold by construction and no such script is written
-- crossing_th_ss_hot: make crossings, recorded on the schematic array before the extraction (doc/crossings.md): th at slow MOS, 85 C, avdd 3.0 V, wcs passives reads a time constant of 5.25 ns at 1.25 V against the 5 ns target; the figure holds the bench's 1 kOhm source and the 1.1 pF wcs hold cap as well as the switch, which the bench does not separate, and the switch is not widened yet
 - pegsar:spec:mirror_margin: vi_sweep on the drawn mirror reads a least margin of 0.021 V at ff_hot, 0.062 V at ss_cold and 0.105 V at tt (the last CI run, as README names it), against 0.1 V; every device stays saturated. A fixed vcasp cannot keep all four mirror devices 0.1 V out of triode over the 5 to 1 current range at ff_hot, where the diode-side cascode needs Vsd(MA) under about 0.42 V at 0.25 V of input and MA needs over about 0.36 V at 1.25 V, while Vsd(MA) itself moves about 0.07 V with the current. Three recorded attempts on the schematic (design failures, "Signal mirror cascode window") brought it from -0.181 V at ff_hot to the landed mirror W 192 um L 2 um, cascode W 480 um L 1 um and vcasp diode W 8 um; a cascode bias that follows the signal current is the fix left
-- converter_offset_gap: make transitions on the schematic array, before the extraction, puts the whole converter at tt about 0.6 mV below the offset bench's parts at tt without mismatch (design review DR5); the quarter-LSB transition staircase leaves about 0.45 mV on that figure, and no finer staircase has been run to resolve or explain it
 - vi_stage:lvs: tool: signoff 1.6c stops the LVS of vi_stage at "XDW uses isolbox, which is neither a defined subcircuit nor a device of the kit", and the kit's KLayout deck that it falls back on for the isolbox leaves the isolbox's I terminal on a net of its own, never avdd; what stands in is the project's own extraction (layout/vi_stage.tcl writes Magic's devices and capacitance with the isolbox as the schematic has it), which signoff's pex check matches against the schematic device by device, and the cell's DRC, which passes
-- toolnotes_drawn_leaves: finds in the shared tool notes, which the project cannot edit: they say to keep "c" for vi_stage's isolbox, but signoff refuses Magic's extraction of a cell with an isolbox altogether and needs the project's own (extracted = path), which layout/vi_stage.tcl writes; and the kit's FET generator traps met while drawing are not in them (gbc is the guard ring's bottom contact, not the gate's, which is botc; botc 0 shifts the device in its cell and the kit's deck then flags pSD.i and pSD.j; a thin-oxide device's drain Metal2 comes within 0.12 um of its gate Metal2 unless viadrn and viasrc are 0; w is one finger's width)
+- pegsar10: the ten-bit version with a segmented unary MSB array, which the specification names as later work, is not built yet: no dac_array10, dac_steering10, ten-bit controller, pegsar10_analog or signoff/pegsar10.toml
+- pegsar_analog_drawn: the analog top is still the hand-written netlist/pegsar_analog.spice with estimated wire loads (cw_*) between its drawn leaves; its layout, GDS and LEF are not drawn yet, so no row is judged on the wires between the blocks
+- settling_400k: stretch row settling_400k, missed: settle at ss_cold reads 0.637 LSB 125 ns after the MSB switches (the worst of its four steps, 0.227 LSB at the best), against 0.25 LSB, in the CI run that README names; 250 ns after, it reads 0.0064 LSB. The strobe at 4 MHz leaves about 105 ns after the shifters and drivers, about six of the summing node's time constants at ss_cold, and a 128 LSB step needs 6.2 of them to reach 0.25 LSB on one pole, before the comparator's precharge bump; the steering's update kick is cured (design review DR30), and the driver rail's recovery was sped up (design failures, "dac_steering: the driver rail's slow recovery showed at 125 ns"). The mend left, a smaller summing load, raises R1 over the load and the comparator's share of the offset, which design review DR34 forbids for a stretch row, so the row stays printed as unmet
