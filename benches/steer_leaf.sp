@@ -8,17 +8,29 @@ vsteer avdd_steer 0 {vdd}
 vdvdd dvdd 0 {vddd}
 xbias avdd 0 vbp vbn vcasp bias
 
+* REFERENCE V-TO-I INTO THE MASTER
+* R1 is grounded at its signal end because no signal V-to-I is placed here.
+vref_src vref_s 0 1.0
+rref vref_s vref 200
+xa2 vref ref_src ref_gate avdd 0 vbp vi_opamp
+xvi_ref ref_gate ref_src mref avdd 0 vcasp vi_stage
+xres 0 ref_src 0 vi_resistors
+
 * ARRAY
-* The master takes the replica's 50 uA directly; sum is held at the balance.
-imaster avdd mref 50u
 xarray mref ped b0 b1 b2 b3 b4 b5 b6 b7 0 dac_array
+
+* SUM HELD AT AVDD/2, AMMETER
+* avdd/2 is ref_div's level, where sum stands whenever the comparator decides. Held there, the
+* ammeter reads the pair's own steering error; with sum free, the pin's capacitance charging over
+* the 0.5 V that the MSB moves sum (about 50 fC) would hide it, and the settle bench judges that
+* swing on the whole converter.
 vsum sum 0 {vdd/2}
 
 * MSB THROUGH A KIT BUFFER AND ITS LEVEL SHIFTER
 vsrc src 0 pulse(0 {vddd} 1u 1n 1n 999n 2u)
 rsrc src a 1k
-xbuf in a dvdd 0 sg13g2_buf_1
-xshift in d7 db7 dvdd avdd 0 level_shifter
+xbuf in_b a dvdd 0 sg13g2_buf_1
+xshift in_b d7 db7 dvdd avdd 0 level_shifter
 
 * OTHER BITS STEERED AWAY
 vlow low 0 0
@@ -32,7 +44,7 @@ xsteer ped b0 b1 b2 b3 b4 b5 b6 b7 dlow dlow dlow dlow dlow dlow dlow d7
 cw_d7 d7 0 10f
 cw_db7 db7 0 10f
 
-.save v(in) v(dvdd) i(vsum) i(vsteer)
+.save v(in_b) v(dvdd) v(sum) i(vsum) i(vsteer)
 
 .control
 tran 1n 2.2u
@@ -43,12 +55,21 @@ tran 1n 2.2u
 * less than the bit while it changes, or its gates couple into sum.
 let total = -i(vsum) - i(vsteer)
 let sunk = -i(vsum)
+* -1 marks a measurement that failed; such a run prints no figure.
+let t_on = -1
+let t_off = -1
+let sum_off = -1
+let sum_on = -1
 meas tran vd find v(dvdd) at=10n
 let half = vd / 2
-meas tran t_on when v(in)=half rise=1
-meas tran t_off when v(in)=half fall=1
+meas tran t_on when v(in_b)=half rise=1
+meas tran t_off when v(in_b)=half fall=1
 meas tran sum_off find sunk at=0.99u
 meas tran sum_on find sunk at=1.99u
+if t_on lt 0 or t_off lt 0 or sum_off lt 0 or sum_on le sum_off
+  echo "Error: no MSB edge or no steered current"
+  quit
+end
 let bit = sum_on - sum_off
 let bit_ua = 1e6 * bit
 echo "msb_current_ua = $&bit_ua"

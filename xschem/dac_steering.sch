@@ -63,6 +63,7 @@ C {lab_wire.sym} 120 0 0 1 {name=l2 lab=vx}
 C {lab_wire.sym} 180 -130 0 0 {name=l3 lab=vcasn}
 C {lab_pin.sym} 450 0 0 1 {name=l4 lab=vss}
 T {switches: L 1 um keeps the drain's pull on ck about 20 mV between sum and avdd} 600 -900 0 0 0.2 0.2 {}
+T {switches 4u, one finger: with the gate at vhi, ck sits 0.3 to 0.8 V above the bit line in either state} 600 -930 0 0 0.2 0.2 {}
 T {drivers: cross-coupled NAND pair, so a switch turns off only once its partner is on} 600 -870 0 0 0.2 0.2 {}
 T {drivers 1u/0.45u: a switch gate swings in under 1 ns} 600 -840 0 0 0.2 0.2 {}
 T {cascodes: 1 um of width a unit current, in fingers of up to 4 um} 600 360 0 0 0.2 0.2 {}
