@@ -78,7 +78,8 @@ T/H's time constant (2.84 ns at most, against 5 ns) and pedestal with a 10 kOhm 
 (0.475 mV at most, against 1 mV), and the charge that the MSB's steering pair fails to steer
 (3.58 fC at most, against 16 fC). The stretch rows for the sine with each sample's own offset
 and gain read 48.39 dB or more at -1 dBFS and 46.49 dB at the worst of 20 samples at full
-scale. Of the 400 kS/s stretch rows, the four codes at 4 MHz come within 2 LSB at ss_cold and
+scale. The offset and gain with mismatch stand on those 20 seeds alone, since make offset200 has
+not been run on the drawn leaves. Of the 400 kS/s stretch rows, the four codes at 4 MHz come within 2 LSB at ss_cold and
 ff_hot, and the summing node 125 ns after the MSB switches at ss_cold reads 0.637 LSB against
 0.25 LSB, which stays listed. mirror_margin, the least Vds - Vdsat of the signal mirror's four
 devices, reads 0.021 V at ff_hot against 0.1 V after three recorded attempts, and stands in

@@ -154,7 +154,9 @@ mismatch is composed at each seed of the offset bench from the signal V-to-I's s
 DAC's average step, and its parts' sigmas are 0.139% (R1/R2), 0.280% (signal mirror), 0.117% (A2's offset), 0.339% (reference mirror), 0.031% (array against its master). Over the 20 seeds at full scale the worst, seed 3, reads 46.49 dB: its offset of
 +3.41 mV and gain of -0.84% put 481 of the sine's 10000 samples below the first transition, as
 design review DR1 describes. At -1 dBFS no seed clips. The 200-seed offset run
-(make offset200) predates the drawn leaves and was not run again.
+(make offset200) predates the drawn leaves and was not run again, so the offset, the gain with
+mismatch and the sine with mismatch stand on CI's 20 seeds alone (signoff/pending,
+offset200_drawn).
 
 ## Power
 
@@ -321,4 +323,5 @@ These rows stand in signoff/pending, which CI prints:
 - vi_stage:lvs: tool: signoff 1.6c stops the LVS of vi_stage at "XDW uses isolbox, which is neither a defined subcircuit nor a device of the kit", and the kit's KLayout deck that it falls back on for the isolbox leaves the isolbox's I terminal on a net of its own, never avdd; what stands in is the project's own extraction (layout/vi_stage.tcl writes Magic's devices and capacitance with the isolbox as the schematic has it), which signoff's pex check matches against the schematic device by device, and the cell's DRC, which passes
 - pegsar10: the ten-bit version with a segmented unary MSB array, which the specification names as later work, is not built yet: no dac_array10, dac_steering10, ten-bit controller, pegsar10_analog or signoff/pegsar10.toml
 - pegsar_analog_drawn: the analog top is still the hand-written netlist/pegsar_analog.spice with estimated wire loads (cw_*) between its drawn leaves; its layout, GDS and LEF are not drawn yet, so no row is judged on the wires between the blocks
-- settling_400k: stretch row settling_400k, missed: settle at ss_cold reads 0.637 LSB 125 ns after the MSB switches (the worst of its four steps, 0.227 LSB at the best), against 0.25 LSB, in the CI run that README names; 250 ns after, it reads 0.0064 LSB. The strobe at 4 MHz leaves about 105 ns after the shifters and drivers, about six of the summing node's time constants at ss_cold, and a 128 LSB step needs 6.2 of them to reach 0.25 LSB on one pole, before the comparator's precharge bump; the steering's update kick is cured (design review DR30), and the driver rail's recovery was sped up (design failures, "dac_steering: the driver rail's slow recovery showed at 125 ns"). The mend left, a smaller summing load, raises R1 over the load and the comparator's share of the offset, which design review DR34 forbids for a stretch row, so the row stays printed as unmet
+- settling_400k: stretch row settling_400k, missed: settle at ss_cold reads 0.637 LSB 125 ns after the MSB switches (the worst of its four steps, 0.227 LSB at the best), against 0.25 LSB, in the CI run that README names; 250 ns after, it reads 0.0064 LSB. The strobe at 4 MHz leaves about 105 ns after the shifters and drivers, about six of the summing node's time constants at ss_cold by the plan's estimate (pegsar architecture, Modes), and a 128 LSB step needs 6.2 of them to reach 0.25 LSB on one pole, before the comparator's precharge bump; the steering's update kick is cured (design review DR30), and the driver rail's recovery was sped up (design failures, "dac_steering: the driver rail's slow recovery showed at 125 ns"). The mend left, a smaller summing load, raises R1 over the load and the comparator's share of the offset, which design review DR34 forbids for a stretch row, so the row stays printed as unmet
+- offset200_drawn: the offset, its sigma, the gain with mismatch and the sine with mismatch are quoted from CI's 20 seeds only: make offset200 has not been run on the drawn leaves (about 550 CPU minutes at the offset bench's 2.7 CPU minutes a sample in the CI run that README names), so no 200-seed distribution stands beside them

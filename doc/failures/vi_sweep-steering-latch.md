@@ -10,9 +10,10 @@ copy. The run failed where the latch flipped, both gates near 2.2 V, with nothin
 the follower's source.
 
 The sweep set each level by altering DC values while the run was stopped, so every edge came
-without a breakpoint. Slower drives (10 pF), a 1 TOhm shunt on every node, itl4=100, gmin=1e-10,
-abstol=1e-10, reltol=1e-3, trap, maxord=2, a 10 ns step limit and a 0.1 ns print step each moved
-the failure to another level or corner, and none removed it.
+without a breakpoint. Slower drives (10 pF) or a 1 TOhm shunt on every node alone moved the stop
+to another level at tt; both together ran at tt but stopped at 25 us at ss_cold, and on top of
+them itl4=100, gmin=1e-10, abstol=1e-10, reltol=1e-3, trap, maxord=2, a 10 ns step limit and a
+0.1 ns print step each moved the stop at ss_cold to another level, and none removed it.
 
 Fix: the input and the sixteen drives are PWL sources whose waves the deck sets once before the
 run, with a 1 ns edge at each level, and the run stops and reads each level as before. The
