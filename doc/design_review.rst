@@ -422,7 +422,7 @@ the numbering above. Figures are from the schematic unless said otherwise.
        local inverters on sample turn on after it opens, and drawn (layout/track_hold.tcl). Its
        own configuration binds the time constant and the pedestal at every corner on the drawn
        cell, and signoff/pegsar.toml simulates its extraction.
-     - signoff/track_hold.toml in the CI run on a clean clone of the commit "The offset bench keeps cmp_trip's reltol, which at 1e-3 turned one sample's trial the wrong way" (d03b71a): SIGNOFF
+     - signoff/track_hold.toml in the CI run on a clean clone of the commit "Open items list the offset's missing 200-seed run on the drawn leaves" (d6dce5b): SIGNOFF
        PASS, time constant 2.74, 2.84 and 2.49 ns at tt, ss_cold and ff_hot against 5 ns; make crossings
        (899e4a9): 2.52 to 3.81 ns at the six crossings, 3.81 ns at ss_hot.
    * - DR25
@@ -447,8 +447,8 @@ the numbering above. Figures are from the schematic unless said otherwise.
        With every leaf drawn the first CI run took 172.2 CPU minutes. dnl now starts Newton at
        the steering's rail and latches, and the offset bench's comparator part halves its span
        nine times, with its vi, th and noise parts going straight to gmin stepping (the same
-       note): the CI run named under DR24 took 144.5 CPU minutes, with the offset bench at
-       54.9, levels16 at 28.6 and one convert at tt 2.4.
+       note): the CI run named under DR24 took 140.4 CPU minutes, with the offset bench at
+       54.0, levels16 at 27.5 and one convert at tt 2.5.
    * - DR27
      - Linearity is shown only to half an LSB.
      - the datasheet says less than it seems to
@@ -493,7 +493,7 @@ the numbering above. Figures are from the schematic unless said otherwise.
      - One conversion at code 85, tt, with its waveforms saved, on the schematic steering: sum
        18 to 35 mV above both its levels at each edge (the comparator's precharge, which also
        shows on ref_div) and sum - ref_div within 9.2 mV, against 85 to 173 mV before.
-       signoff/dac_steering.toml in the CI run: steer_charge 2.93, 2.69 and 3.58 fC at tt, ss_cold and
+       signoff/dac_steering.toml in the CI run: steer_charge 2.98, 2.73 and 3.77 fC at tt, ss_cold and
        ff_hot against 16 fC. settle prints the largest excursion after its steps:
        1.41 LSB at ss_cold (19.7 LSB before the cure).
    * - DR31

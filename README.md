@@ -25,8 +25,8 @@ The analog part runs from avdd (3.0 to 3.6 V, sg13_hv devices) and the controlle
 
 doc/datasheet.md holds every figure with its run and with what it comes from: the model, the
 schematic, or the extracted layout. The table below points into it. Its figures come from the CI
-run (.ci/run) on a clean clone of the commit "The offset bench keeps cmp_trip's reltol, which at
-1e-3 turned one sample's trial the wrong way" (d03b71a), with 8 logical CPUs. The configurations
+run (.ci/run) on a clean clone of the commit "Open items list the offset's missing 200-seed run on
+the drawn leaves" (d6dce5b), with 8 logical CPUs. The configurations
 of the nine drawn leaves other than vi_stage give SIGNOFF PASS; signoff/pegsar.toml and
 signoff/vi_stage.toml give SIGNOFF OPEN, each with one item that stands in signoff/pending
 (below). One bench alone runs as `signoff sim signoff/pegsar.toml BENCH --corner C`.
@@ -76,7 +76,7 @@ mismatch at -1.71% (mean - 3 sigma) and +0.79% (mean + 3 sigma) over the offset 
 seeds. Each drawn leaf's own row is met at every corner (datasheet, Layout): among them the
 T/H's time constant (2.84 ns at most, against 5 ns) and pedestal with a 10 kOhm source
 (0.475 mV at most, against 1 mV), and the charge that the MSB's steering pair fails to steer
-(3.58 fC at most, against 16 fC). The stretch rows for the sine with each sample's own offset
+(3.77 fC at most, against 16 fC). The stretch rows for the sine with each sample's own offset
 and gain read 48.39 dB or more at -1 dBFS and 46.49 dB at the worst of 20 samples at full
 scale. The offset and gain with mismatch stand on those 20 seeds alone, since make offset200 has
 not been run on the drawn leaves. Of the 400 kS/s stretch rows, the four codes at 4 MHz come within 2 LSB at ss_cold and
@@ -86,12 +86,12 @@ devices, reads 0.021 V at ff_hot against 0.1 V after three recorded attempts, an
 signoff/pending with vi_stage's LVS, which signoff cannot run on the isolbox. Rows still open,
 with their reasons, are in signoff/pending, which CI prints, and in the datasheet's last section.
 
-That CI run cost 144.5 CPU minutes in all, within the 150 that we allow ourselves so that a
+That CI run cost 140.4 CPU minutes in all, within the 150 that we allow ourselves so that a
 2-core machine finishes inside CI's 120 minutes, but above the 130 that we aim at. The offset
-bench (54.9 CPU minutes) and levels16 (28.6) are most of it, and the offset bench's comparator
+bench (54.0 CPU minutes) and levels16 (27.5) are most of it, and the offset bench's comparator
 part, about two thirds of each sample, is the next lever (design failures, "CI over its CPU
-ceiling"). Its sign-offs took 1098 s (pegsar), 145 s (dac_array) and
-47 s or less each for the nine other drawn leaves, of wall time on 8 logical CPUs with
+ceiling"). Its sign-offs took 1061 s (pegsar), 129 s (dac_array) and
+41 s or less each for the nine other drawn leaves, of wall time on 8 logical CPUs with
 nothing else running. .ci/run prints each bench's share.
 
 ## Ports
@@ -142,7 +142,7 @@ failed is listed in signoff/pending.
 ## Commands
 
 Run the whole converter at typical and print its codes (make typical builds what is missing and
-then runs convert at tt on one core with the merged array, 2.4 CPU minutes in the last CI run's
+then runs convert at tt on one core with the merged array, 2.5 CPU minutes in the last CI run's
 table, so about three minutes in all, and prints nothing until it ends):
 
     make typical

@@ -85,8 +85,8 @@ corners with a 5% derate (see the characteristics below).
 
 ## Electrical characteristics
 
-The figures come from the CI run on a clean clone of the commit "The offset bench keeps
-cmp_trip's reltol, which at 1e-3 turned one sample's trial the wrong way" (d03b71a; .ci/run,
+The figures come from the CI run on a clean clone of the commit "Open items list the
+offset's missing 200-seed run on the drawn leaves" (d6dce5b; .ci/run,
 8 logical CPUs), except where a row names another run. The three corners are tt (typical MOS,
 avdd 3.3 V, dvdd 1.2 V, 27 C), ss_cold (slow MOS, 3.0 V, 1.14 V, -40 C, worst-case resistors and
 capacitors) and ff_hot (fast MOS, 3.6 V, 1.26 V, 85 C, best-case passives). Min and max are over
@@ -122,7 +122,7 @@ at the same corner. A stretch row gates nothing and is marked as such.
 | MSB settling error at 250 ns | ss_cold, worst of four steps | | | 0.0064 | LSB | settle | drawn leaves |
 | MSB settling error at 125 ns | ss_cold, worst of four steps (stretch, 0.25 LSB not met) | | | 0.637 | LSB | settle | drawn leaves |
 | Largest excursion after an MSB step | ss_cold, from settle's steps | | | 1.41 | LSB | settle | drawn leaves |
-| Steering charge of the MSB pair | during a change, both ways | 2.69 | 2.93 | 3.58 | fC | steer_leaf (signoff/dac_steering.toml) | drawn steering |
+| Steering charge of the MSB pair | during a change, both ways | 2.73 | 2.98 | 3.77 | fC | steer_leaf (signoff/dac_steering.toml) | drawn steering |
 | T/H time constant | 0.25 to 1.25 V, 1 kOhm source | 2.49 | 2.74 | 2.84 | ns | th (signoff/track_hold.toml) | drawn T/H |
 | T/H pedestal | 10 kOhm source | 0.284 | 0.363 | 0.475 | mV | th (signoff/track_hold.toml) | drawn T/H |
 | T/H pedestal | 1 kOhm source | 0.473 | 0.575 | 0.719 | mV | th (signoff/track_hold.toml) | drawn T/H |

@@ -41,3 +41,6 @@ Fix: benches/dnl.sp sets the steering's nodes. The offset bench's comparator par
 samples by 0.025 to 0.030 mV. Its vi, th and noise parts skip the first Newton attempt
 (noopiter), since their operating points fall back on gmin stepping anyway, which saved 6 to 8 s
 a deck with the same figures. The kickback row keeps cmp_trip's own search.
+
+The CI run on d6dce5b, with these mends and the steering leaf's reference chain, took 140.4 CPU
+minutes: offset 54.0, levels16 27.5, convert400 8.2 and dnl 6.2 (115 runs).
