@@ -562,3 +562,8 @@ the numbering above. Figures are from the schematic unless said otherwise.
        (bcecf8e): 0.27 to 0.46 mV with 20 and 50 kOhm, 1.30 to 1.97 mV with 100 kOhm, where the
        input no longer settles in the bench's tracking time. The datasheet gives the pedestal
        against the source impedance.
+   * - DR43
+     - At 4 MHz, a conversion right after a large input step reads one code low at tt.
+     - stretch claim
+     - Datasheet and README narrow the 4 MHz claim to held levels.
+     - nothing: convert400 holds each level over the conversion before.

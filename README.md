@@ -59,7 +59,7 @@ offset bench and its gain parts always see every unit and every finger as its ow
 
 | Row | Result | Datasheet |
 |---|---|---|
-| converts_typical, rate_400k | codes 34, 85, 170 and 221 exact at 2 MHz, and at 4 MHz at tt (stretch); met | Electrical characteristics, code error |
+| converts_typical, rate_400k | codes 34, 85, 170 and 221 exact at 2 MHz, and at 4 MHz at tt with each level held over the conversion before (stretch); met | Electrical characteristics, code error |
 | linearity, gain, converts | all 16 codes right at tt, ss_cold and ff_hot, fit within 0.0003 LSB, gain -0.427 to -0.422%; met | Electrical characteristics, 16 levels; Typical performance |
 | offset | mean +0.08 mV, mean - 3 sigma -4.88 mV, mean + 3 sigma +5.05 mV over 20 seeds; met | Electrical characteristics, offset |
 | dnl, dnl_stretch | 0.102 LSB worst (resistance extraction), 0.193 LSB (capacitance); met; 0.244 LSB worst of 200 seeds (make dnl200) | Electrical characteristics, DNL; DNL over 200 seeds |

@@ -11,7 +11,7 @@ decide the sign. The on-block controller runs one conversion in ten clocks of 2 
 code out MSB first.
 
 - 8 bits, truncating transfer, 0.25 to 1.25 V input, 1.0 V reference (gate load only)
-- 200 kS/s at a 2 MHz clock; converts at 4 MHz as well (400 kS/s)
+- 200 kS/s at a 2 MHz clock; converts at 4 MHz as well (400 kS/s, stretch) for a level held over the conversion before
 - avdd 3.0 to 3.6 V for the analog part, dvdd 1.14 to 1.26 V for the controller, -40 to 85 C
 - about 1.7 mW at typical
 - serial MSB-first output with a frame, and the parallel code with an end-of-conversion pulse
@@ -71,7 +71,7 @@ falling edge. The controller registers the decision at the next rising edge.
 
 | Quantity | Value |
 |---|---|
-| clock | 2 MHz (500 ns), 4 MHz shown to convert |
+| clock | 2 MHz (500 ns); 4 MHz as a stretch, see Electrical characteristics |
 | conversion | 10 clocks, 5 us at 2 MHz |
 | tracking | states 9 and 0, two clocks (1 us at 2 MHz) |
 | input held | rising edge of clk out of state 0 |
@@ -101,7 +101,7 @@ at the same corner. A stretch row gates nothing and is marked as such.
 | Input range | | 0.25 | | 1.25 | V | | design |
 | Conversion rate | clk 2 MHz | | 200 | | kS/s | convert | drawn leaves |
 | Code error at codes 34, 85, 170, 221 | tt, 2 MHz | | 0 | | LSB | convert | drawn leaves |
-| Code error at the same codes | clk 4 MHz (stretch) | 0 | 0 | 2 | LSB | convert400 | drawn leaves |
+| Code error at the same codes | clk 4 MHz (stretch), each level held over the conversion before | 0 | 0 | 2 | LSB | convert400 | drawn leaves |
 | Code error, 16 levels | at the code centres that the model predicts | 0 | 0 | 0 | LSB | levels16 | drawn leaves |
 | Fit error, 16 levels | | 0.0001 | 0.0002 | 0.0003 | LSB | levels16 | drawn leaves |
 | Gain error | fitted to the 16 levels | -0.427 | -0.425 | -0.422 | % | levels16 | drawn leaves |
@@ -137,6 +137,9 @@ at the same corner. A stretch row gates nothing and is marked as such.
 | Controller setup slack | slow and fast Liberty, 5% derate, 250 ns period | | 9.49 | | ns | flow | routed sar_ctrl |
 | Controller hold slack | same | | 0.111 | | ns | flow | routed sar_ctrl |
 | Controller route violations | | | 0 | | | flow | routed sar_ctrl |
+
+At 4 MHz the two tracking clocks are too short for a large step between conversions, and a
+conversion right after such a step was seen to read one code low at tt.
 
 Power is specified at typical only, and the bench runs it there. The loop and shifter rows list
 the worst of each corner's cases. The noise row is an estimate: ngspice has no periodic noise
