@@ -1,5 +1,8 @@
 comparator trip point from the summing-node networks
 .option method=gear reltol=1e-4
+* KLU solves the same equations as the default sparse solver, about a tenth faster on a netlist
+* this size with every array unit its own device.
+.option klu
 
 * SUPPLIES
 va avdd 0 {vdd}
@@ -10,7 +13,8 @@ xbias avdd 0 vbp vbn vcasp bias
 
 * CLOCK THROUGH THE BUFFER AND LEVEL SHIFTER
 * The comparator takes the shifter's complement output, so the dvdd clock is low to strobe.
-vclk clk_drv 0 pulse({vddd} 0 120n 1n 1n 249n 500n)
+* The first strobe comes 250 ns late, so the input set from the operating point settles first.
+vclk clk_drv 0 pulse({vddd} 0 370n 1n 1n 249n 500n)
 rclk clk_drv clk_a 100
 xbuf_clk clk_buf clk_a dvdd 0 sg13g2_buf_1
 xshift clk_buf clk_hv clk dvdd avdd 0 level_shifter
@@ -122,16 +126,20 @@ let low = 0
 let high = 0
 let low_tried = 0
 let high_tried = 0
-let offset_low = 0
-let offset_high = 0
 let real_trip = 0
 let ideal_trip = 0
 let missing = 0
 let outside = 0
 let steps = 10
-let span = 10m
+let span = 5m
+let lead = 250n
+let slope = 1
+let vin_last = 0
+let o_last = 0
+let inconsistent = 0
 let mode = 0
 let k = 0
+let target = 0
 let t_read = 0
 let t_from = 0
 let t_to = 0
@@ -143,22 +151,31 @@ let t_last = 0
 
 * SEARCH, REAL NETWORKS THEN IDEAL SOURCES
 * Each search is one transient from one operating point, found from the node sets, with a strobe
-* in every 500 ns clock cycle. Trial k strobes at 120 ns into cycle k; the transient stops 5 ns
-* after its decision is read, the next input is set, and the run resumes, so the input settles
-* for 340 ns of precharge before the next trial's window. The offset is the mean of sum - ref_div
-* over the 100 ns before the strobe. The ideal search is centred on the real trip point, and a
-* bracket end that no trial reached fails the run. The real search spans 10 mV either side of the
-* designed balance, over five sigma of the trip's spread at the input, and bisects to 20 uV. The
-* offset bench composes the real-network trip alone, sets searches to 1 and widens the span.
+* in every 500 ns clock cycle after a 250 ns lead. Trial k strobes at 120 ns into cycle k; the
+* transient stops 5 ns after its decision is read, the next input is set, and the run resumes, so
+* the input settles for 340 ns of precharge before the next trial's window. A trial's offset is
+* the mean of sum - ref_div over the 100 ns before its strobe, and the search bisects that
+* difference, not the input: the trip lies within span of zero (five sigma of the comparator's
+* own offset, which is all that moves it), each trial aims at the middle of what is left, and
+* the trip point is the middle of the nearest two trials that decided each way. Measured ends are
+* kept, so an input that misses its aim costs resolution and never accuracy; a bracket end that
+* no trial reached, or two that cross, fail the run.
+* With the real networks, the input for an aim comes from the last trial's input and offset and
+* the slope between the last two trials (about 1 V/V: the held input's current through R1 meets
+* an equal load at sum), and the first trial's from the operating point's offset. With ideal
+* sources, both inputs are forced about half the supply and the aim is set directly, centred on
+* the real trip point. Ten halvings of 10 mV leave 10 uV. The offset bench composes the
+* real-network trip alone, and sets searches to 1 and its own number of steps.
+* Time steps are capped at 20 ns, not the 5 ns print step: only the quiet precharge reaches the
+* cap, and at tt, ss_cold and ff_hot the real trip moved by 2, 11 and 5 uV against 5 ns.
 let searches = 2
 while mode lt searches
-  if mode = 0
-    let low = 0.7538 - span
-    let high = 0.7538 + span
-  else
+  let low = -span
+  let high = span
+  if mode = 1
     let half_supply = supply/2
-    let low = real_trip - 5m
-    let high = real_trip + 5m
+    let low = real_trip - span
+    let high = real_trip + span
     alter vin dc = 0.7538
     alter rforce_p = 1m
     alter rforce_n = 1m
@@ -167,25 +184,36 @@ while mode lt searches
   let low_tried = 0
   let high_tried = 0
   let rows = 0
+  let t_end = lead + steps*500n
 
   let k = 0
   while k lt steps
-    let value = (low + high)/2
+    let target = (low + high)/2
+    delete all
     if mode = 0
+      if k = 0
+        * the operating point's offset at the starting input
+        stop when time > 1n
+        tran 5n $&t_end 0 20n
+        let vin_last = 0.7538
+        let o_last = v(sum)[0] - v(ref_div)[0]
+        let rows = length(time)
+        delete all
+      end
+      let value = vin_last + (target - o_last)/slope
       alter vin dc = $&value
     else
+      let value = target
       let force = half_supply + value
       alter vforce_p dc = $&force
     end
-    let t_read = k*500n + 175n
-    let t_from = k*500n + 20n
-    let t_to = k*500n + 120n
-    let t_stop = k*500n + 180n
-    delete all
+    let t_read = lead + k*500n + 175n
+    let t_from = lead + k*500n + 20n
+    let t_to = lead + k*500n + 120n
+    let t_stop = lead + k*500n + 180n
     stop when time > $&t_stop
-    if k = 0
-      let t_end = steps*500n
-      tran 5n $&t_end
+    if mode = 1 and k = 0
+      tran 5n $&t_end 0 20n
     else
       resume
     end
@@ -219,15 +247,34 @@ while mode lt searches
       let missing = 1
     end
     if decision = 1
-      let high = value
+      if high_tried = 0 or offset lt high
+        let high = offset
+      end
       let high_tried = 1
-      let offset_high = offset
     end
     if decision = 0
-      let low = value
+      if low_tried = 0 or offset gt low
+        let low = offset
+      end
       let low_tried = 1
-      let offset_low = offset
     end
+    if low_tried = 1 and high_tried = 1 and low ge high
+      let inconsistent = 1
+    end
+
+    * The slope between this trial and the last, where the input moved enough to tell it, kept
+    * within a factor of two of the design's 1 V/V.
+    if mode = 0 and abs(value - vin_last) gt 20u
+      let slope = (offset - o_last)/(value - vin_last)
+      if slope lt 0.5
+        let slope = 0.5
+      end
+      if slope gt 2
+        let slope = 2
+      end
+    end
+    let vin_last = value
+    let o_last = offset
     let k = k + 1
   end
   delete all
@@ -237,9 +284,9 @@ while mode lt searches
     let outside = 1
   end
   if mode = 0
-    let real_trip = (offset_low + offset_high)/2
+    let real_trip = (low + high)/2
   else
-    let ideal_trip = (offset_low + offset_high)/2
+    let ideal_trip = (low + high)/2
   end
   let mode = mode + 1
 end
@@ -251,11 +298,14 @@ end
 if outside
   echo "Error: a trip point lies outside its search range"
 end
-if missing = 0 and outside = 0
+if inconsistent
+  echo "Error: a trial decided against one that it had bracketed"
+end
+if missing = 0 and outside = 0 and inconsistent = 0
   let trip_real_mv = real_trip*1e3
   echo "trip_real_mv = $&trip_real_mv"
 end
-if missing = 0 and outside = 0 and searches = 2
+if missing = 0 and outside = 0 and inconsistent = 0 and searches = 2
   let trip_ideal_mv = ideal_trip*1e3
   let kickback_error_mv = trip_real_mv - trip_ideal_mv
   let cmp_offset_mv = trip_ideal_mv

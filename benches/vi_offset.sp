@@ -74,6 +74,8 @@ vclk clk_s 0 0
 rclk clk_s clk_hvb 100
 
 .option method=gear reltol=1e-4
+* KLU solves the same equations as the default sparse solver, a tenth to a fifth faster here.
+.option klu
 .save v(vhold) v(sig_src) i(vsense) i(vr1)
 
 .control

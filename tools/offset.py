@@ -166,26 +166,26 @@ def main():
     trip = bench("cmp_trip.sp")
     if "let searches = 2\n" not in trip:
         raise ValueError("cmp_trip.sp has no 'let searches = 2' line to narrow to the real-network search")
-    # The real-network search is centred on the designed balance, which a sample's gain and
-    # offset move by several mV at code 128, so it spans 20 mV either side. Nine halvings leave
-    # 0.08 mV, a twelfth of the part's sigma, at 9 of the 11 trials' cost; four samples of the CI
-    # run at tt moved by 0.025 to 0.030 mV with them.
-    if "let steps = 10\nlet span = 10m\n" not in trip:
-        raise ValueError("cmp_trip.sp has no 'let steps = 10' and 'let span = 10m' lines to widen the search")
-    trip = trip.replace("let steps = 10\nlet span = 10m\n", "let steps = 9\nlet span = 20m\n")
+    # The search bisects sum - ref_div over 5 mV either side of zero, five sigma of the part.
+    # Six halvings leave 0.16 mV, a sixth of the part's sigma, at 6 of the 10 trials' cost: the
+    # midpoint is then within 0.08 mV, 0.045 mV rms, which adds 0.1% to the part's sigma.
+    if "let steps = 10\nlet span = 5m\n" not in trip:
+        raise ValueError("cmp_trip.sp has no 'let steps = 10' and 'let span = 5m' lines to narrow the search")
+    trip = trip.replace("let steps = 10\nlet span = 5m\n", "let steps = 6\nlet span = 5m\n")
     text = run("comparator", trip.replace("let searches = 2\n", "let searches = 1\n"), header, netlist, work)
     parts["comparator_mv"] = measure.read_figures(text, ["trip_real_mv"])["trip_real_mv"]
     text = run("divider", DIVIDER_DECK, header, netlist, work)
     parts["divider_mv"] = measure.read_figures(text, ["divider_mv"])["divider_mv"]
     # The offset takes only the pedestal from the 1 kOhm source that the converter's benches
-    # drive, so th runs its first run alone, with the 1 ns step limit of its large-source run;
-    # th's own time constant keeps the finer steps.
+    # drive, so th runs its first run alone, with a 5 ns step limit: the hold edge sets its own
+    # steps, and at tt the pedestal moved by 2.4 uV at 0.25 V and none at 1.25 V against 1 ns,
+    # at half the run's time. th's own time constant keeps the finer steps.
     th = bench("th.sp")
     for line in ("while run < 2\n", "    tran 0.2n 7.1u 0 0.5n\n"):
         if th.count(line) != 1:
             raise ValueError(f"th.sp has no single {line.strip()!r} line to narrow to the 1 kOhm run")
     th = th.replace("while run < 2\n", "while run < 1\n")
-    th = th.replace("    tran 0.2n 7.1u 0 0.5n\n", "    tran 0.2n 7.1u 0 1n\n")
+    th = th.replace("    tran 0.2n 7.1u 0 0.5n\n", "    tran 0.2n 7.1u 0 5n\n")
     parts["pedestal_mv"] = pedestal_intercept_mv(run("th", straight_to_gmin_stepping(th), header, netlist, work))
     text = run("pedestal_units", bench("dnl.sp"), header, netlist, work)
     array = measure.read_figures(text, ["pedestal_error_lsb", "r2_ohm", "a2_offset_mv", "ref_mirror_pct"])
