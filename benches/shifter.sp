@@ -56,7 +56,9 @@ set steps = 0
 while $steps < 16
   alter vdvdd dc = $level
   alter @vsrc[pulse] = [ 0 $level 20n 1n 1n 99n 200n ]
-  tran 20p 240n
+  * The sweep reads settled levels only, so its steps are capped at 0.5 ns instead of the delay
+  * run's 20 ps: the same lowest dvdd at three corners, in a sixth of the time.
+  tran 20p 240n 0 0.5n
   meas tran hi_out find v(out) at=118n
   meas tran lo_outb find v(outb) at=118n
   meas tran lo_out find v(out) at=218n
