@@ -4,7 +4,7 @@
 Each bench that runs the model calls block_parameters() in its own folder: the DAC's unit, bit
 weights and pedestal from the dnl deck on the array's extraction, the V-to-I's slope and
 intercept from vi_sweep at 11 points, the comparator's trip point from cmp_trip's real-network
-search in six steps (0.3 mV, a twelfth of an LSB at sum), and the noise of the whole summing node
+search in six steps (0.16 mV, a twenty-fifth of an LSB at sum), and the noise of the whole summing node
 from sum_noise (.noise, an estimate). kT/C of the 1 pF hold capacitor follows the corner's temperature. Nothing is
 cached between benches.
 """
@@ -77,10 +77,10 @@ def block_parameters(header, netlist, work, temp_c):
     if "let steps = 10\n" not in trip:
         raise ValueError("cmp_trip.sp has no 'let steps = 10' line to shorten the search")
     trip = trip.replace("let searches = 2\n", "let searches = 1\n").replace("let steps = 10\n", "let steps = 6\n")
-    # The search is centred where this corner's V-to-I and DAC balance at code 128, not at the
-    # designed 0.7538 V, so that a gain error of a few percent still leaves the trip inside it.
-    if trip.count("0.7538") != 5:
-        raise ValueError("cmp_trip.sp no longer holds its starting input 0.7538 V five times")
+    # The search starts where this corner's V-to-I and DAC balance at code 128, not at the
+    # designed 0.7538 V, so that its first trial's input moves little from the operating point.
+    if trip.count("0.7538") != 4:
+        raise ValueError("cmp_trip.sp no longer holds its starting input 0.7538 V four times")
     balance = (unit * (parameters["pedestal"] + parameters["w7"]) - parameters["vi_intercept"]) / parameters["vi_slope"]
     trip = trip.replace("0.7538", f"{balance:.6f}")
     _, text = run("cmp_trip", trip, header, netlist, work)
