@@ -75,13 +75,14 @@ typical: all
 	signoff sim signoff/pegsar.toml convert --corner tt
 
 # RECORDED RUNS OUTSIDE CI
-.PHONY: offset200 transitions converter85us crossings gain_sweep flow plots dnl200 th_sources
+.PHONY: offset200 transitions converter85us crossings gain_sweep flow plots dnl200 matching200 th_sources
 
 CROSSINGS := ss_hot ff_hot_low ff_cold_low ss_cold_high ss_cold_low_r ff_hot_high_r
 BLOCK_BENCHES := startup th vi_sweep loop cmp_resolve cmp_trip shifter dnl steer
 
+OFFSET_JOBS ?= 4
 offset200: all
-	signoff sim signoff/pegsar.toml offset --corner tt --samples 200 --out build/offset200
+	signoff sim signoff/pegsar.toml offset --corner tt --samples 200 -j $(OFFSET_JOBS) --out build/offset200
 	python3 tools/offset_parts.py build/offset200
 
 # the converter's transitions at 11 codes, in 1/16 and 1/8 LSB steps, four decks side by side
@@ -93,6 +94,16 @@ DNL_JOBS ?= 4
 dnl200: all
 	signoff sim signoff/dac_array.toml dnl --samples 200 -j $(DNL_JOBS) --out build/dnl200
 	python3 tools/spread.py build/dnl200/spec/values.csv dnl
+
+# each drawn leaf's matching row over 200 seeds at every corner, beside CI's 20 (the array's is dnl200)
+MATCH_JOBS ?= 4
+matching200: all
+	signoff sim signoff/vi_resistors.toml vi_ratio --samples 200 -j $(MATCH_JOBS) --out build/matching200/vi_resistors
+	signoff sim signoff/sum_load.toml divider --samples 200 -j $(MATCH_JOBS) --out build/matching200/sum_load
+	signoff sim signoff/vi_opamp.toml opamp_offset --samples 200 -j $(MATCH_JOBS) --out build/matching200/vi_opamp
+	signoff sim signoff/vi_stage.toml mirror_intercept --samples 200 -j $(MATCH_JOBS) --out build/matching200/vi_stage
+	signoff sim signoff/comparator.toml cmp_offset_leaf --samples 200 -j $(MATCH_JOBS) --out build/matching200/comparator
+	python3 tools/matching_spread.py build/matching200 vi_resistors sum_load vi_opamp vi_stage comparator
 
 # the drawn T/H's pedestal from 20, 50 and 100 kOhm sources, beside its rows' 1 and 10 kOhm
 th_sources: all

@@ -60,8 +60,6 @@ let trip = 0
 * A bracket end is the mean of inp - inn over the 100 ns before its strobe, so the kickback that
 * the sources' resistance lets through counts in it. Ten trials over +-10 mV resolve 0.02 mV.
 * The first trial strobes equal sources; each later one the middle of the bracket.
-* Time steps are capped at 20 ns, not the 5 ns print step: only the quiet precharge reaches the
-* cap, and two samples at each corner gave the same trip points as with 5 ns.
 let k = 0
 while k lt steps
   let t_read = k*500n + 175n
@@ -71,7 +69,7 @@ while k lt steps
   delete all
   stop when time > $&t_stop
   if k = 0
-    tran 5n $&t_end 0 20n
+    tran 5n $&t_end
   else
     resume
   end

@@ -166,8 +166,6 @@ let t_last = 0
 * sources, both inputs are forced about half the supply and the aim is set directly, centred on
 * the real trip point. Ten halvings of 10 mV leave 10 uV. The offset bench composes the
 * real-network trip alone, and sets searches to 1 and its own number of steps.
-* Time steps are capped at 20 ns, not the 5 ns print step: only the quiet precharge reaches the
-* cap, and at tt, ss_cold and ff_hot the real trip moved by 2, 11 and 5 uV against 5 ns.
 let searches = 2
 while mode lt searches
   let low = -span
@@ -194,7 +192,7 @@ while mode lt searches
       if k = 0
         * the operating point's offset at the starting input
         stop when time > 1n
-        tran 5n $&t_end 0 20n
+        tran 5n $&t_end
         let vin_last = 0.7538
         let o_last = v(sum)[0] - v(ref_div)[0]
         let rows = length(time)
@@ -213,7 +211,7 @@ while mode lt searches
     let t_stop = lead + k*500n + 180n
     stop when time > $&t_stop
     if mode = 1 and k = 0
-      tran 5n $&t_end 0 20n
+      tran 5n $&t_end
     else
       resume
     end

@@ -20,6 +20,20 @@ accuracy on the strobe edge. That accuracy is what trtol trades for time.
 
 Fix: trtol stays at ngspice's default in cmp_trip and cmp_offset_leaf. The time now comes from
 fewer trials. The search bisects sum - ref_div directly from the operating point's offset, so the
-trials no longer cover the sample's balance, only the comparator's own trip. The decks solve with
-KLU, and the steps in the quiet precharge are capped at 20 ns. A 20 ns cap moved cmp_trip's real
-trip by 2, 11 and 5 uV at tt, ss_cold and ff_hot against 5 ns.
+trials no longer cover the sample's balance, only the comparator's own trip. cmp_trip solves
+with KLU.
+
+## A 20 ns step cap stopped one comparator run
+
+We next capped the steps at 20 ns instead of the 5 ns print step, in cmp_trip and in
+cmp_offset_leaf, so that only the quiet precharge would take longer steps. cmp_trip's real trip
+moved by 2, 11 and 5 uV at tt, ss_cold and ff_hot against 5 ns, and two leaf samples at each
+corner gave the same trip points, about 8% sooner. CI on a clean clone of e0fbf91 passed with
+the cap. Then make matching200 ran cmp_offset_leaf over 200 seeds at each corner, and tt sample
+185 stopped at 1.62 us with "Timestep too small ... trouble with node vbn". The same deck with
+5 ns steps finishes and reads a trip of 0.99 mV.
+
+Cause: not traced further. The step cap is the only difference between the run that stops and
+the run that finishes.
+
+Fix: both decks step at 5 ns at most again. The cap saved about 2 CPU minutes in CI.
