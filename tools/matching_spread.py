@@ -51,6 +51,15 @@ def read_samples(folder, figure):
     return {corner: [values[key] for key in sorted(values)] for corner, values in found.items()}
 
 
+def spread(values):
+    """Sigma over all seeds, and the sigma of each whole block of 20 seeds in seed order."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("a sigma needs two or more finite values")
+    blocks = [values[start:start + 20] for start in range(0, values.size - 19, 20)]
+    return float(np.std(values, ddof=1)), [float(np.std(block, ddof=1)) for block in blocks]
+
+
 def main():
     if len(sys.argv) < 3:
         raise SystemExit("usage: matching_spread.py DIR LEAF [LEAF ...]")
@@ -58,11 +67,9 @@ def main():
     for leaf in sys.argv[2:]:
         for name, bench, figure, limit, unit in sigma_rows(leaf):
             for corner, values in sorted(read_samples(top / leaf / "spec" / bench, figure).items()):
-                values = np.asarray(values)
-                blocks = [values[start:start + 20] for start in range(0, len(values) - 19, 20)]
-                block_sigmas = [np.std(block, ddof=1) for block in blocks]
-                print(f"{leaf} {name} {corner}: {values.size} seeds, mean {values.mean():+.4f} {unit}, "
-                      f"sigma {np.std(values, ddof=1):.4f} {unit} (limit {limit})")
+                sigma, block_sigmas = spread(values)
+                print(f"{leaf} {name} {corner}: {len(values)} seeds, mean {np.mean(values):+.4f} {unit}, "
+                      f"sigma {sigma:.4f} {unit} (limit {limit})")
                 if block_sigmas:
                     print(f"  sigma of each 20 seeds, {min(block_sigmas):.4f} to {max(block_sigmas):.4f}: "
                           + " ".join(f"{value:.4f}" for value in block_sigmas))
