@@ -196,8 +196,8 @@ the numbering above. Figures are from the schematic unless said otherwise.
        decks keep ngspice's trtol of 1 (design failures, "Whole-converter deck stopped with
        xtrtol=7"). The offset
        bench's comparator part runs the real-network search alone, since only its trip point
-       enters the offset, and that search spans 10 mV either side of the balance in 10 steps
-       (20 uV) instead of 20 mV in 12, so a sample takes 10 trials instead of 22. The preamplifier fault is caught by the
+       enters the offset, and that search bisects sum - ref_div over 5 mV either side of zero
+       from the operating point's offset, in six trials (0.16 mV; see DR26). The preamplifier fault is caught by the
        comparator's short bench (cmp_resolve) instead of a whole conversion. settle takes its
        bottom case in the same transient as the first, after one start-up.
      - The same runs before and after, each alone at one corner (signoff sim, levels at the
@@ -442,13 +442,25 @@ the numbering above. Figures are from the schematic unless said otherwise.
        vi_stage's fingers gathered into its six devices, and so do loop, vi_sweep, cmp_trip and
        the model's block runs. levels16 took 20.4 CPU minutes over three corners against 48.7
        in the last CI run before the leaves were drawn, and convert 1.8 against 4.7. The offset
-       bench's T/H part reads its pedestal with a 1 ns step limit.
+       bench's T/H part reads its pedestal with a 5 ns step limit. cmp_trip's search aims each
+       trial at the middle of what is left of sum - ref_div, from the operating point's offset
+       and the slope between the last two trials, so it covers only the comparator's own trip
+       and the offset bench's comparator part takes six trials instead of nine; the deck solves
+       with KLU. The shifter's dvdd sweep steps at 0.5 ns at most instead of 20 ps.
      - The CPU table of the CI run: 112.4 CPU minutes for the whole run in the same CI run, with levels16 at 20.4, the offset bench at 46.6 and one convert at tt 1.8. Before loop, vi_sweep, cmp_trip and the model's block runs took the merged array too, the same converter took 142.0, 149.9 and 156.5 CPU minutes in three CI runs (design failures, "CI over its CPU ceiling").
        With every leaf drawn the first CI run took 172.2 CPU minutes. dnl now starts Newton at
        the steering's rail and latches, and the offset bench's comparator part halves its span
        nine times, with its vi, th and noise parts going straight to gmin stepping (the same
        note): the CI run named under DR24 took 140.4 CPU minutes, with the offset bench at
-       54.0, levels16 at 27.5 and one convert at tt 2.5.
+       54.0, levels16 at 27.5 and one convert at tt 2.5. On a later machine, the CI run on a
+       clean clone of 09fbb6e, with the same benches, took 178.1 (offset 65.5, levels16 33.3,
+       shifter 4.2). With the search above, the CI run that README names (1469b61), on that
+       machine, took 121.4: offset 30.4, levels16 26.6, convert400 8.6, dnl 8.4, vi_sweep 5.7,
+       cmp_offset_leaf 4.6, settle 4.0, shifter 0.5. The offset's comparator part read mean
+       -0.266 mV and sigma 0.976 mV, against -0.264 and 0.973 mV, and the kickback row -0.031,
+       -0.047 and -0.008 mV at tt, ss_cold and ff_hot, against -0.011, -0.048 and -0.010 mV.
+       A trtol of 50 and a 20 ns step cap were tried and taken out (design failures, "Loosening
+       trtol turned a comparator trial the wrong way").
    * - DR27
      - Linearity is shown only to half an LSB.
      - the datasheet says less than it seems to
@@ -539,7 +551,7 @@ the numbering above. Figures are from the schematic unless said otherwise.
      - CI red on a correct layout
      - Each drawn leaf's own configuration holds a sigma limit at 1.3 times its share: R1/R2
        0.2%, divider 0.65 mV, signal mirror 0.9 mV, op-amp and comparator 2.1 mV.
-     - The leaves' own configurations in the same run, sigma over 20 seeds at tt, ss_cold and ff_hot: vi_resistors R1/R2 0.123, 0.123 and 0.123% (limit 0.2); sum_load 0.310, 0.282 and 0.338 mV (0.65); vi_opamp 1.186, 1.141 and 1.215 mV (2.1); vi_stage 0.690, 0.863 and 0.581 mV (0.9); comparator 1.357, 1.340 and 1.365 mV (2.1).
+     - The leaves' own configurations in the same run, sigma over 20 seeds at tt, ss_cold and ff_hot: vi_resistors R1/R2 0.123, 0.123 and 0.123% (limit 0.2); sum_load 0.310, 0.282 and 0.338 mV (0.65); vi_opamp 1.186, 1.141 and 1.215 mV (2.1); vi_stage 0.690, 0.863 and 0.581 mV (0.9); comparator 1.357, 1.340 and 1.365 mV (2.1). Over 200 seeds (make matching200 on 1469b61; datasheet, Matching over 200 seeds) every leaf is within its share except vi_stage at ss_cold, 0.826 mV against 0.7 (DR41); the comparator reads 1.021, 1.000 and 1.035 mV, and CI's draw is the largest of its ten draws of 20.
    * - DR36
      - A 2% gain row passes parts that clip a full-scale sine.
      - about 1% of parts below 46 dB, unseen
@@ -547,7 +559,48 @@ the numbering above. Figures are from the schematic unless said otherwise.
        sample's own offset (the divider and T/H pedestal folded into the V-to-I's intercept),
        gain, bit weights and trip point, at full scale and at -1 dBFS. R2 and the reference
        devices are unchanged.
-     - Two stretch rows, sine_mismatch_full_scale and sine_mismatch_minus_1dbfs: in the same run, full scale 49.14 dB mean and 44.33 dB at the worst sample, one of 20 below 46 dB (sample 1, whose gain of +0.58% clips the sine, as DR1 describes: 597 of its 10000 samples lie beyond the code range); -1 dBFS 48.59 to 48.96 dB.
+     - Two stretch rows, sine_mismatch_full_scale and sine_mismatch_minus_1dbfs: in the same run, full scale 49.14 dB mean and 44.33 dB at the worst sample, one of 20 below 46 dB (sample 1, whose gain of +0.58% clips the sine, as DR1 describes: 597 of its 10000 samples lie beyond the code range); -1 dBFS 48.59 to 48.96 dB. make offset200 on 1469b61, over 200 seeds on the drawn leaves: 3 of 200 below 46 dB at full scale (44.19, 44.90 and 45.33 dB, gains +0.44 to +0.62%), listed as sine_mismatch_200 in signoff/pending; -1 dBFS 48.35 dB or more.
+   * - DR37
+     - A cascode bias that follows the signal current, sized at ff_hot alone, leaves MA about
+       0.08 V at ss_cold.
+     - blocks a row (mirror_margin)
+     - Not drawn yet. The plan sizes for MA at full scale and MAC at 12.5 uA at every corner:
+       MA and MB about twice as wide, with vcasp within 17 mV of its centre at ff_hot. A tracking
+       bias is used only if it is shown at both cases at every corner. Listed in signoff/pending
+       (DR37 and pegsar:spec:mirror_margin).
+     - mirror_margin at every corner (vi_sweep): 0.105, 0.062 and 0.021 V at tt, ss_cold and
+       ff_hot in the CI run that README names, against 0.1 V.
+   * - DR38
+     - pegsar10's full-scale sine clips at the edges of the gain budget (54.6 dB at -1.3%).
+     - blocks pegsar10's SNDR row
+     - pegsar10's SNDR row converts at -0.5 dBFS, and full scale is a stretch row. pegsar10 is
+       not built (signoff/pending, pegsar10 and DR38).
+     - sine10 at every corner on the model: not built.
+   * - DR39
+     - pegsar10's DNL budget leans on CI's lucky draw and understates the fractional sources.
+     - blocks the ten-bit DNL row at an unlucky unit sigma
+     - The 1/2 and 1/4 sources split one unit through identical cascodes, within 1.5% of their
+       ratio; the unit sigma comes from make dnl200. dac_array10 is not built (signoff/pending,
+       DR39).
+     - dnl10 over 20 seeds at every corner on dac_array10, and its 200-seed run: not built.
+   * - DR40
+     - The CPU budget leaves out pegsar10's added devices and configurations.
+     - blocks landing
+     - The offset bench is cut first. Its comparator search now covers only the comparator's own
+       trip (DR26), and it took 30.4 CPU minutes in the CI run that README names, against the 20 that
+       the plan asks for before pegsar10 joins. pegsar10 is not built and has not been timed
+       (signoff/pending, DR40).
+     - The CPU table that .ci/run prints.
+   * - DR41
+     - vi_stage's matching row passes on CI's draw of 20 seeds alone.
+     - a leaf over its share; its row fails on an unlucky draw
+     - Not drawn yet: the plan sizes MA and MB for the window and the matching together, at
+       about twice the W/L and twice the L, or with source degeneration. Listed in
+       signoff/pending (DR41).
+     - make matching200 on 1469b61 (every drawn leaf's matching row over 200 seeds, extracted):
+       mirror_intercept sigma 0.659, 0.826 and 0.555 mV at tt, ss_cold and ff_hot, against the
+       0.9 mV limit and the 0.7 mV share. At ss_cold, two of its ten draws of 20 seeds read
+       0.912 and 1.011 mV, and CI's draw reads 0.863 mV.
    * - DR42
      - The T/H's pedestal depends on the source impedance, 1.24 mV at tt with 10 kOhm.
      - erodes margin; the widening for DR24 injects more charge

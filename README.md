@@ -25,8 +25,9 @@ The analog part runs from avdd (3.0 to 3.6 V, sg13_hv devices) and the controlle
 
 doc/datasheet.md holds every figure with its run and with what it comes from: the model, the
 schematic, or the extracted layout. The table below points into it. Its figures come from the CI
-run (.ci/run) on a clean clone of the commit "Open items list the offset's missing 200-seed run on
-the drawn leaves" (d6dce5b), with 8 logical CPUs. The configurations
+run (.ci/run) on a clean clone of the commit "cmp_trip and cmp_offset_leaf step at 5 ns again;
+make matching200 runs each drawn leaf's matching row over 200 seeds" (1469b61), with 8 logical
+CPUs. The configurations
 of the nine drawn leaves other than vi_stage give SIGNOFF PASS; signoff/pegsar.toml and
 signoff/vi_stage.toml give SIGNOFF OPEN, each with one item that stands in signoff/pending
 (below). One bench alone runs as `signoff sim signoff/pegsar.toml BENCH --corner C`.
@@ -43,7 +44,9 @@ configuration of its own (signoff/CELL.toml) that judges its DRC, LVS and one ro
 corner, with the blocks around it as schematic fixtures: a matching row over 20 seeds for
 dac_array, vi_resistors, sum_load, vi_opamp, vi_stage and the comparator, and a functional row
 for the others (the T/H's time constant and pedestal, the bias core's current after start-up,
-the charge that the MSB's steering pair fails to steer, and the shifter's delay). The model's
+the charge that the MSB's steering pair fails to steer, and the shifter's delay). make
+matching200 runs the five matching rows other than the array's over 200 seeds at every corner,
+and make dnl200 runs the array's (datasheet, Matching over 200 seeds; DNL over 200 seeds). The model's
 rows (sndr, and the model side of model_agreement) run the real-number model
 (rtl/pegsar_model.sv) with parameters from block runs at the same corner.
 
@@ -61,11 +64,11 @@ offset bench and its gain parts always see every unit and every finger as its ow
 |---|---|---|
 | converts_typical, rate_400k | codes 34, 85, 170 and 221 exact at 2 MHz, and at 4 MHz at tt with each level held over the conversion before (stretch); met | Electrical characteristics, code error |
 | linearity, gain, converts | all 16 codes right at tt, ss_cold and ff_hot, fit within 0.0003 LSB, gain -0.427 to -0.422%; met | Electrical characteristics, 16 levels; Typical performance |
-| offset | mean +0.08 mV, mean - 3 sigma -4.88 mV, mean + 3 sigma +5.05 mV over 20 seeds; met | Electrical characteristics, offset |
+| offset | mean +0.08 mV, mean - 3 sigma -4.93 mV, mean + 3 sigma +5.09 mV over 20 seeds; met; -5.23 and +4.71 mV over 200 seeds (make offset200) | Electrical characteristics, offset |
 | dnl, dnl_stretch | 0.102 LSB worst (resistance extraction), 0.193 LSB (capacitance); met; 0.244 LSB worst of 200 seeds (make dnl200) | Electrical characteristics, DNL; DNL over 200 seeds |
 | settling | 0.0064 LSB at ss_cold; met | Electrical characteristics, MSB settling |
 | power | 1.698 mW at tt; met | Electrical characteristics, power |
-| sndr | 49.51 dB or more at every corner, on the model; met | Electrical characteristics, SNDR; Typical performance |
+| sndr | 49.48 dB or more at every corner, on the model; met | Electrical characteristics, SNDR; Typical performance |
 | model_agreement | model and transistors give the same 16 codes at every corner; met | Electrical characteristics |
 | loop_signal, loop_reference, startup | 77.7 deg or more; 8.95 uA or more; met | Electrical characteristics |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs; met | Conversion and serial timing |
@@ -77,21 +80,26 @@ seeds. Each drawn leaf's own row is met at every corner (datasheet, Layout): amo
 T/H's time constant (2.84 ns at most, against 5 ns) and pedestal with a 10 kOhm source
 (0.475 mV at most, against 1 mV), and the charge that the MSB's steering pair fails to steer
 (3.77 fC at most, against 16 fC). The stretch rows for the sine with each sample's own offset
-and gain read 48.39 dB or more at -1 dBFS and 46.49 dB at the worst of 20 samples at full
-scale. The offset and gain with mismatch stand on those 20 seeds alone, since make offset200 has
-not been run on the drawn leaves. Of the 400 kS/s stretch rows, the four codes at 4 MHz come within 2 LSB at ss_cold and
+and gain read 48.39 dB or more at -1 dBFS and 46.45 dB at the worst of 20 samples at full
+scale. make offset200 on 1469b61 ran the same bench over 200 seeds: offset mean - 3 sigma and
+mean + 3 sigma -5.23 and +4.71 mV, gain -1.64 and +0.71%, and the sine 48.35 dB or more at
+-1 dBFS. At full scale 3 of the 200 read below 46 dB (44.19 dB at the worst), which stays listed
+as sine_mismatch_200. Of the 400 kS/s stretch rows, the four codes at 4 MHz come within 2 LSB at ss_cold and
 ff_hot, and the summing node 125 ns after the MSB switches at ss_cold reads 0.637 LSB against
 0.25 LSB, which stays listed. mirror_margin, the least Vds - Vdsat of the signal mirror's four
 devices, reads 0.021 V at ff_hot against 0.1 V after three recorded attempts, and stands in
 signoff/pending with vi_stage's LVS, which signoff cannot run on the isolbox. Rows still open,
 with their reasons, are in signoff/pending, which CI prints, and in the datasheet's last section.
 
-That CI run cost 140.4 CPU minutes in all, within the 150 that we allow ourselves so that a
-2-core machine finishes inside CI's 120 minutes, but above the 130 that we aim at. The offset
-bench (54.0 CPU minutes) and levels16 (27.5) are most of it, and the offset bench's comparator
-part, about two thirds of each sample, is the next lever (design failures, "CI over its CPU
-ceiling"). Its sign-offs took 1061 s (pegsar), 129 s (dac_array) and
-41 s or less each for the nine other drawn leaves, of wall time on 8 logical CPUs with
+That CI run cost 121.4 CPU minutes in all, within the 150 that we allow ourselves so that a
+2-core machine finishes inside CI's 120 minutes, and below the 130 that we aim at. The offset
+bench (30.4 CPU minutes) and levels16 (26.6) are most of it. The run before the offset bench's
+comparator search was cut, on a clean clone of the commit "Datasheet and README limit the 4 MHz
+code error to levels held over the conversion before" (09fbb6e) on the same machine, took 178.1
+(offset 65.5, levels16 33.3), where the same benches had taken 140.4 on an earlier machine
+(design failures, "CI over its CPU ceiling"). The sign-offs of the run on 1469b61 took 927 s
+(pegsar), 185 s (dac_array) and 47 s or less each for the nine other drawn leaves, of wall time
+on 8 logical CPUs with
 nothing else running. .ci/run prints each bench's share.
 
 ## Ports
@@ -158,7 +166,8 @@ every ngspice run that the sign-off makes (tools/cpu_watch.py), prints signoff/p
 
 Recorded runs outside CI: make offset200 (the offset bench over 200 seeds), make transitions
 (the converter's own transitions at 11 codes in 1/16 and 1/8 LSB steps), make dnl200 (the drawn
-array's DNL over 200 seeds at every corner), make th_sources (the T/H's pedestal from 20, 50 and
+array's DNL over 200 seeds at every corner), make matching200 (the other drawn leaves' matching
+rows over 200 seeds at every corner), make th_sources (the T/H's pedestal from 20, 50 and
 100 kOhm sources), make converter85us, make crossings, make gain_sweep (the sine on the model
 with its gain moved from -2 to +2%), make flow (sar_ctrl alone through the stock flow), make
 plots (the datasheet's curves from a finished sign-off run, with the transitions and dnl200 runs)

@@ -85,8 +85,9 @@ corners with a 5% derate (see the characteristics below).
 
 ## Electrical characteristics
 
-The figures come from the CI run on a clean clone of the commit "Open items list the
-offset's missing 200-seed run on the drawn leaves" (d6dce5b; .ci/run,
+The figures come from the CI run on a clean clone of the commit "cmp_trip and cmp_offset_leaf
+step at 5 ns again; make matching200 runs each drawn leaf's matching row over 200 seeds" (1469b61;
+.ci/run,
 8 logical CPUs), except where a row names another run. The three corners are tt (typical MOS,
 avdd 3.3 V, dvdd 1.2 V, 27 C), ss_cold (slow MOS, 3.0 V, 1.14 V, -40 C, worst-case resistors and
 capacitors) and ff_hot (fast MOS, 3.6 V, 1.26 V, 85 C, best-case passives). Min and max are over
@@ -106,18 +107,23 @@ at the same corner. A stretch row gates nothing and is marked as such.
 | Fit error, 16 levels | | 0.0001 | 0.0002 | 0.0003 | LSB | levels16 | drawn leaves |
 | Gain error | fitted to the 16 levels | -0.427 | -0.425 | -0.422 | % | levels16 | drawn leaves |
 | Gain error with mismatch | tt, 20 seeds: mean - 3 sigma, mean, mean + 3 sigma | -1.71 | -0.46 | +0.79 | % | offset (its gain parts) | block parts, drawn leaves |
+| Gain error with mismatch | tt, 200 seeds: mean - 3 sigma, mean, mean + 3 sigma | -1.64 | -0.47 | +0.71 | % | make offset200 (1469b61) | block parts, drawn leaves |
 | INL at the transitions | tt, 11 codes, 1/16 and 1/8 LSB steps | -0.109 | | +0.027 | LSB | make transitions (899e4a9) | drawn leaves |
 | DNL | worst of 20 mismatch seeds | 0.083 | 0.092 | 0.102 | LSB | dnl (signoff/dac_array.toml) | drawn array with resistance |
 | DNL | worst of 20 mismatch seeds | 0.154 | 0.173 | 0.193 | LSB | dnl (signoff/pegsar.toml) | drawn array, capacitance |
 | DNL | worst of 200 mismatch seeds | 0.198 | 0.218 | 0.244 | LSB | make dnl200 (5cb4109) | drawn array with resistance |
-| Offset | tt, 20 mismatch seeds: mean - 3 sigma, mean, mean + 3 sigma | -4.88 | +0.08 | +5.05 | mV | offset | block parts, drawn leaves |
-| Offset sigma | tt, 20 mismatch seeds | | 1.66 | | mV | offset | as above |
+| Offset | tt, 20 mismatch seeds: mean - 3 sigma, mean, mean + 3 sigma | -4.93 | +0.08 | +5.09 | mV | offset | block parts, drawn leaves |
+| Offset sigma | tt, 20 mismatch seeds | | 1.67 | | mV | offset | as above |
+| Offset | tt, 200 mismatch seeds: mean - 3 sigma, mean, mean + 3 sigma | -5.23 | -0.26 | +4.71 | mV | make offset200 (1469b61) | block parts, drawn leaves |
+| Offset sigma | tt, 200 mismatch seeds | | 1.66 | | mV | make offset200 (1469b61) | as above |
 | Offset without mismatch | tt, transitions into 1 and 128 | | -0.133 | | mV | make transitions (899e4a9) | drawn leaves |
 | Input-referred noise | .noise estimate of the summing node and preamplifier | 264 | 281 | 291 | uV rms | sine (its sum_noise run) | drawn leaves |
 | Hold capacitor kT/C | 1 pF, at the corner's temperature | 57 | 64 | 70 | uV rms | sine | model |
-| SNDR | 0.98 kHz, 0.25 to 1.25 V sine, 10000 samples | 49.51 | 49.53 | 49.58 | dB | sine | model |
-| SNDR with mismatch | the same sine with each of 20 seeds' own offset and gain, tt: worst, mean, best | 46.49 | 48.69 | 49.60 | dB | offset (its model sine) | model |
+| SNDR | 0.98 kHz, 0.25 to 1.25 V sine, 10000 samples | 49.48 | 49.52 | 49.56 | dB | sine | model |
+| SNDR with mismatch | the same sine with each of 20 seeds' own offset and gain, tt: worst, mean, best | 46.45 | 48.70 | 49.60 | dB | offset (its model sine) | model |
 | SNDR with mismatch at -1 dBFS | the same 20 seeds | 48.39 | 48.59 | 48.77 | dB | offset (its model sine) | model |
+| SNDR with mismatch | the same sine, 200 seeds, tt: worst, mean, best | 44.19 | 48.74 | 49.73 | dB | make offset200 (1469b61) | model |
+| SNDR with mismatch at -1 dBFS | the same 200 seeds | 48.35 | 48.59 | 48.80 | dB | make offset200 (1469b61) | model |
 | Model against transistors | 16 levels | 0 | 0 | 0 | LSB | levels16 | model and drawn leaves |
 | MSB settling error at 250 ns | ss_cold, worst of four steps | | | 0.0064 | LSB | settle | drawn leaves |
 | MSB settling error at 125 ns | ss_cold, worst of four steps (stretch, 0.25 LSB not met) | | | 0.637 | LSB | settle | drawn leaves |
@@ -127,7 +133,7 @@ at the same corner. A stretch row gates nothing and is marked as such.
 | T/H pedestal | 10 kOhm source | 0.284 | 0.363 | 0.475 | mV | th (signoff/track_hold.toml) | drawn T/H |
 | T/H pedestal | 1 kOhm source | 0.473 | 0.575 | 0.719 | mV | th (signoff/track_hold.toml) | drawn T/H |
 | Comparator decision time | 2 mV overdrive | 4.65 | 4.77 | 4.99 | ns | cmp_resolve | drawn comparator |
-| Comparator trip shift from its networks | | -0.048 | -0.011 | -0.010 | mV | cmp_trip | drawn leaves, fingers gathered |
+| Comparator trip shift from its networks | | -0.047 | -0.031 | -0.008 | mV | cmp_trip | drawn leaves, fingers gathered |
 | V-to-I error against its line | 0.25 to 1.25 V | 0.0009 | 0.0015 | 0.0024 | LSB | vi_sweep | drawn leaves |
 | Signal mirror margin, least Vds - Vdsat | 0.25 to 1.25 V | 0.021 | 0.105 | 0.105 | V | vi_sweep | drawn leaves |
 | V-to-I loop phase margin | both loops, worst case | 77.7 | 79.0 | 79.0 | deg | loop | drawn leaves |
@@ -154,12 +160,21 @@ the model's own prediction. The gain row therefore shows the converter within ha
 model at each level, not a finer measure of its gain. The INL and the offset without mismatch
 come from the converter's own transitions (Linearity at the transitions, below). The gain with
 mismatch is composed at each seed of the offset bench from the signal V-to-I's slope over the
-DAC's average step, and its parts' sigmas are 0.139% (R1/R2), 0.280% (signal mirror), 0.117% (A2's offset), 0.339% (reference mirror), 0.031% (array against its master). Over the 20 seeds at full scale the worst, seed 3, reads 46.49 dB: its offset of
-+3.41 mV and gain of -0.84% put 481 of the sine's 10000 samples below the first transition, as
-design review DR1 describes. At -1 dBFS no seed clips. The 200-seed offset run
-(make offset200) predates the drawn leaves and was not run again, so the offset, the gain with
-mismatch and the sine with mismatch stand on CI's 20 seeds alone (signoff/pending,
-offset200_drawn).
+DAC's average step, and its parts' sigmas are 0.139% (R1/R2), 0.280% (signal mirror), 0.117% (A2's offset), 0.339% (reference mirror), 0.031% (array against its master). Over the 20 seeds at full scale the worst, seed 3, reads 46.45 dB: its offset of
++3.48 mV and gain of -0.84% put 485 of the sine's 10000 samples below the first transition, as
+design review DR1 describes. At -1 dBFS no seed clips.
+
+make offset200 on 1469b61 ran the offset bench over 200 seeds at tt on the drawn leaves
+(tools/offset_parts.py). The offset reads mean -0.26 mV and sigma 1.66 mV, and mean - 3 sigma
+and mean + 3 sigma are -5.23 and +4.71 mV, against the 12 mV limit. The parts' sigmas are
+1.138 mV (the signal V-to-I's intercept), 1.125 mV (the comparator with its networks), 0.391 mV
+(the divider), 0.062 mV (the T/H pedestal) and 0.163 mV (the pedestal's units); their RSS is
+1.656 mV. CI's draw of 20 reads the comparator part's sigma at 0.976 mV, lower than the 200
+seeds do. The gain with mismatch reads mean -0.47% and sigma 0.39%, and mean - 3 sigma and
+mean + 3 sigma are -1.64 and +0.71%. The sine at -1 dBFS reads 48.35 dB or more over the 200
+seeds. At full scale, 3 of the 200 read below 46 dB: 44.19 dB (seed 78), 44.90 and 45.33 dB.
+Their gains of +0.44 to +0.62% with negative offsets clip the sine at code 255 (signoff/pending,
+sine_mismatch_200).
 
 ## Power
 
@@ -317,6 +332,38 @@ The pictures below are made by doc/layout_picture.py (make pictures) from each l
 ![track_hold](layout_track_hold.png)
 ![level_shifter](layout_level_shifter.png)
 
+## Matching over 200 seeds
+
+CI holds each matching row over one draw of 20 seeds. make matching200 on 1469b61 ran the same
+rows over 200 seeds at every corner on the extracted leaves (tools/matching_spread.py). The
+table gives the sigma over all 200 seeds beside CI's draw (seeds 1 to 20). It also gives the
+range of the sigma over the ten draws of 20 seeds, which is what one CI run can see. The array's
+DNL over 200 seeds is in Electrical characteristics (make dnl200).
+
+| Leaf, row | Corner | Sigma, 200 seeds | CI's 20 | Ten draws of 20 | Limit | Share |
+|---|---|---|---|---|---|---|
+| vi_resistors, R1/R2 | tt | 0.133 % | 0.123 | 0.107 to 0.176 | 0.2 | 0.149 |
+| vi_resistors, R1/R2 | ss_cold | 0.133 % | 0.123 | 0.107 to 0.177 | 0.2 | 0.149 |
+| vi_resistors, R1/R2 | ff_hot | 0.133 % | 0.123 | 0.107 to 0.176 | 0.2 | 0.149 |
+| sum_load, divider | tt | 0.402 mV | 0.310 | 0.277 to 0.490 | 0.65 | 0.5 at 3.3 V |
+| sum_load, divider | ss_cold | 0.365 mV | 0.282 | 0.252 to 0.445 | 0.65 | 0.5 at 3.3 V |
+| sum_load, divider | ff_hot | 0.439 mV | 0.338 | 0.302 to 0.534 | 0.65 | 0.5 at 3.3 V |
+| vi_opamp, offset | tt | 0.968 mV | 1.186 | 0.724 to 1.270 | 2.1 | 1.6 |
+| vi_opamp, offset | ss_cold | 0.935 mV | 1.141 | 0.701 to 1.224 | 2.1 | 1.6 |
+| vi_opamp, offset | ff_hot | 0.989 mV | 1.215 | 0.743 to 1.300 | 2.1 | 1.6 |
+| vi_stage, mirror intercept | tt | 0.659 mV | 0.690 | 0.520 to 0.806 | 0.9 | 0.7 |
+| vi_stage, mirror intercept | ss_cold | 0.826 mV | 0.863 | 0.652 to 1.011 | 0.9 | 0.7 |
+| vi_stage, mirror intercept | ff_hot | 0.555 mV | 0.581 | 0.437 to 0.678 | 0.9 | 0.7 |
+| comparator, trip | tt | 1.021 mV | 1.357 | 0.721 to 1.357 | 2.1 | 1.6 |
+| comparator, trip | ss_cold | 1.000 mV | 1.339 | 0.687 to 1.339 | 2.1 | 1.6 |
+| comparator, trip | ff_hot | 1.035 mV | 1.365 | 0.753 to 1.365 | 2.1 | 1.6 |
+
+Every leaf is within its share over 200 seeds except vi_stage at ss_cold. Its intercept is over its share of
+the offset budget in the 200 seeds at ss_cold, and two of its ten draws of 20 there fail the
+row's 0.9 mV limit. CI's draw passes. For the comparator, CI's draw is the largest of the ten,
+and the op-amp's is near the top. The plan's resizing
+of the mirror is not drawn yet (signoff/pending, DR41; design review DR41).
+
 ## Open items
 
 These rows stand in signoff/pending, which CI prints:
@@ -327,4 +374,9 @@ These rows stand in signoff/pending, which CI prints:
 - pegsar10: the ten-bit version with a segmented unary MSB array, which the specification names as later work, is not built yet: no dac_array10, dac_steering10, ten-bit controller, pegsar10_analog or signoff/pegsar10.toml
 - pegsar_analog_drawn: the analog top is still the hand-written netlist/pegsar_analog.spice with estimated wire loads (cw_*) between its drawn leaves; its layout, GDS and LEF are not drawn yet, so no row is judged on the wires between the blocks
 - settling_400k: stretch row settling_400k, missed: settle at ss_cold reads 0.637 LSB 125 ns after the MSB switches (the worst of its four steps, 0.227 LSB at the best), against 0.25 LSB, in the CI run that README names; 250 ns after, it reads 0.0064 LSB. The strobe at 4 MHz leaves about 105 ns after the shifters and drivers, about six of the summing node's time constants at ss_cold by the plan's estimate (pegsar architecture, Modes), and a 128 LSB step needs 6.2 of them to reach 0.25 LSB on one pole, before the comparator's precharge bump; the steering's update kick is cured (design review DR30), and the driver rail's recovery was sped up (design failures, "dac_steering: the driver rail's slow recovery showed at 125 ns"). The mend left, a smaller summing load, raises R1 over the load and the comparator's share of the offset, which design review DR34 forbids for a stretch row, so the row stays printed as unmet
-- offset200_drawn: the offset, its sigma, the gain with mismatch and the sine with mismatch are quoted from CI's 20 seeds only: make offset200 has not been run on the drawn leaves (about 550 CPU minutes at the offset bench's 2.7 CPU minutes a sample in the CI run that README names), so no 200-seed distribution stands beside them
+- DR37: design review DR37: the signal mirror's window at both binding cases (MA at full scale, MAC at 12.5 uA) at every corner is not drawn yet: the plan's MA and MB about twice as wide, with vcasp re-centred, are not drawn, and mirror_margin stays listed above
+- DR38: design review DR38: pegsar10's SNDR row at -0.5 dBFS and its full-scale stretch row belong to pegsar10, which is not built yet
+- DR39: design review DR39: dac_array10's fractional sources split from one unit within 1.5% of their ratio, and its DNL row over 20 seeds and 200 seeds at every corner, are not built yet
+- DR40: design review DR40: the offset bench takes 30.4 CPU minutes in the CI run that README names, not yet the 20 or less that the plan asks before pegsar10 joins CI; pegsar10's warm-up and conversion are not timed, since pegsar10 is not built
+- DR41: design review DR41: vi_stage's mirror_intercept over 200 seeds (make matching200 on 1469b61) reads sigma 0.826 mV at ss_cold against its 0.7 mV share and the 0.9 mV limit, and two of ten draws of 20 seeds there read 0.912 and 1.011 mV; CI's draw reads 0.863 mV. The plan's resizing of MA and MB (about twice the W/L and twice the L) is not drawn yet
+- sine_mismatch_200: stretch row sine_mismatch_full_scale over 200 seeds (make offset200 on 1469b61): 3 of 200 samples read below 46 dB, 44.19 dB at the worst (sample 78, gain +0.62%, 603 of 10000 samples beyond the code range), 45.33 and 44.90 dB for samples 162 and 157 (gains +0.44 and +0.45%); CI's 20 seeds read 46.45 dB at the worst. A gain above about +0.4% with a negative offset clips the full-scale sine at code 255 (design review DR1, DR36); the -1 dBFS row holds 48.35 dB or more over the same 200 seeds. No mend is drawn: with the gain's sigma of 0.39% and the offset, about 1.5% of parts clip a full-scale sine at one end or the other, as design review DR36 expected, and moving the designed gain trades one end for the other
